@@ -1,0 +1,3 @@
+* nuklo_bias placeholder
+.subckt nuklo_bias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT
+.ends nuklo_bias
