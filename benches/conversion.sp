@@ -1,0 +1,42 @@
+NUKLO conversion bench
+.include ip/nuklo.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* RF source, 100 ohm differential
+.param prf_dbm = -40
+.param vrf = {sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
+vrfp rfsp 0 dc 0 sin(0 {vrf / 2} 2.452e9)
+vrfn rfsn 0 dc 0 sin(0 {-vrf / 2} 2.452e9)
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+* LO source, 50 ohm differential, +3 dBm available
+.param plo_dbm = 3
+.param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
+vlop losp 0 dc 0 sin(0 {vlo / 2} 1.22e9)
+vlon losn 0 dc 0 sin(0 {-vlo / 2} 1.22e9)
+rlop losp lop 25
+rlon losn lon 25
+
+* IF loads
+cifp ifp 0 1p
+cifn ifn 0 1p
+
+xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+
+* Record 250 ns after 50 ns of settling: 305 LO, 613 RF and 3 IF periods.
+.options reltol=1e-4
+.control
+set num_threads=1
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd)
+tran 10p 300n 50n 5p
+linearize v(rfp) v(rfn) v(ifp) v(ifn) i(vdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata conversion.txt v(rfp) v(rfn) v(ifp) v(ifn) i(vdd)
+.endc
+.end

@@ -1,0 +1,43 @@
+NUKLO 2LO leakage bench
+.include ip/nuklo.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* RF source halves, terminated and silent
+vrfp rfsp 0 dc 0
+vrfn rfsn 0 dc 0
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+* LO source, 50 ohm differential, +3 dBm available
+.param plo_dbm = 3
+.param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
+vlop losp 0 dc 0 sin(0 {vlo / 2} 1.22e9)
+vlon losn 0 dc 0 sin(0 {-vlo / 2} 1.22e9)
+rlop losp lop 25
+rlon losn lon 25
+
+* IF loads
+cifp ifp 0 1p
+cifn ifn 0 1p
+
+xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+
+* Record 50 LO periods in 4096 steps after 40 ns of settling, so 2LO is bin 100.
+.options reltol=1e-4
+.control
+set num_threads=1
+let tstep = 50 / 1.22e9 / 4096
+let tstart = 40e-9
+let tstop = tstart + 50 / 1.22e9
+save v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
+tran $&tstep $&tstop $&tstart 5p
+linearize v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata leakage.txt v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
+.endc
+.end

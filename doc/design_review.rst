@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and who were given only the requirements and the plan. Every finding below
+names the case that fails, its severity, the fix that the plan now carries, and
+the test or run that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With body effect counted, VBT needs 1.73 V at tt and about 1.81 V at
+       ss_cold, above the 1.71 V supply, which leaves the bottom quad 0.09 V.
+     - high
+     - Operating point lowered (SP and SN 0.45 V, mid nodes 0.62 V, tail drain
+       0.20 V with no DC in the degeneration). Body effect is budgeted in VBB
+       and VBT, and VBT must stay under VDD - 0.2 V at ss_cold. Isolated
+       p-wells for the top quads are the fallback.
+     - ``core_op`` bench at tt, ss_cold, ss_hot and ff_hot (figures in the
+       core notes), and the ``conversion_gain`` row at ss_cold.
+   * - R2
+     - R_L is 17% high at ss_hot, so a 0.55 V drop grows to 0.64 V and the top
+       switch keeps 0.22 V, which compresses the stack 6 dB below the clip.
+     - high
+     - The load drop is held to 0.65 V at ss_hot with the mid nodes lowered,
+       so the top switch keeps at least 0.44 V.
+     - ``core_op`` at ss_hot, the ``twotone`` bench and its slope checks at
+       every corner.
+   * - R3
+     - A soft sinusoidal LO puts the 2LO coefficient 2 to 4 dB under 2/pi, so
+       the gain falls to about 5.8 dB at ss_hot or ff_hot.
+     - high
+     - The gain budget carries c_sw, eta and R_L/(R_S + 1/gm) with 10 dB at tt
+       and 8 dB at every corner as targets. Switches and polyphase are sized
+       together for an LO peak of twice the full-steering voltage. No LO
+       buffer is added without another review.
+     - ``conversion_gain`` row at every corner and the ``lo_swing`` bench,
+       which prints the LO at each switch pair and each core's current.
+   * - R4
+     - RC moves from 0.77 to 1.33 times nominal, so poles at 0.95 and 1.55 GHz
+       leave 1.22 GHz outside the pair at ss_hot and ff_hot.
+     - medium
+     - Poles near 0.9 and 1.7 GHz.
+     - ``ppf`` bench (quadrature phase and amplitude error with the real load)
+       at every corner, and the ``lo2_rf_isolation`` row at ss_hot and ff_hot.
+   * - R5
+     - A floor taken with the RF off equals the leakage measurement itself, and
+       an 80 dB result against a -90 dBm floor would read as unmet.
+     - high
+     - Floors come from empty bins of the same record. A product within 20 dB
+       of its floor is printed as the bound that the floor allows.
+     - Measurement tests with known answers (63 dB for a -60 dBm tone, and a
+       record with IIP2 +55 dBm and IIP3 +5 dBm that reads as met).
+   * - R6
+     - IM2 at -40 dBm per tone needs a floor under 0.5 uV, below the default
+       vntol, and a 4 MHz product in bin 1 picks up settling drift.
+     - medium
+     - IIP2 is taken at the upper level with tight tolerances. The two-tone
+       record is 500 ns, so IM2 sits in bin 2 with empty odd bins beside it
+       for the floor, and drift raises the floor rather than the product.
+     - ``twotone`` bench at tt without mismatch (floor and bound in its notes)
+       and the ``iip2`` row over 10 seeds.
+   * - R7
+     - The CI time budget left out the second two-tone level, the conversion
+       corners and the floor runs, about 280 CPU minutes.
+     - medium
+     - Both levels in one deck, floors from the same record, a 50-period
+       leakage record, 10 isolation seeds per corner in CI and longer sweeps
+       as make targets.
+     - Bench times and the CI time recorded in the notes.
+   * - R8
+     - The later divide-by-two LO is driven at exactly 2LO, and about 4 fF of
+       unbalanced coupling to the RF nets breaks the isolation limit.
+     - medium
+     - Later work. The divider and its input wiring will be fully
+       differential, mirrored about the RF axis, guarded, drawn and extracted.
+     - Not built yet. Listed as ``divider`` on the pending list.

@@ -1,0 +1,1 @@
+"""NUKLO bench measurements."""

@@ -1,0 +1,73 @@
+"""Two-tone bench figures."""
+
+from nuklo.spectrum import (BOUND_MARGIN_DB, SLOPE_TOLERANCE_DB, Figure, NotEstablished,
+                            bin_of, db20, dbm, phasor, product_or_bound, rms_amplitude)
+
+SPAN = 500e-9
+COLUMNS = ("v(rfsp)", "v(rfsn)", "v(ifp)", "v(ifn)")
+TONE_BINS = (bin_of(2.452e9, SPAN), bin_of(2.456e9, SPAN))
+FUND_LOW = bin_of(12e6, SPAN)
+FUND_HIGH = bin_of(16e6, SPAN)
+IM3_LOW = bin_of(8e6, SPAN)
+IM3_HIGH = bin_of(20e6, SPAN)
+IM2 = bin_of(4e6, SPAN)
+SOURCE_OHMS = 100.0
+
+
+class Level:
+    def __init__(self, record):
+        source = record["v(rfsp)"] - record["v(rfsn)"]
+        powers = [abs(phasor(source, k)) ** 2 / (8 * SOURCE_OHMS) for k in TONE_BINS]
+        self.input_dbm = dbm(sum(powers) / 2)
+        self.baseband = record["v(ifp)"] - record["v(ifn)"]
+
+    def db(self, k):
+        return db20(abs(phasor(self.baseband, k)))
+
+    # Every product is on a multiple of 4 MHz, so the odd bins beside it are empty
+    def floor_db(self, k):
+        return db20(rms_amplitude(self.baseband, (k - 1, k + 1)))
+
+
+def iip3_sideband(upper, lower, im3_bin, fund_bin):
+    name = f"IM3 at {im3_bin * 1e-6 / SPAN:g} MHz"
+    fund = upper.db(fund_bin)
+    im3, kind = product_or_bound(upper.db(im3_bin), upper.floor_db(im3_bin))
+
+    # Extrapolate only along a 3:1 slope
+    if kind == "measured":
+        step = upper.input_dbm - lower.input_dbm
+        rise = upper.db(im3_bin) - lower.db(im3_bin)
+        if abs(rise - 3 * step) > SLOPE_TOLERANCE_DB:
+            raise NotEstablished(f"{name} rises {rise:.2f} dB for a {step:.2f} dB input step, "
+                                 f"not {3 * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB")
+
+    return Figure(upper.input_dbm + (fund - im3) / 2, kind, name)
+
+
+def iip3_dbm(upper, lower):
+    sidebands = [iip3_sideband(upper, lower, IM3_LOW, FUND_LOW),
+                 iip3_sideband(upper, lower, IM3_HIGH, FUND_HIGH)]
+    worst = min(sidebands, key=lambda figure: figure.value)
+    detail = ", ".join(f"{figure.detail} {figure.value:.2f} dBm {figure.kind}" for figure in sidebands)
+    return Figure(worst.value, worst.kind, detail)
+
+
+def iip2_dbm(upper, lower):
+    fund = min(upper.db(FUND_LOW), upper.db(FUND_HIGH))
+    im2, kind = product_or_bound(upper.db(IM2), upper.floor_db(IM2))
+
+    # Check the 2:1 slope and the margin at the lower level
+    # A fifth-order product (3f1-2f2) also lands on 4 MHz and, in antiphase, can hide IM2 at one level.
+    if kind == "measured":
+        step = upper.input_dbm - lower.input_dbm
+        rise = upper.db(IM2) - lower.db(IM2)
+        if abs(rise - 2 * step) > SLOPE_TOLERANCE_DB:
+            raise NotEstablished(f"IM2 at 4 MHz rises {rise:.2f} dB for a {step:.2f} dB input step, "
+                                 f"not {2 * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB")
+        margin = lower.db(IM2) - lower.floor_db(IM2)
+        if margin < BOUND_MARGIN_DB:
+            raise NotEstablished(f"IM2 at 4 MHz stands only {margin:.2f} dB over its floor "
+                                 f"at the lower level")
+
+    return Figure(upper.input_dbm + fund - im2, kind, "IM2 at 4 MHz")

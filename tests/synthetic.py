@@ -1,0 +1,129 @@
+"""Synthetic bench records."""
+
+import numpy as np
+
+from nuklo import conversion, leakage, twotone
+
+LO_FREQUENCY = 1.22e9
+
+# Floor tones differ beside each product but keep an rms of one, so a floor taken as a peak reads wrong
+UNEQUAL = {1: 0.5 ** 0.5, 3: 1.5 ** 0.5, 5: 0.5 ** 0.5, 9: 0.5 ** 0.5, 11: 1.5 ** 0.5,
+           99: 0.5 ** 0.5, 101: 1.5 ** 0.5}
+
+
+def write_record(path, time, columns, digits=12):
+    names = ["time", *columns]
+    table = np.column_stack([time, *columns.values()])
+    header = " " + "".join(f"{name:<{digits + 8}}" for name in names)
+    np.savetxt(path, table, fmt=f" %.{digits}e", header=header, comments="")
+    return path
+
+
+def time_axis(span, samples, start=100e-9, rows=None):
+    return start + span / samples * np.arange(samples + 1 if rows is None else rows)
+
+
+def tone(time, frequency, amplitude, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * frequency * time + phase)
+
+
+def bin_noise(time, amplitude, seed):
+    # White noise whose rms amplitude in one bin is the given value
+    return np.random.default_rng(seed).normal(0.0, amplitude * np.sqrt(len(time) - 1) / 2, len(time))
+
+
+def conversion_record(path, gain_db=10.0, idd_ma=4.5, rf_volts=8e-3, samples=12500):
+    time = time_axis(conversion.SPAN, samples)
+    rf = tone(time, 2.452e9, rf_volts, 0.3)
+    baseband = tone(time, 12e6, rf_volts * 10 ** (gain_db / 20), 1.1)
+    lo2 = tone(time, 2 * LO_FREQUENCY, 2e-3, 0.7)
+    columns = {
+        "v(rfp)": 0.45 + rf / 2 + lo2,
+        "v(rfn)": 0.45 - rf / 2 + lo2,
+        "v(ifp)": 0.55 + baseband / 2 + tone(time, 2.452e9, 1e-3),
+        "v(ifn)": 0.55 - baseband / 2 + lo2,
+        "i(vdd)": -idd_ma * 1e-3 + tone(time, 2 * LO_FREQUENCY, 0.3e-3),
+    }
+    return write_record(path, time, columns)
+
+
+def leakage_record(path, lo_dbm=3.0, lo2_dbm=-60.0, common=0.5, floor_volts=0.3e-6,
+                   floor_tones=False, offset_volts=-2.5e-3, seed=1, samples=4000):
+    time = time_axis(leakage.SPAN, samples)
+    lo = np.sqrt(8 * 50 * 1e-3 * 10 ** (lo_dbm / 10))
+    open_circuit = tone(time, LO_FREQUENCY, lo) + tone(time, 3 * LO_FREQUENCY, 0.1 * lo)
+
+    # Split 2LO power between common and differential parts of the two halves
+    power = 0.0 if lo2_dbm is None else 1e-3 * 10 ** (lo2_dbm / 10)
+    common_volts = np.sqrt(common * power * 2 * 50 / 2)
+    differential_volts = np.sqrt((1 - common) * power * 2 * 50 / 2)
+    cm = tone(time, 2 * LO_FREQUENCY, common_volts, 0.4)
+    dm = tone(time, 2 * LO_FREQUENCY, differential_volts, 1.9)
+
+    # Add the floor as noise or as exact tones beside 2LO
+    floors = []
+    for half in range(2):
+        if floor_tones:
+            floors.append(sum(tone(time, k / leakage.SPAN, floor_volts * UNEQUAL[k], k + half)
+                              for k in (99, 101)))
+        else:
+            floors.append(bin_noise(time, floor_volts, seed + half))
+
+    # Give the source nodes their own content, so only the voltage across 50 ohm counts
+    source = 0.1 + tone(time, 2 * LO_FREQUENCY, 1e-3, 2.5)
+    feedthrough = tone(time, LO_FREQUENCY, 5e-3, 0.2)
+    ripple = tone(time, 2 * LO_FREQUENCY, 4e-3)
+    columns = {
+        "v(rfp)": source + cm + dm + feedthrough + floors[0],
+        "v(rfn)": source + cm - dm - feedthrough + floors[1],
+        "v(rfsp)": source,
+        "v(rfsn)": source,
+        "v(losp)": 0.9 + open_circuit / 2,
+        "v(losn)": 0.9 - open_circuit / 2,
+        "v(ifp)": 0.55 + offset_volts / 2 + ripple,
+        "v(ifn)": 0.55 - offset_volts / 2 + ripple,
+    }
+    return write_record(path, time, columns)
+
+
+def dbv(level):
+    return 10 ** (level / 20)
+
+
+def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7), im3_order=3,
+                   iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000):
+    time = time_axis(twotone.SPAN, samples)
+    megahertz = 1e6
+    source = np.sqrt(8 * 100 * 1e-3 * 10 ** (input_dbm / 10))
+
+    # Place each product from its intercept, with the gain of the fundamental beside it
+    level = input_dbm
+    baseband = tone(time, 12 * megahertz, dbv(level + gains[0]), 0.5)
+    baseband += tone(time, 16 * megahertz, dbv(level + gains[1]), 2.1)
+    for frequency, intercept, gain, phase in ((8, iip3[0], gains[0], 1.3), (20, iip3[1], gains[1], 2.9)):
+        if intercept is not None:
+            amplitude = dbv(im3_order * level - (im3_order - 1) * intercept + gain)
+            baseband += tone(time, frequency * megahertz, amplitude, phase)
+    if iip2 is not None:
+        baseband += tone(time, 4 * megahertz, dbv(2 * level - iip2 + min(gains)), 0.8)
+    if iip5 is not None:
+        baseband += tone(time, 4 * megahertz, dbv(5 * level - 4 * iip5 + min(gains)), 0.8 + np.pi)
+
+    # Add the floor as noise or as exact tones on the odd bins
+    if floor_tones:
+        for k in (1, 3, 5, 9, 11):
+            baseband += tone(time, k / twotone.SPAN, floor_volts * UNEQUAL[k], 0.37 * k)
+    else:
+        baseband += bin_noise(time, floor_volts, seed)
+
+    # Add feedthrough on even bins away from the products
+    baseband += tone(time, 2 * LO_FREQUENCY, 1e-3) + tone(time, 2.452e9, 0.2e-3)
+
+    rf = tone(time, 2.452e9, source, 0.2) + tone(time, 2.456e9, source, 1.7)
+    columns = {
+        "v(rfsp)": rf / 2,
+        "v(rfsn)": -rf / 2,
+        "v(ifp)": 0.55 + 0.5e-3 + baseband / 2,
+        "v(ifn)": 0.55 - 0.5e-3 - baseband / 2,
+    }
+    return write_record(path, time, columns)
