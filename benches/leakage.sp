@@ -25,15 +25,14 @@ cifn ifn 0 1p
 
 xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
 
-* Record 50 LO periods in 4096 steps after 40 ns of settling, so 2LO is bin 100.
+* Record 50 LO periods in 4096 steps after 100 ns of settling, so 2LO is bin
+* 100. The step is written out in full because the span must hold exactly
+* 4096 of them.
 .options reltol=1e-4
 .control
 set num_threads=1
-let tstep = 50 / 1.22e9 / 4096
-let tstart = 40e-9
-let tstop = tstart + 50 / 1.22e9
 save v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
-tran $&tstep $&tstop $&tstart 5p
+tran 10.00576332p 140.98360656n 100n 5p
 linearize v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
 set wr_singlescale
 set wr_vecnames

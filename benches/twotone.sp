@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 
 * RF tones, 100 ohm differential, prf_dbm available per tone
-.param prf_dbm = -30
+.param prf_dbm = -35
 .param vrf = {sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
 vrf1p rfsp rf2p dc 0 sin(0 {vrf / 2} 2.452e9)
 vrf2p rf2p 0 dc 0 sin(0 {vrf / 2} 2.456e9)
@@ -29,9 +29,11 @@ cifn ifn 0 1p
 
 xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
 
-* Record 500 ns at each level after 50 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. Tight
-* tolerances keep the floor of the 4 MHz bin under the IM2 of a +45 dBm IIP2.
+* Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
+* every odd bin empty, and the products' floors are read there. The LO start
+* shifts the switch gates through their coupling, and 50 ns of settling left
+* a skirt around the tones 20 dB above the floor. Tight tolerances keep the
+* floor of the 4 MHz bin under the IM2 of a +45 dBm IIP2.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
@@ -41,15 +43,15 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level
-tran 10p 550n 50n 5p
+tran 10p 650n 150n 5p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_hi.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * lower level, 10 dB down
-alterparam prf_dbm = -40
+alterparam prf_dbm = -45
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 550n 50n 5p
+tran 10p 650n 150n 5p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lo.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc

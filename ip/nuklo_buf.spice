@@ -7,8 +7,8 @@ XMFP VDD OUTP IFP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 as=4.64 ad=4.64 
 XMFN VDD OUTN IFN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 as=4.64 ad=4.64 ps=41.28 pd=41.28
 
 * sinks, six units of the bias mirror for 0.3 mA each
-XMSP IFP NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 as=3.48 ad=3.48 ps=30.96 pd=30.96
-XMSN IFN NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 as=3.48 ad=3.48 ps=30.96 pd=30.96
+XMSP IFP NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 as=5.22 ad=5.22 ps=46.44 pd=46.44
+XMSN IFN NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=12 as=5.22 ad=5.22 ps=46.44 pd=46.44
 
 * wire loads
 CWOP OUTP VSS 5f

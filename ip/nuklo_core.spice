@@ -1,3 +1,37 @@
-* nuklo_core placeholder
+* NUKLO stacked-LO switching core
+
 .subckt nuklo_core SP SN OUTP OUTN TOPP TOPN BOTP BOTN VBB VBT VSS
+
+* LO coupling, 0.4 pF against about 40 fF of gates per input
+xcbp BOTP GBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbn BOTN GBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xctp TOPP GTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xctn TOPN GTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* gate bias
+xrbp GBP VBB VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xrbn GBN VBB VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xrtp GTP VBT VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xrtn GTN VBT VSS sky130_fd_pr__res_high_po w=0.69 l=20
+
+* bottom quad, SP and SN into the mid nodes
+xmb1 MIDP GBP SP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmb2 MIDN GBN SP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmb3 MIDP GBN SN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmb4 MIDN GBP SN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+
+* top quad, mid nodes into the outputs
+xmt1 OUTP GTP MIDP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmt2 OUTN GTN MIDP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmt3 OUTP GTN MIDN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+xmt4 OUTN GTP MIDN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
+
+* wire loads
+cwmidp MIDP VSS 5f
+cwmidn MIDN VSS 5f
+cwgbp GBP VSS 3f
+cwgbn GBN VSS 3f
+cwgtp GTP VSS 3f
+cwgtn GTN VSS 3f
+
 .ends nuklo_core
