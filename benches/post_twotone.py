@@ -15,19 +15,21 @@ from nuklo.spectrum import NotEstablished
 def main():
     folder = run_folder(sys.argv)
 
-    # Read both levels
+    # Read the three levels
     levels = []
-    for name in ("twotone_hi.txt", "twotone_lo.txt"):
+    for name in twotone.RECORDS:
         print(f"reading {folder / name}")
         levels.append(twotone.Level(read_record(folder / name, twotone.SPAN, twotone.COLUMNS)))
-    upper, lower = levels
-    print(f"tones {upper.input_dbm:.2f} and {lower.input_dbm:.2f} dBm available per tone")
+    print("tones at " + ", ".join(f"{level.input_dbm:.2f}" for level in levels)
+          + " dBm available per tone")
 
     # Print each figure that is established
     failures = []
-    for name, measure in (("iip3_dbm", twotone.iip3_dbm), ("iip2_dbm", twotone.iip2_dbm)):
+    measures = (("iip3_dbm", lambda: twotone.iip3_dbm(levels[0], levels[1])),
+                ("iip2_dbm", lambda: twotone.iip2_dbm_stepped(levels)))
+    for name, measure in measures:
         try:
-            figure = measure(upper, lower)
+            figure = measure()
         except NotEstablished as reason:
             failures.append(f"{name} not established: {reason}")
             continue

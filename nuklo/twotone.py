@@ -4,6 +4,7 @@ from nuklo.spectrum import (BOUND_MARGIN_DB, SLOPE_TOLERANCE_DB, Figure, NotEsta
                             bin_of, db20, dbm, phasor, product_or_bound, rms_amplitude)
 
 SPAN = 500e-9
+RECORDS = ("twotone_upper.txt", "twotone_middle.txt", "twotone_lower.txt")
 COLUMNS = ("v(rfsp)", "v(rfsn)", "v(ifp)", "v(ifn)")
 TONE_BINS = (bin_of(2.452e9, SPAN), bin_of(2.456e9, SPAN))
 FUND_LOW = bin_of(12e6, SPAN)
@@ -71,3 +72,18 @@ def iip2_dbm(upper, lower):
                                  f"at the lower level")
 
     return Figure(upper.input_dbm + fund - im2, kind, "IM2 at 4 MHz")
+
+
+def iip2_dbm_stepped(levels):
+    # Step down one level at a time until IM2 holds its 2:1 slope, because the
+    # fifth-order product on 4 MHz falls 3 dB faster than IM2 for every dB
+    reasons = []
+    for upper, lower in zip(levels, levels[1:]):
+        try:
+            figure = iip2_dbm(upper, lower)
+        except NotEstablished as reason:
+            reasons.append(f"at {upper.input_dbm:.1f} dBm: {reason}")
+            continue
+        figure.detail += f" from {upper.input_dbm:.1f} and {lower.input_dbm:.1f} dBm"
+        return figure
+    raise NotEstablished("; ".join(reasons))

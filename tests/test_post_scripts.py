@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from nuklo import twotone
+
 from synthetic import conversion_record, leakage_record, twotone_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,8 +58,8 @@ def test_leakage_from_argument(tmp_path):
 
 
 def test_twotone_prints_both_and_their_kind(tmp_path):
-    twotone_record(tmp_path / "twotone_hi.txt", -25.0, iip2=None, seed=1)
-    twotone_record(tmp_path / "twotone_lo.txt", -35.0, iip2=None, seed=2)
+    for seed, (name, level) in enumerate(zip(twotone.RECORDS, (-25.0, -35.0, -45.0)), start=1):
+        twotone_record(tmp_path / name, level, iip2=None, seed=seed)
     result = run("post_twotone.py", folder=tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
@@ -69,8 +71,8 @@ def test_twotone_prints_both_and_their_kind(tmp_path):
 
 
 def test_twotone_not_established_exits_nonzero(tmp_path):
-    twotone_record(tmp_path / "twotone_hi.txt", -25.0, im3_order=2, seed=1)
-    twotone_record(tmp_path / "twotone_lo.txt", -35.0, im3_order=2, seed=2)
+    for seed, (name, level) in enumerate(zip(twotone.RECORDS, (-25.0, -35.0, -45.0)), start=1):
+        twotone_record(tmp_path / name, level, im3_order=2, seed=seed)
     result = run("post_twotone.py", folder=tmp_path)
     assert result.returncode != 0
     assert "iip3_dbm not established" in result.stderr

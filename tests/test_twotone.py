@@ -15,11 +15,20 @@ IIP3_LIMIT = -10.0
 IIP2_LIMIT = 35.0
 
 
-def levels(tmp_path, lower_options=None, **options):
-    upper = twotone_record(tmp_path / "twotone_hi.txt", UPPER_DBM, seed=1, **options)
+def levels(tmp_path, lower_options=None, count=2, **options):
+    paths = [twotone_record(tmp_path / twotone.RECORDS[0], UPPER_DBM, seed=1, **options)]
     options.update(lower_options or {})
-    lower = twotone_record(tmp_path / "twotone_lo.txt", LOWER_DBM, seed=2, **options)
-    return [twotone.Level(read_record(path, twotone.SPAN, twotone.COLUMNS)) for path in (upper, lower)]
+    for step in range(1, count):
+        paths.append(twotone_record(tmp_path / twotone.RECORDS[step], UPPER_DBM - 10.0 * step,
+                                    seed=1 + step, **options))
+    return [twotone.Level(read_record(path, twotone.SPAN, twotone.COLUMNS)) for path in paths]
+
+
+def fifth_order_hiding_im2(iip2):
+    # IIP5 that cuts IM2 by 10 dB at the upper level when in antiphase
+    im2_db = 2 * UPPER_DBM - iip2 + 9.7
+    fifth_db = im2_db + 20 * math.log10(1 - 10 ** (-10 / 20))
+    return (5 * UPPER_DBM + 9.7 - fifth_db) / 4
 
 
 def test_input_power_known_answer(tmp_path):
@@ -76,10 +85,7 @@ def test_im2_under_floor_margin_prints_bound(tmp_path):
 def test_fifth_order_in_antiphase_is_not_established(tmp_path):
     # A 30 dBm IIP2 whose IM2 is cut by 10 dB at the upper level would read 40 dBm
     iip2 = 30.0
-    im2_db = 2 * UPPER_DBM - iip2 + 9.7
-    fifth_db = im2_db + 20 * math.log10(1 - 10 ** (-10 / 20))
-    iip5 = (5 * UPPER_DBM + 9.7 - fifth_db) / 4
-    upper, lower = levels(tmp_path, iip2=iip2, iip5=iip5)
+    upper, lower = levels(tmp_path, iip2=iip2, iip5=fifth_order_hiding_im2(iip2))
 
     fund = min(upper.db(twotone.FUND_LOW), upper.db(twotone.FUND_HIGH))
     single_level = upper.input_dbm + fund - upper.db(twotone.IM2)
@@ -102,3 +108,28 @@ def test_im3_wrong_slope_is_not_extrapolated(tmp_path):
     upper, lower = levels(tmp_path, im3_order=2)
     with pytest.raises(NotEstablished, match="IM3 at 8 MHz rises 20.0"):
         twotone.iip3_dbm(upper, lower)
+
+
+def test_stepped_iip2_reads_true_value_one_level_down(tmp_path):
+    # The upper pair is spoilt by the fifth order, the next pair reads the true 30 dBm
+    iip2 = 30.0
+    records = levels(tmp_path, count=3, iip2=iip2, iip5=fifth_order_hiding_im2(iip2))
+    figure = twotone.iip2_dbm_stepped(records)
+    assert figure.kind == "measured"
+    assert figure.value == pytest.approx(iip2, abs=0.3)
+    assert figure.value < IIP2_LIMIT
+    assert f"from {UPPER_DBM - 10:.1f} and {UPPER_DBM - 20:.1f} dBm" in figure.detail
+
+
+def test_stepped_iip2_keeps_upper_pair_when_clean(tmp_path):
+    records = levels(tmp_path, count=3, iip2=55.0)
+    figure = twotone.iip2_dbm_stepped(records)
+    assert figure.value == pytest.approx(55.0, abs=0.3)
+    assert f"from {UPPER_DBM:.1f} and {UPPER_DBM - 10:.1f} dBm" in figure.detail
+
+
+def test_stepped_iip2_fails_when_no_pair_holds(tmp_path):
+    # A pure fifth-order product on 4 MHz rises 5:1 at every level
+    records = levels(tmp_path, count=3, iip2=None, iip5=-20.0)
+    with pytest.raises(NotEstablished, match="rises"):
+        twotone.iip2_dbm_stepped(records)

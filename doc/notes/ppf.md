@@ -84,3 +84,5 @@ The pole pair of 0.9 and 1.7 GHz keeps the LO between the poles at every corner,
 | ss, 1.71 V, -20 C, res and cap low | 0.07 | 1.12 | 0.407 |
 
 The filter in ip/ keeps the 0.9 and 1.7 GHz pair.
+
+The plan's pair stays. The whole-circuit leakage bench gives 72.8 dB of 2LO isolation at tt and more at the other corners with this pair (schematic, nominal), so the 2.85 degrees at tt cost no row, and the plan's pair keeps the LO between the poles at every RC extreme.
