@@ -63,8 +63,9 @@ the test or run that covers it. No limit of the specification was eased.
        vntol, and a 4 MHz product in bin 1 picks up settling drift.
      - medium
      - IIP2 is taken at the upper level with tight tolerances. The two-tone
-       record is 500 ns, so IM2 sits in bin 2 with empty odd bins beside it
-       for the floor, and drift raises the floor rather than the product.
+       record is 500 ns after 300 ns of settling, so IM2 sits in bin 2 with
+       empty odd bins beside it for the floor, and drift raises the floor
+       rather than the product.
      - ``twotone`` bench at tt without mismatch (floor and bound in its notes)
        and the ``iip2`` row over 10 seeds.
    * - R7
@@ -82,3 +83,44 @@ the test or run that covers it. No limit of the specification was eased.
      - Later work. The divider and its input wiring will be fully
        differential, mirrored about the RF axis, guarded, drawn and extracted.
      - Not built yet. Listed as ``divider`` on the pending list.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two more cases.
+Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The fifth-order product 3f1-2f2 also converts to 4 MHz and needs no
+       mismatch. In antiphase with IM2 it can make a seed that misses the IIP2
+       limit by 2 dB read as passing.
+     - high
+     - IIP2 is accepted only where the 4 MHz product rises 20 dB, within
+       0.5 dB, for the 10 dB step and stands 20 dB over its floor at the lower
+       level. Otherwise the bench steps down to the next pair of levels, and
+       where no pair holds the figure is not established and the run fails.
+       The case held: at ff_hot without mismatch a 4 MHz product at -35 dBm
+       rose 35 dB for 10 dB.
+     - Measurement tests (a fifth-order product in antiphase is refused at
+       the upper pair and the next pair reads the true IIP2), and the
+       ``twotone`` bench, which now records three levels.
+   * - S2
+     - The trim search acts on the sign of IM2, a 4 MHz tone that is known only
+       after correlation with the f2-f1 beat. A search that decides one bit
+       per 10 MHz clock reads a stale or instantaneous sign and still asserts
+       done.
+     - high
+     - Not built yet. The search will take the IM2 polarity against the f2-f1
+       beat through a measurement request and a valid flag, and its bench will
+       hold valid low for several clocks after each code change and drive the
+       wrong sign until then.
+     - Listed as ``trim`` on the pending list with this rule.
