@@ -7,26 +7,28 @@ CORNER ?= tt
 
 .PHONY: setup conversion bench test signoff check clean
 
-# Install the Python packages that the measurement code and tests import
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	bash .ci/setup
 
 # Run the conversion bench at one corner and print its figures
-conversion: setup
+conversion:
 	signoff sim signoff/nuklo.toml conversion --corner $(CORNER)
 
 # Run any bench at one corner: make bench BENCH=leakage CORNER=ss_hot
-bench: setup
+bench:
 	signoff sim signoff/nuklo.toml $(BENCH) --corner $(CORNER)
 
-test: setup
+test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+# Run every configuration whole, then print the open items
+signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 check: test signoff
 

@@ -30,6 +30,14 @@ class Level:
         return db20(rms_amplitude(self.baseband, (k - 1, k + 1)))
 
 
+def check_slope(upper, lower, k, order, name):
+    step = upper.input_dbm - lower.input_dbm
+    rise = upper.db(k) - lower.db(k)
+    if abs(rise - order * step) > SLOPE_TOLERANCE_DB:
+        raise NotEstablished(f"{name} rises {rise:.2f} dB for a {step:.2f} dB input step, "
+                             f"not {order * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB")
+
+
 def iip3_sideband(upper, lower, im3_bin, fund_bin):
     name = f"IM3 at {im3_bin * 1e-6 / SPAN:g} MHz"
     fund = upper.db(fund_bin)
@@ -37,11 +45,7 @@ def iip3_sideband(upper, lower, im3_bin, fund_bin):
 
     # Extrapolate only along a 3:1 slope
     if kind == "measured":
-        step = upper.input_dbm - lower.input_dbm
-        rise = upper.db(im3_bin) - lower.db(im3_bin)
-        if abs(rise - 3 * step) > SLOPE_TOLERANCE_DB:
-            raise NotEstablished(f"{name} rises {rise:.2f} dB for a {step:.2f} dB input step, "
-                                 f"not {3 * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB")
+        check_slope(upper, lower, im3_bin, 3, name)
 
     return Figure(upper.input_dbm + (fund - im3) / 2, kind, name)
 
@@ -61,11 +65,7 @@ def iip2_dbm(upper, lower):
     # Check the 2:1 slope and the margin at the lower level
     # A fifth-order product (3f1-2f2) also lands on 4 MHz and, in antiphase, can hide IM2 at one level.
     if kind == "measured":
-        step = upper.input_dbm - lower.input_dbm
-        rise = upper.db(IM2) - lower.db(IM2)
-        if abs(rise - 2 * step) > SLOPE_TOLERANCE_DB:
-            raise NotEstablished(f"IM2 at 4 MHz rises {rise:.2f} dB for a {step:.2f} dB input step, "
-                                 f"not {2 * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB")
+        check_slope(upper, lower, IM2, 2, "IM2 at 4 MHz")
         margin = lower.db(IM2) - lower.floor_db(IM2)
         if margin < BOUND_MARGIN_DB:
             raise NotEstablished(f"IM2 at 4 MHz stands only {margin:.2f} dB over its floor "

@@ -69,14 +69,15 @@ on the pending list in `signoff/pending`.
 
 Run the conversion bench at the typical corner and print the gain:
 
-    make conversion
+    bash .ci/setup && make conversion
 
-Run the tests and the whole sign-off:
+Run the tests and the whole sign-off, as CI does:
 
-    make check
+    bash .ci/setup && make check
 
-Both commands install the Python packages that the project imports. `make
-bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner.
+`.ci/setup` installs make where it is missing and the Python packages that the
+project imports, and checks that ngspice, `signoff` and the PDK are there.
+`make bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner.
 
 ## Layout of the repository
 
