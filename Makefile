@@ -1,28 +1,45 @@
 # NUKLO build and checks
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup conversion bench test signoff check clean
+.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings
 
 setup:
 	bash .ci/setup
 
 # Run the conversion bench at one corner and print its figures
-conversion:
+conversion: layout
 	signoff sim signoff/nuklo.toml conversion --corner $(CORNER)
 
 # Run any bench at one corner: make bench BENCH=leakage CORNER=ss_hot
-bench:
+bench: layout
 	signoff sim signoff/nuklo.toml $(BENCH) --corner $(CORNER)
+
+# Design studies outside CI, recorded in doc/notes
+iip2-terms:
+	$(PYTHON) benches/iip2_terms.py $(RUN)
+
+crossings: layout
+	$(PYTHON) benches/crossings.py
 
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Draw the mixer block into build/layout (Magic's device generators and KLayout)
+gds:
+	$(LAYOUT_PYTHON) layout/nuklo_mixer.py
+
+# Extract the drawn block and merge its parallel fingers for the benches
+layout: gds
+	signoff extract layout/nuklo_mixer.base.toml nuklo_mixer
+	$(PYTHON) layout/merge_fingers.py build/extracted/nuklo_mixer.spice build/extracted/nuklo_mixer_merged.spice
+
 # Run every configuration whole, then print the open items
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -3,7 +3,7 @@ NUKLO IF follower bench
 * supply and sink reference, one mirror unit at 50 uA
 vdd vdd 0 {vdd}
 iref vdd nsink 50u
-XMREF nsink nsink 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
+XMREF nsink nsink 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 as=2.61 ad=1.74 ps=19.74 pd=13.16
 
 * core outputs at their DC level with a 12 MHz differential tone
 .param vout = {vdd - 0.55}

@@ -25,20 +25,20 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
 * Device probes need the schematic's names: run with --schematic.
 .control
 set num_threads=1
-save v(xdut.xmain.gbp) v(xdut.xmain.gbn) v(xdut.xmain.gtp) v(xdut.xmain.gtn)
-+ v(xdut.xcomp.gbp) v(xdut.xcomp.gbn) v(xdut.xcomp.gtp) v(xdut.xcomp.gtn)
-+ @m.xdut.xmain.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmain.xmt2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xmain.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmain.xmt4.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcomp.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcomp.xmt2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcomp.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcomp.xmt4.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xmix.xmain.gbp) v(xdut.xmix.xmain.gbn) v(xdut.xmix.xmain.gtp) v(xdut.xmix.xmain.gtn)
++ v(xdut.xmix.xcomp.gbp) v(xdut.xmix.xcomp.gbn) v(xdut.xmix.xcomp.gtp) v(xdut.xmix.xcomp.gtn)
++ @m.xdut.xmix.xmain.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xmain.xmt2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmix.xmain.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xmain.xmt4.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmix.xcomp.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xcomp.xmt2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xmix.xcomp.xmt3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xcomp.xmt4.msky130_fd_pr__nfet_01v8[id]
 tran 5p 60n 0 5p
 
 * peak differential LO at each switch pair over the last ten LO periods
 let first = 60n - 10 / 1.22e9
-let main_bot = v(xdut.xmain.gbp) - v(xdut.xmain.gbn)
-let main_top = v(xdut.xmain.gtp) - v(xdut.xmain.gtn)
-let comp_bot = v(xdut.xcomp.gbp) - v(xdut.xcomp.gbn)
-let comp_top = v(xdut.xcomp.gtp) - v(xdut.xcomp.gtn)
+let main_bot = v(xdut.xmix.xmain.gbp) - v(xdut.xmix.xmain.gbn)
+let main_top = v(xdut.xmix.xmain.gtp) - v(xdut.xmix.xmain.gtn)
+let comp_bot = v(xdut.xmix.xcomp.gbp) - v(xdut.xmix.xcomp.gbn)
+let comp_top = v(xdut.xmix.xcomp.gtp) - v(xdut.xmix.xcomp.gtn)
 meas tran main_bot_max max main_bot from=$&first to=60n
 meas tran main_bot_min min main_bot from=$&first to=60n
 meas tran main_top_max max main_top from=$&first to=60n
@@ -49,8 +49,8 @@ meas tran comp_top_max max comp_top from=$&first to=60n
 meas tran comp_top_min min comp_top from=$&first to=60n
 
 * each core's current through its top quad
-let main_i = @m.xdut.xmain.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmain.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmain.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmain.xmt4.msky130_fd_pr__nfet_01v8[id]
-let comp_i = @m.xdut.xcomp.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcomp.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcomp.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcomp.xmt4.msky130_fd_pr__nfet_01v8[id]
+let main_i = @m.xdut.xmix.xmain.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xmain.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xmain.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xmain.xmt4.msky130_fd_pr__nfet_01v8[id]
+let comp_i = @m.xdut.xmix.xcomp.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xcomp.xmt2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xcomp.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xcomp.xmt4.msky130_fd_pr__nfet_01v8[id]
 meas tran main_core_a avg main_i from=$&first to=60n
 meas tran comp_core_a avg comp_i from=$&first to=60n
 

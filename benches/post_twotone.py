@@ -36,8 +36,13 @@ def main():
         print(f"{name} {figure.kind} ({figure.detail})")
         print(f"{name} = {figure.value:.6g}")
 
+    # A figure that is not established is left out, so every row that judges it
+    # reads it as not measured. IIP3 at a corner stays valid without IIP2.
     if failures:
-        sys.exit("post_twotone: " + "; ".join(failures))
+        message = "post_twotone: " + "; ".join(failures)
+        if len(failures) == len(measures):
+            sys.exit(message)
+        print(message, file=sys.stderr)
 
 
 if __name__ == "__main__":

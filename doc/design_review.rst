@@ -63,7 +63,7 @@ the test or run that covers it. No limit of the specification was eased.
        vntol, and a 4 MHz product in bin 1 picks up settling drift.
      - medium
      - IIP2 is taken at the upper level with tight tolerances. The two-tone
-       record is 500 ns after 300 ns of settling, so IM2 sits in bin 2 with
+       record is 500 ns after settling (150 ns since F5), so IM2 sits in bin 2 with
        empty odd bins beside it for the floor, and drift raises the floor
        rather than the product.
      - ``twotone`` bench at tt without mismatch (floor and bound in its notes)
@@ -124,3 +124,84 @@ Each was checked with the shortest run that shows it.
        hold valid low for several clocks after each code change and drive the
        wrong sign until then.
      - Listed as ``trim`` on the pending list with this rule.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist and as waveforms: the sign-off run of a
+clean clone, a probe of the inner nodes at tt, a deck that drove both cores
+from four exact quadrature phases, and the leakage bench with both cores wired
+alike. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The 2LO residue at SP and SN follows the polyphase's quadrature error
+       (2.85 degrees at tt gave 2.1 mV of ripple and 72.8 dB; exact
+       quadrature gave 1 uV).
+     - high
+     - Poles moved to 0.97 and 1.49 GHz (C1 293 fF, C2 142 fF), which brings
+       the worst quadrature error over the corners and crossings from 2.85 to
+       1.34 degrees. The drawn core gives the four LO phases equal wire loads
+       and crossings.
+     - ``ppf`` bench at every corner and crossing (polyphase notes,
+       crossings), ``lo2_rf_isolation`` on the extracted core at every corner
+       and seed.
+   * - F2
+     - IIP2 misses at tt: +32.8 dBm at seed 1, two seeds not established.
+     - high
+     - The dominant term was found with one known offset at a time and with
+       blocks frozen at a seed: common-mode IM2 from a tail at the edge of
+       triode, turned differential by the loads, switches and followers, and
+       above all the threshold offsets of the bottom switches against the RF
+       voltage at SP and SN. The tail was widened, the followers moved into
+       isolated p-wells. Two more attempts are recorded with their ten
+       seeds. The row is still missed (+31.3 dBm at seed 4) and stays
+       pending with that figure and the analysis.
+     - ``iip2`` row over ten seeds, extracted (IIP2 notes).
+   * - F3
+     - IIP3 had 0.6 dB and gain 1.55 dB of margin at ff_hot on the schematic,
+       before extraction.
+     - medium
+     - The drawn core was reworked for the least capacitance on the LO, SP,
+       SN and mid nodes, the LO coupling doubled to 0.8 pF and the
+       degeneration cut to 96 ohm. On the extracted core ff_hot reads 6.67 dB
+       of gain and -9.07 dBm of IIP3, margins of 0.67 and 0.93 dB. The
+       extraction itself costs 2.0 to 2.7 dB of gain and gives back up to
+       0.7 dB of IIP3.
+     - ``conversion`` and ``twotone`` at every corner on the extracted core
+       (schematic-against-extracted notes).
+   * - F4
+     - The switch current follows the bleed error, 0.33 mA at ff_hot against
+       0.40 mA planned.
+     - medium
+     - Partly fixed. The tail now holds 1.466 to 1.483 mA over the corners,
+       but the bleed still moves from 1.085 to 1.137 mA because its Vsd
+       exceeds its reference's at high supply, so the switch current moves
+       from 0.343 to 0.410 mA. A cascode has no headroom at ss_hot and a
+       longer channel doubles the capacitance at SP. Left open.
+     - ``core_op`` at every corner and crossing, ``iip3`` at ff_hot.
+   * - F5
+     - The gain settled with about 40 ns after the LO started, and the
+       two-tone deck spent 300 ns of every level settling.
+     - low
+     - VBB and VBT replicas at four times the current (settled within 60 ns),
+       and the RF input coupling's gate bias cut to about 2.5 kohm, which was
+       the node that set the 4 MHz floor. The two-tone settling is 150 ns.
+     - ``twotone`` floor and bound at tt, bench run times.
+   * - F6
+     - The compensation core wired like the main core reads 50.04 dB at tt,
+       which passes the isolation row, so that slip is no planted fault.
+     - medium
+     - The circuit fault kept is the polyphase outputs connected in the wrong
+       order in the top cell, which drops the gain under 6 dB at every
+       corner. The layout fault wires the compensation core's LO as in the
+       main core in the drawing script, which LVS refuses.
+     - The faults check of the sign-off.

@@ -2,18 +2,14 @@
 
 .subckt nuklo VDD VSS RFP RFN LOP LON IFP IFN IREF
 
-* bias and transconductor
+* bias
 xbias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT nuklo_bias
-xgm VSS RFP RFN SP SN NTAIL VCM nuklo_gm
-xload VDD OUTP OUTN SP SN PBLEED nuklo_load
 
 * LO quadrature
 xppf LOP LON LOIP LOQP LOIN LOQN VSS nuklo_ppf
 
-* Main core: LOI on top, LOQ below. Compensation core: swapped, so the
-* 2LO ripple at SP and SN cancels while the 2LO commutation adds.
-xmain SP SN OUTP OUTN LOIP LOIN LOQP LOQN VBB VBT VSS nuklo_core
-xcomp SP SN OUTP OUTN LOQP LOQN LOIP LOIN VBB VBT VSS nuklo_core
+* transconductor, both cores and loads (drawn)
+xmix VDD VSS RFP RFN SP SN OUTP OUTN LOIP LOQP LOIN LOQN VBB VBT NTAIL VCM PBLEED nuklo_mixer
 
 * IF followers
 xbuf VDD VSS OUTP OUTN IFP IFN NSINK nuklo_buf

@@ -2,11 +2,13 @@
 
 .subckt nuklo_core SP SN OUTP OUTN TOPP TOPN BOTP BOTN VBB VBT VSS
 
-* LO coupling, 0.4 pF against about 40 fF of gates per input
-xcbp BOTP GBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcbn BOTN GBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xctp TOPP GTP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xctn TOPN GTN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* LO coupling, 0.8 pF against about 50 fF of gates and wiring per input
+* Twice the first cut's 0.4 pF: the drawn core adds about 17 fF of bottom plate
+* and wiring to each gate net, and the larger capacitor keeps the gate swing.
+xcbp BOTP GBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbn BOTN GBN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctp TOPP GTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xctn TOPN GTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bias
 xrbp GBP VBB VSS sky130_fd_pr__res_high_po w=0.69 l=20
@@ -25,13 +27,5 @@ xmt1 OUTP GTP MIDP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.07
 xmt2 OUTN GTN MIDP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
 xmt3 OUTP GTN MIDN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
 xmt4 OUTN GTP MIDN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
-
-* wire loads
-cwmidp MIDP VSS 5f
-cwmidn MIDN VSS 5f
-cwgbp GBP VSS 3f
-cwgbn GBN VSS 3f
-cwgtp GTP VSS 3f
-cwgtn GTN VSS 3f
 
 .ends nuklo_core

@@ -37,10 +37,4 @@ xrbn11 VDD BSN VDD sky130_fd_pr__res_high_po w=1.41 l=7.47
 xmbp SP PBLEED BSP VDD sky130_fd_pr__pfet_01v8 w=440 l=0.25 nf=88 ad=63.8 as=65.25 pd=465.52 ps=475.92
 xmbn SN PBLEED BSN VDD sky130_fd_pr__pfet_01v8 w=440 l=0.25 nf=88 ad=63.8 as=65.25 pd=465.52 ps=475.92
 
-* wire loads
-cwoutp OUTP VDD 10f
-cwoutn OUTN VDD 10f
-cwbsp BSP VDD 10f
-cwbsn BSN VDD 10f
-
 .ends nuklo_load

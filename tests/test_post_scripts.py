@@ -70,13 +70,24 @@ def test_twotone_prints_both_and_their_kind(tmp_path):
     assert "iip2_dbm floor bound" in result.stdout
 
 
-def test_twotone_not_established_exits_nonzero(tmp_path):
+def test_twotone_leaves_out_a_figure_not_established(tmp_path):
     for seed, (name, level) in enumerate(zip(twotone.RECORDS, (-25.0, -35.0, -45.0)), start=1):
         twotone_record(tmp_path / name, level, im3_order=2, seed=seed)
     result = run("post_twotone.py", folder=tmp_path)
-    assert result.returncode != 0
+    assert result.returncode == 0
     assert "iip3_dbm not established" in result.stderr
     assert "iip3_dbm" not in figures(result.stdout)
+    assert "iip2_dbm" in figures(result.stdout)
+
+
+def test_twotone_with_no_figure_exits_nonzero(tmp_path):
+    for seed, (name, level) in enumerate(zip(twotone.RECORDS, (-25.0, -35.0, -45.0)), start=1):
+        twotone_record(tmp_path / name, level, im3_order=2, iip5=-25.0, seed=seed)
+    result = run("post_twotone.py", folder=tmp_path)
+    assert result.returncode != 0
+    assert "iip3_dbm not established" in result.stderr
+    assert "iip2_dbm not established" in result.stderr
+    assert figures(result.stdout) == {}
 
 
 @pytest.mark.parametrize("script", ["post_conversion.py", "post_leakage.py", "post_twotone.py"])

@@ -1,0 +1,4 @@
+* a finger without its width
+.subckt pair A G S VSS
+X0 A G S VSS sky130_fd_pr__nfet_01v8 ad=0.4 pd=2.8 as=0.8 ps=5.6 l=0.15
+.ends pair

@@ -40,34 +40,50 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The core is
-not drawn yet, so no figure comes from an extracted layout, and the model does
-not exist yet. The figures come from `signoff sim signoff/nuklo.toml BENCH
---corner CORNER`, nominal runs unless samples are given.
+The transconductor, both cores and the loads are drawn (`layout/nuklo_mixer.py`)
+and every bench simulates their extracted netlist. The polyphase, the bias and
+the followers stay schematic with estimated wire loads. Each figure below names
+its view: "schematic" runs used `signoff sim signoff/nuklo.toml BENCH
+--schematic`, "extracted" runs the same command without it. Isolation and IIP2
+are the worst of ten seeds. The model does not exist yet.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | testbench |
-|---|---|---|---|---|---|---|
-| conversion gain (dB) | at least 6 | 8.98 | 9.50 | 7.82 | 7.55 | conversion |
-| supply current (mA) | at most 7 at tt | 4.00 | 3.97 | 3.98 | 4.04 | conversion |
-| 2LO isolation, worst of 10 seeds (dB) | at least 50 | 71.3 | 76.0 | 80.9 | 80.3 | leakage |
-| IIP3 (dBm per tone) | at least -10 | -8.32 | -7.79 | -7.13 | -9.40 | twotone |
-| IIP2, worst of 10 seeds (dBm per tone) | at least +35 at tt | 32.8, missed | | | | twotone |
-| IF DC offset, worst of 10 seeds (mV) | stretch, at most 3 | 10.8, missed | | | | leakage |
-| DSB noise figure (dB) | at most 18, from the model | not built | | | | |
+| figure | limit | corner | schematic | extracted | testbench |
+|---|---|---|---|---|---|
+| conversion gain (dB) | at least 6 | tt | 10.98 | 8.72 | conversion |
+| | | ss_cold | 11.86 | 9.86 | conversion |
+| | | ss_hot | 10.18 | 7.50 | conversion |
+| | | ff_hot | 9.37 | 6.67 | conversion |
+| supply current (mA) | at most 7 | tt | 4.18 | 4.17 | conversion |
+| 2LO isolation (dB) | at least 50 | tt | 78.7 | 86.2 | leakage |
+| | | ss_cold | 85.8 | 82.9 | leakage |
+| | | ss_hot | 80.7 | 80.6 | leakage |
+| | | ff_hot | 84.0 | 82.5 | leakage |
+| IIP3 (dBm per tone) | at least -10 | tt | -8.82 | -8.62 | twotone |
+| | | ss_cold | -8.18 | -8.13 | twotone |
+| | | ss_hot | -7.39 | -7.11 | twotone |
+| | | ff_hot | -9.74 | -9.07 | twotone |
+| IIP2 (dBm per tone) | at least +35 | tt | +30.2, missed | +33.0, missed | twotone |
+| IF DC offset (mV) | stretch, at most 3 | tt | 10.2, missed | 14.2, missed | leakage |
+| DSB noise figure (dB) | at most 18, from the model | | not built | | |
+| drawn block gain (dB) | at least 7.5 (own row) | tt, ss_cold, ff_hot | | 9.86, 10.93, 8.16 | mixer_block |
 
-Two of the ten IIP2 seeds give no established figure, because their 4 MHz
-product does not rise 2:1 within 0.5 dB at any pair of levels. The IIP2 row
-and every part not built yet stand in `signoff/pending`, which the sign-off
-prints.
+IIP2 misses after three recorded attempts. Two schematic seeds and three
+extracted seeds give no established figure, because their 4 MHz product does
+not rise 2:1 within 0.5 dB at any pair of levels. The analysis, which puts the
+dominant term in the threshold offsets of the bottom switches, is in
+`doc/notes/iip2.md`. The IIP2 row and every part not built yet stand in
+`signoff/pending`, which the sign-off prints.
 
 ## Using it
 
-You need `signoff` (the project's sign-off command), ngspice, Python 3 with
-pip, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+You need `signoff` (the project's sign-off command), ngspice, Magic, a Python
+with the klayout module in `$PYTHON_EXE`, Python 3 with pip, and the SKY130 PDK
+under `$PDK_ROOT`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list in `signoff/pending`.
 
-Run the conversion bench at the typical corner and print the gain:
+Draw and extract the block, then run the conversion bench at the typical
+corner and print the gain:
 
     bash .ci/setup && make conversion
 
@@ -76,16 +92,19 @@ Run the tests and the whole sign-off, as CI does:
     bash .ci/setup && make check
 
 `.ci/setup` installs make where it is missing and the Python packages that the
-project imports, and checks that ngspice, `signoff` and the PDK are there.
+project imports, and checks that ngspice, `signoff`, Magic, the klayout module
+and the PDK are there. `make layout` draws the block into `build/layout`,
+extracts it and merges its parallel fingers; the GDS is never committed.
 `make bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip | one subcircuit a file, the top cell in `nuklo.spice` |
+| ip | one subcircuit a file, the top cell in `nuklo.spice`, the drawn block in `nuklo_mixer.spice` |
+| layout | the drawing script, the finger merge and the block's extraction settings |
 | benches | ngspice testbenches and the scripts that read their records |
 | nuklo | measurement code (spectra, floors, intercepts) |
-| tests | tests of the measurement code, with hand-made cases in `tests/cases` |
+| tests | tests of the measurement code and the finger merge, with hand-made cases in `tests/cases` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table and design notes |

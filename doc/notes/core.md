@@ -66,6 +66,42 @@ Note that SP and the mid nodes rise by about 0.08 V when the LO starts, because 
 - Each LO input of a core presents the 0.40 pF coupling capacitor in series with two switch gates of about 20 fF each (Cgg at the idle operating point, tt), with 10 kohm to VBB or VBT.
 - The gain ratio R_L/(R_S + 1/gm) has not been measured yet. A small-signal run of the transconductor is the next step.
 
+## Second cut
+
+The second cut keeps the topology and changes these sizes. Every figure in the sections above belongs to the first cut.
+
+| device | first cut | second cut | reason |
+|---|---|---|---|
+| tail half | nfet w=180 l=0.5 nf=60 | w=360 l=0.5 nf=120 | out of triode at 0.18 V (see IIP2 over mismatch) |
+| tail reference unit | w=6 nf=2 | w=12 nf=4 | 30:1 with the wider tail |
+| bleed reference sink | w=12 nf=4 | w=24 nf=8 | two units |
+| follower sinks | w=36 nf=12 | w=72 nf=24 | six units |
+| VBB and VBT replicas | 10 um PMOS, 7.5 um NMOS, 0.69 um resistor | 40 um PMOS, 30 um NMOS, 2.85 um resistor | four times the current, settles in 60 ns |
+| RF gate bias | res_high_po 0.69 x 20 um | 0.69 x 5 um, about 2.5 kohm | 7 ns against the coupling |
+| RF coupling | one MIM 38 x 38 um per side | two MIM 27 x 27 um per side | a MIM may be at most 30 um square |
+| followers | body on VSS | body on source, isolated p-well | no body effect, gain 0.95 |
+| degeneration | two res_high_po 5.73 x 2.9 um, 119 ohm | 5.73 x 2.1 um, 96 ohm | gain back after extraction, at 0.6 dB of IIP3 at ff_hot |
+| LO coupling | MIM 14 x 14 um, 0.4 pF | 20 x 20 um, 0.8 pF | 0.5 dB of gain after extraction at no IIP3 cost |
+
+The wire loads inside nuklo_gm, nuklo_core and nuklo_load are gone, because those cells are drawn and extracted as nuklo_mixer.
+
+Testbench core_op, schematic, second cut before the degeneration and coupling changes, with the LO running (same windows as above):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tail half, idle (mA) | 1.473 | 1.481 | 1.483 | 1.466 |
+| bleed per side, idle (mA) | 1.109 | 1.085 | 1.103 | 1.137 |
+| SP, SN (V) | 0.426 | 0.399 | 0.437 | 0.452 |
+| tail drain (V) | 0.180 | 0.164 | 0.189 | 0.196 |
+| core current, main (mA) | 0.378 | 0.410 | 0.393 | 0.343 |
+| supply current, idle (mA) | 4.16 | 4.10 | 4.12 | 4.23 |
+
+The tail now holds 1.466 to 1.483 mA over the corners. The switch current still moves from 0.343 to 0.410 mA, because the bleed moves from 1.085 to 1.137 mA. The bleed devices sit at about 0.3 V more Vsd than their diode reference at ff_hot, and the difference shrinks to nothing at ss_cold. A cascode on the bleed has no headroom at ss_hot (0.48 V of Vsd for two devices), and a longer bleed channel doubles the capacitance at SP and SN. The switch current therefore does not track the tail by construction yet, and IIP3 at ff_hot is the row that shows it (-9.11 dBm on the schematic).
+
+## IF offset
+
+The if_offset_stretch row reads up to 10.1 mV at tt (leakage bench, ten seeds, schematic). At the worst seed (4), freezing the mismatch of all blocks but one (`make iip2-terms` with `--deck leakage --seed 4`, hsa) splits the -10.1 mV into -5.9 mV from the compensation core, +2.1 mV from the main core, -3.9 mV from the followers and -2.2 mV from the loads. The transconductor, the bias and the polyphase add under 0.05 mV. The dominant source is the threshold mismatch of the switches, whose offsets leave a DC term in the switching function, followed by the followers (1.5 mV standard deviation each at 32 by 0.15 um).
+
 ## Design failures
 
 **Bleed current drifted with Vsd.** The first cut used pfet_01v8 at L = 0.15 um for the bleed and its reference. At ff_hot the bleed ran at 1.38 mA against a 1.45 mA tail half, which left 0.07 mA for the switches (core_op, ff_hot, schematic). The cause is channel-length modulation: the bleed has about 0.5 V more Vsd than its diode-connected reference at ff_hot, and 0.2 V at tt. The fix was L = 0.25 um at half the current density (pfet w=440 nf=88), which brought the bleed to 1.13 mA at ff_hot and 1.10 mA at tt. A longer L needs too much Vsg for the cascoded reference sink at ss_cold (PBLEED is 0.34 V there with L = 0.25 um).

@@ -83,6 +83,20 @@ The pole pair of 0.9 and 1.7 GHz keeps the LO between the poles at every corner,
 | ff, 1.71 V, 85 C, res and cap high | 0.66 | 1.30 | 0.407 |
 | ss, 1.71 V, -20 C, res and cap low | 0.07 | 1.12 | 0.407 |
 
-The filter in ip/ keeps the 0.9 and 1.7 GHz pair.
+## Second cut: poles at 0.97 and 1.49 GHz
 
-The plan's pair stays. The whole-circuit leakage bench gives 72.8 dB of 2LO isolation at tt and more at the other corners with this pair (schematic, nominal), so the 2.85 degrees at tt cost no row, and the plan's pair keeps the LO between the poles at every RC extreme.
+The 2LO residue at SP and SN scales with the quadrature error, so the filter now uses the pair with the least worst-case error: C1 293 fF (MIM 11.92 um square) and C2 142 fF (8.24 um square), resistors unchanged. The LO leaves the pair at the RC extremes, which costs nothing here.
+
+The ppf bench now loads the filter with the whole circuit (the drawn block's extracted netlist where the layout key is set) and reads the four phases at the top cell's LO nets. Figures from `signoff sim signoff/nuklo.toml ppf --corner CORNER` on the schematic, and from the crossings script:
+
+| corner | ppf_phase_err_deg | ppf_i_pk_v |
+|---|---|---|
+| tt | 1.34 | 0.474 |
+| ss_cold | 0.32 | 0.470 |
+| ss_hot | 0.99 | 0.467 |
+| ff_hot | 0.46 | 0.480 |
+| ss, 1.71 V, -20 C, res and cap low | 1.27 | 0.484 |
+| ff, 1.71 V, 85 C, res and cap high | 1.11 | 0.464 |
+| ff, 1.71 V, 85 C, res and cap low | 0.46 | 0.479 |
+
+The worst of ten seeds of the leakage bench at tt went from 71.3 dB with the first pair to 79.0 dB with this one (schematic, second cut).

@@ -1,5 +1,7 @@
 # Bench run times
 
+## First cut
+
 Each bench was timed once at tt, nominal, on one ngspice thread, with `signoff
 sim signoff/nuklo.toml BENCH --corner tt --samples 0` on an 8-core machine
 that ran nothing else heavy at the time. The times include the model load and
@@ -12,9 +14,24 @@ the post script.
 | twotone | 3 levels of 800 ns | 188 s |
 | lo_swing | 60 ns | 6 s |
 
-The sign-off runs 4 conversion runs, 44 leakage runs (10 seeds and the nominal
-run at each corner) and 14 two-tone runs (4 corners and 10 seeds at tt). That
-is about 2 + 8 + 44 = 54 CPU minutes of simulation.
-
 The whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 7 min
 16 s of wall time and 50 CPU minutes, of which the sign-off took 429 s.
+
+## Extracted core
+
+The figures below come from `signoff sim` over all corners and samples of each
+bench on the extracted block (fingers merged), with the machine shared between
+the runs. CPU time per run is the command's user time over its runs.
+
+| bench | runs | simulated span | wall time | CPU per run |
+|---|---|---|---|---|
+| conversion | 4 | 300 ns | 50 s | 28 s |
+| leakage | 44 | 141 ns | 134 s | 12 s |
+| twotone | 14 | 3 levels of 650 ns | 415 s | 159 s |
+| ppf | 4 | 33 ns | 16 s | 8 s |
+| mixer_block | 3 | 300 ns | 39 s | 23 s |
+
+On the first drawing, with every finger a transistor of its own (728 in the
+block), one conversion run took 356 s against 22 s with the fingers merged.
+The layout itself (`make layout`: drawing, Magic extraction and the merge)
+takes about 5 s, and DRC, LVS and extraction in the sign-off about 15 s.

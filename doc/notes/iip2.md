@@ -1,0 +1,88 @@
+# IIP2 over mismatch
+
+The iip2 row asks for at least +35 dBm at every one of the ten mismatch seeds at tt, untrimmed. IM2 at 4 MHz vanishes without mismatch, so every figure below comes from a seed or from one known offset. All runs are on the schematic.
+
+## Finding the dominant term
+
+`benches/iip2_terms.py` is a design study that runs outside CI. It takes the model header of any `signoff sim` run folder, builds the cells from ip/, applies one edit at a time to a copy, runs the upper level of the two-tone deck (-35 dBm per tone) and prints IM2 at 4 MHz as a phasor against the f2-f1 beat, so that terms with opposite signs show up as such. Edits are known offsets (a DC source in series with one gate, one resistor or device 1% off) or the kit's `mismatch_factor` set to 0 on whole instances, which freezes their mismatch and leaves the rest of a seed in place. Its run folders carry the sign-off's `ngbehavior=hsa`. Without that setting the kit draws other mismatch values for the same seed, and the first table below was run that way.
+
+```
+make iip2-terms RUN=build/signoff/nuklo.sim.conversion/spec/conversion/tt
+```
+
+### First cut, one offset at a time (no hsa)
+
+| edit | IM2 (uV, in phase) | IIP2 (dBm) |
+|---|---|---|
+| none | -0.05 | 84.3 |
+| load resistor xrlp 1% long | +1.83 | 52.5 |
+| input gate +5 mV | +1.90 | 52.1 |
+| bleed xmbp 1% wide | -0.14 | 74.8 |
+| tail half xmtailp 1% wide | +0.07 | 80.1 |
+| both gates of one bottom pair +5 mV | -0.04 | 84.3 |
+| both gates of one top pair +5 mV | -0.05 | 84.3 |
+
+An offset on both gates of a pair moves the SP and SN sides alike and makes no IM2, so those two rows test nothing. The single-device rows below replace them.
+
+### First cut, blocks frozen at one seed (no hsa, seed 3)
+
+| blocks with mismatch | IM2 (uV) |
+|---|---|
+| all | -6.48 |
+| loads only | -2.54 |
+| main core only | +0.94 |
+| compensation core only | -3.77 |
+| followers only | -1.57 |
+| transconductor, bias or polyphase only | under 0.05 each |
+
+A probe of the nominal circuit at -35 dBm per tone showed 56 uV of common-mode IM2 at OUTP and OUTN, 310 uV at SP and SN, 45 uV at the tail nodes and 231 uV at IFP and IFN. The load, core and follower terms all turn common-mode IM2 into differential IM2. The common-mode IM2 current came from the tail: at 0.18 V the tail halves sat at the edge of triode, so their output conductance turned the IM2 at the tail nodes into current. With an ideal bleed the common-mode IM2 at the outputs rose to 102 uV, and with twice the tail width it fell to 25 uV.
+
+### After the tail change, single devices (hsa, nominal)
+
+| edit | IM2 (uV) | IIP2 (dBm) |
+|---|---|---|
+| none | +0.01 | 78.9 |
+| bottom switch xmb1 of the main core, +2 mV on its gate | +3.20 | 48.7 |
+| top switch xmt1 of the main core, +2 mV | +0.75 | 61.1 |
+| input device xminp, +1 mV (no hsa) | +0.23 | 70.3 |
+| xmb1 +2 mV with four exact quadrature phases in place of the filter | +2.10 | 52.8 |
+| xmb1 +2 mV with 0.5 pF added at SP and SN (no hsa) | +1.11 | 53.1 |
+| xmb1 +2 mV with 60 um bottom switches (no hsa) | +2.26 | 50.3 |
+
+A bottom switch is four times as sensitive as a top switch. The kit's threshold mismatch is 3.356 mV um over the root of the gate area, 1.58 mV for a 30 by 0.15 um switch, and eight bottom switches share SP and SN. An offset in a bottom switch moves its switching instants against the RF voltage at SP and SN, and the product of the two lands on 4 MHz. Exact quadrature removes about a third of the sensitivity. Extra capacitance at SP and SN removes more IM2 than gain but costs conversion gain. Wider switches help less than their smaller offset suggests.
+
+The worst seed of the later runs, seed 4, was taken apart the same way (hsa): compensation core alone +25.4 uV, main core alone +3.3 uV, loads +0.9 uV, followers -0.5 uV, transconductor -0.3 uV, bias and polyphase 0. Its compensation core has bottom-switch threshold shifts of +1.1, +3.8, -4.3 and -3.9 mV, more than twice the standard deviation in three of four devices. Widening its bottom switches to 45 um raised its IIP2 by 0.7 dB, and doubling the LO coupling capacitors changed it by -0.5 dB.
+
+## Attempts
+
+Every attempt ran `signoff sim signoff/nuklo.toml twotone --corner tt` with its ten seeds. A "bound" is the figure that the floor allows at the lower pair of levels, and "n/e" means that no pair of levels gave an established figure. The first attempt is the first cut, recorded in the design review runs.
+
+| seed | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|
+| 1 | 32.8 | 37.6 | 39.1 |
+| 2 | 38.9 | 37.9 bound | 50.3 bound |
+| 3 | 41.1 | 35.4 bound | 40.2 |
+| 4 | 44.7 | 29.0 | 31.3 |
+| 5 | n/e | 45.8 | 48.4 |
+| 6 | 44.4 | 37.9 bound | 62.9 bound |
+| 7 | 55.4 bound | 39.4 bound | 44.2 |
+| 8 | 37.8 | 44.3 bound | 51.4 |
+| 9 | n/e | n/e | n/e |
+| 10 | 37.6 | 33.5 | 36.5 |
+| IIP3 at tt, nominal | -8.32 | -9.35 | -8.18 |
+
+The seeds of different attempts are not the same draws, because the netlist changed between them.
+
+Attempt 2. Tail halves twice as wide (w=360 l=0.5 nf=120) with every unit of the tail reference, the bleed reference sink and the follower sinks widened with them. Followers in isolated p-wells with the body on the source. VBB and VBT replicas at four times the current. Bottom switches 60 by 0.15 um (24 fingers) with the VBB replica widened to match. Two-tone settling 120 ns. The reasoning was to cut the common-mode IM2 current at its source, to remove the followers' body effect, and to lower both the offset and the impedance of the bottom switches. The wide bottom switches cost 1.1 dB of IIP3 at tt (-9.35 against -8.28 dBm with 30 um switches and everything else equal), which leaves no margin at ff_hot. The floor of the 4 MHz bin after 120 ns of settling was 10 dB higher than after 300 ns, because the RF input coupling (2.9 pF into about 10 kohm) had not settled, so five seeds fell back to the floor bound at the lower pair.
+
+Attempt 3. As attempt 2, with the bottom switches back at 30 um, the RF gate bias resistors cut to about 2.5 kohm (7 ns against the coupling) and 150 ns of settling. The worst seed reads +31.3 dBm and seed 9 gives no figure, because its 4 MHz product rises only 19.3 and 18.3 dB for the two 10 dB steps.
+
+After attempt 3 the drawn core lost about 2.5 dB of gain to its parasitics, so the degeneration was cut from 119 to 96 ohm (two 5.73 by 2.1 um resistors) and the LO coupling doubled to 0.8 pF. Neither change aims at IIP2. The ten seeds of that final design on the extracted core (`signoff sim signoff/nuklo.toml twotone`) read:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| IIP2 (dBm) | 37.6 | 42.7 | 40.9 | 33.0 | n/e | 46.0 bound | n/e | 47.2 | 44.8 | n/e |
+
+Seeds 5, 7 and 10 give no figure: their 4 MHz product rises 19.1 to 19.3 dB for the upper step and 18.2 to 18.7 dB for the lower one, so some part of it does not grow with the square of the input.
+
+The row stays pending with +33.0 dBm at seed 4 (extracted) as its best figure. The analysis above puts the untrimmed IIP2 of this topology near the limit: the combined bottom-switch term has a standard deviation of about 7 uV at -35 dBm, the worst of ten seeds lands near +31 to +35 dBm, and no size tried moves it by more than 1 dB without losing IIP3 or gain. The IIP2 trim of the bleed currents is the planned fix.
