@@ -149,8 +149,10 @@ alike. The findings and what became of them:
      - high
      - Poles moved to 0.97 and 1.49 GHz (C1 293 fF, C2 142 fF), which brings
        the worst quadrature error over the corners and crossings from 2.85 to
-       1.34 degrees. The drawn core gives the four LO phases equal wire loads
-       and crossings.
+       1.34 degrees on the schematic. The drawn core gives the four LO phases
+       equal wire loads (within 0.65%) and crossings. With its extracted
+       wiring the error is at most 1.88 degrees, and the worst isolation over
+       every corner and seed is 80.6 dB.
      - ``ppf`` bench at every corner and crossing (polyphase notes,
        crossings), ``lo2_rf_isolation`` on the extracted core at every corner
        and seed.

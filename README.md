@@ -35,7 +35,7 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RFP, RFN | input | RF, 2.4 GHz band, AC-coupled on chip |
 | LOP, LON | input | LO at half the RF, +3 dBm available from 50 ohm differential |
-| IFP, IFN | output | IF from source followers, DC near 0.45 V at tt, 1 pF load each |
+| IFP, IFN | output | IF from source followers, DC near 0.5 V at tt, 1 pF load each |
 | IREF | input | 50 uA bias reference, sunk by the mixer |
 
 ## Results

@@ -100,3 +100,6 @@ The ppf bench now loads the filter with the whole circuit (the drawn block's ext
 | ff, 1.71 V, 85 C, res and cap low | 0.46 | 0.479 |
 
 The worst of ten seeds of the leakage bench at tt went from 71.3 dB with the first pair to 79.0 dB with this one (schematic, second cut).
+
+With the drawn block's extracted LO wiring as the load (about 93 fF per phase with the 0.8 pF coupling), the output falls to 0.36 to 0.38 V peak and the phase error reads 0.70, 0.95, 1.63 and 1.09 degrees at tt, ss_cold, ss_hot and ff_hot, and at most 1.88 degrees at the crossings (schematic-against-extracted notes, crossings).
+

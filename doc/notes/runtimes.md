@@ -35,3 +35,10 @@ On the first drawing, with every finger a transistor of its own (728 in the
 block), one conversion run took 356 s against 22 s with the fingers merged.
 The layout itself (`make layout`: drawing, Magic extraction and the merge)
 takes about 5 s, and DRC, LVS and extraction in the sign-off about 15 s.
+
+The whole CI run on the extracted core (`.ci/run` on a clean clone with the
+specification's folder beside it, 8 cores, empty HOME, commit 58af94e) took
+6 min 54 s of wall time and 44 CPU minutes. The sign-off of signoff/nuklo.toml
+spent 352 s on its rows and 24 s on the circuit fault, and the drawn block's
+configuration 21 s on its row and 3 s on the layout fault.
+
