@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import leakage, twotone
 from nuklo.record import read_record
-from nuklo.spectrum import db20, phasor
+from nuklo.spectrum import db20
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("nuklo", "nuklo_bias", "nuklo_ppf", "nuklo_mixer", "nuklo_gm", "nuklo_core", "nuklo_load",
@@ -166,12 +166,9 @@ def run_case(name, header, body, cells, base):
         record = read_record(folder / "leakage.txt", leakage.SPAN, leakage.COLUMNS)
         offset = np.mean(record["v(ifp)"] - record["v(ifn)"]) * 1e3
         return name, leakage.lo2_isolation_db(record).value, offset, None, None
-    level = twotone.Level(read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS))
     record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
-    source = record["v(rfsp)"] - record["v(rfsn)"]
-    tone1, tone2 = (phasor(source, k) for k in twotone.TONE_BINS)
-    beat = tone2 * np.conj(tone1) / abs(tone2 * tone1)
-    im2 = phasor(level.baseband, twotone.IM2) / beat
+    level = twotone.Level(record)
+    im2 = twotone.im2_against_beat(record)
     fund = min(level.db(twotone.FUND_LOW), level.db(twotone.FUND_HIGH))
     return name, level.input_dbm, im2, level.floor_db(twotone.IM2), fund
 

@@ -30,6 +30,18 @@ class Level:
         return db20(rms_amplitude(self.baseband, (k - 1, k + 1)))
 
 
+def im2_against_beat(record):
+    # IM2 at 4 MHz as a phasor referred to the f2-f1 beat of the RF source,
+    # so its sign does not depend on where the record starts
+    source = record["v(rfsp)"] - record["v(rfsn)"]
+    tone1, tone2 = (phasor(source, k) for k in TONE_BINS)
+    beat = tone2 * tone1.conjugate()
+    if abs(beat) == 0.0:
+        raise NotEstablished("the RF source holds no two-tone beat")
+    baseband = record["v(ifp)"] - record["v(ifn)"]
+    return phasor(baseband, IM2) * abs(beat) / beat
+
+
 def check_slope(upper, lower, k, order, name):
     step = upper.input_dbm - lower.input_dbm
     rise = upper.db(k) - lower.db(k)

@@ -91,7 +91,7 @@ def dbv(level):
 
 
 def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7), im3_order=3,
-                   iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000):
+                   iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000, im2_phase=0.8):
     time = time_axis(twotone.SPAN, samples)
     megahertz = 1e6
     source = np.sqrt(8 * 100 * 1e-3 * 10 ** (input_dbm / 10))
@@ -105,7 +105,7 @@ def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7
             amplitude = dbv(im3_order * level - (im3_order - 1) * intercept + gain)
             baseband += tone(time, frequency * megahertz, amplitude, phase)
     if iip2 is not None:
-        baseband += tone(time, 4 * megahertz, dbv(2 * level - iip2 + min(gains)), 0.8)
+        baseband += tone(time, 4 * megahertz, dbv(2 * level - iip2 + min(gains)), im2_phase)
     if iip5 is not None:
         baseband += tone(time, 4 * megahertz, dbv(5 * level - 4 * iip5 + min(gains)), 0.8 + np.pi)
 

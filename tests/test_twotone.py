@@ -133,3 +133,32 @@ def test_stepped_iip2_fails_when_no_pair_holds(tmp_path):
     records = levels(tmp_path, count=3, iip2=None, iip5=-20.0)
     with pytest.raises(NotEstablished, match="rises"):
         twotone.iip2_dbm_stepped(records)
+
+
+def im2_record(path, im2_phase, level=-35.0, iip2=40.0):
+    twotone_record(path, level, iip2=iip2, im2_phase=im2_phase)
+    return read_record(path, twotone.SPAN, twotone.COLUMNS)
+
+
+def test_im2_against_beat_has_its_amplitude_and_phase(tmp_path):
+    # The generator puts f1 at 0.2 rad, f2 at 1.7 rad and IM2 at 0.8 rad, so IM2 lags the beat by 0.7 rad
+    im2 = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 0.8))
+    expected = 10 ** ((2 * -35.0 - 40.0 + 9.7) / 20)
+    assert abs(im2) == pytest.approx(expected, rel=0.01)
+    assert math.atan2(im2.imag, im2.real) == pytest.approx(-0.7, abs=0.01)
+
+
+def test_im2_against_beat_follows_the_sign_of_im2(tmp_path):
+    positive = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 1.5))
+    negative = twotone.im2_against_beat(im2_record(tmp_path / "b.txt", 1.5 + math.pi))
+    assert positive.real > 0.9 * abs(positive)
+    assert negative.real < -0.9 * abs(negative)
+    assert abs(positive) == pytest.approx(abs(negative), rel=0.03)
+
+
+def test_im2_against_beat_needs_the_two_tones(tmp_path):
+    record = im2_record(tmp_path / "a.txt", 0.8)
+    record["v(rfsp)"] = record["v(rfsp)"] * 0.0
+    record["v(rfsn)"] = record["v(rfsn)"] * 0.0
+    with pytest.raises(NotEstablished, match="beat"):
+        twotone.im2_against_beat(record)
