@@ -8,8 +8,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import leakage, twotone
@@ -20,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("nuklo", "nuklo_bias", "nuklo_ppf", "nuklo_mixer", "nuklo_gm", "nuklo_core", "nuklo_load",
          "nuklo_buf")
 
-DECK = "twotone"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -150,7 +147,7 @@ def build_deck(header, body, folder):
     (folder / "run.sp").write_text(deck)
 
 
-def run_case(name, header, body, cells, base):
+def run_case(name, deck, header, body, cells, base):
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(CASES[name](cells))
@@ -162,10 +159,9 @@ def run_case(name, header, body, cells, base):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise RuntimeError(f"{name}: ngspice exited {result.returncode}")
-    if DECK == "leakage":
+    if deck == "leakage":
         record = read_record(folder / "leakage.txt", leakage.SPAN, leakage.COLUMNS)
-        offset = np.mean(record["v(ifp)"] - record["v(ifn)"]) * 1e3
-        return name, leakage.lo2_isolation_db(record).value, offset, None, None
+        return name, leakage.lo2_isolation_db(record).value, leakage.signed_offset_mv(record), None, None
     record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
     level = twotone.Level(record)
     im2 = twotone.im2_against_beat(record)
@@ -190,18 +186,17 @@ def main():
     if arguments.seed is not None:
         header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         header = re.sub(r"\.option seed=\d+", f".option seed={arguments.seed}", header)
-    global DECK
-    DECK = arguments.deck
-    body = (ROOT / f"benches/{DECK}.sp").read_text().split("\n", 1)[1]
+    deck = arguments.deck
+    body = (ROOT / f"benches/{deck}.sp").read_text().split("\n", 1)[1]
     body = body.replace(".include ip/nuklo.spice\n", "")
     cells = "".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS)
     base = Path(arguments.out).resolve()
 
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda name: run_case(name, header, body, cells, base), arguments.cases))
+        results = list(pool.map(lambda name: run_case(name, deck, header, body, cells, base), arguments.cases))
 
     # Print the signed IF offset for each case
-    if DECK == "leakage":
+    if deck == "leakage":
         print(f"{'case':18} {'isolation dB':>12} {'offset mV':>10}")
         for name, isolation, offset, _, _ in results:
             print(f"{name:18} {isolation:12.2f} {offset:10.3f}")

@@ -45,19 +45,18 @@ def merge(text):
             total[side] += values[side]
 
     # Write one instance for each set of parallel fingers
+    number = {key: k for k, key in enumerate(merged)}
     out = []
-    count = 0
     for line in lines:
         if isinstance(line, tuple):
             drain, gate, source, body, model, length = line
             total = merged[line]
-            out.append(f"XM{count} {drain} {gate} {source} {body} {model} w={total['w']:.6g} "
+            out.append(f"XM{number[line]} {drain} {gate} {source} {body} {model} w={total['w']:.6g} "
                        f"l={length:.6g} nf={round(total['nf'])} ad={total['ad']:.6g} "
                        f"as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
-            count += 1
         else:
             out.append(line)
-    return "\n".join(out) + "\n", count
+    return "\n".join(out) + "\n", len(merged)
 
 
 def main():

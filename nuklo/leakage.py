@@ -36,5 +36,9 @@ def lo2_isolation_db(record):
     return Figure(lo_dbm - judged_dbm, kind, detail)
 
 
+def signed_offset_mv(record):
+    return np.mean(record["v(ifp)"] - record["v(ifn)"]) * 1e3
+
+
 def offset_mv(record):
-    return abs(np.mean(record["v(ifp)"] - record["v(ifn)"])) * 1e3
+    return abs(signed_offset_mv(record))

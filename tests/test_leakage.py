@@ -48,3 +48,4 @@ def test_absent_product_prints_bound(tmp_path):
 def test_offset_is_a_magnitude(tmp_path, offset):
     record = read(leakage_record(tmp_path / "leakage.txt", offset_volts=offset))
     assert leakage.offset_mv(record) == pytest.approx(2.5, abs=1e-6)
+    assert leakage.signed_offset_mv(record) == pytest.approx(offset * 1e3, abs=1e-6)

@@ -61,3 +61,14 @@ either, although IIP3 measured -9.07 dBm with both slopes in their window
 Fix: the post script prints every figure that is established, reports the
 others on stderr, and exits non-zero only when no figure is established. A
 row that judges a figure left out reads it as not measured and fails.
+
+## Block benches that named cells no longer listed
+
+Cause: once nuklo_gm, nuklo_core and nuklo_load became subcells of the drawn
+block, the sign-off stopped including their schematics, so `core_op` and `ppf`,
+which instantiated them one by one, failed with "unknown subckt" at every
+corner.
+
+Fix: `core_op` instantiates nuklo_mixer and reads each core's current from its
+top switches by device name (`--schematic`), and `ppf` loads the filter with
+the whole top cell, so it sees the drawn block's extracted LO wiring.
