@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings
+.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker
 
 setup:
 	bash .ci/setup
@@ -25,6 +25,11 @@ iip2-terms:
 
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# Long records of the model with blockers, from a model run at one corner
+blocker: layout
+	signoff sim signoff/nuklo.toml model --corner $(CORNER)
+	$(PYTHON) -m nuklo.blocker build/signoff/nuklo.sim.model/spec/model/$(CORNER)/model.json
 
 test:
 	$(PYTHON) -m pytest -v tests
