@@ -6,7 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings
+.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings \
+	trim-rtl trim-flow
 
 setup:
 	bash .ci/setup
@@ -25,6 +26,14 @@ iip2-terms:
 
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# Run the trim logic's testbenches in Icarus (build/trim_rtl)
+trim-rtl:
+	$(PYTHON) benches/trim_rtl.py
+
+# Take the trim logic through the stock OpenROAD flow (build/trim_flow)
+trim-flow:
+	bash flow/run_flow.sh
 
 test:
 	$(PYTHON) -m pytest -v tests

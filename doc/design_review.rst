@@ -119,11 +119,13 @@ Each was checked with the shortest run that shows it.
        per 10 MHz clock reads a stale or instantaneous sign and still asserts
        done.
      - high
-     - Not built yet. The search will take the IM2 polarity against the f2-f1
-       beat through a measurement request and a valid flag, and its bench will
-       hold valid low for several clocks after each code change and drive the
-       wrong sign until then.
-     - Listed as ``trim`` on the pending list with this rule.
+     - The search raises a measurement request after each code change and
+       acts only on the polarity sampled while the valid flag is high. It
+       raises the next request only after valid has fallen, so a result that
+       lingers is never taken for the new code.
+     - ``trim_rtl`` bench (``trim_logic_bench`` row), whose plant holds valid
+       low for 4 to 9 clocks after each request and drives the wrong sign
+       until then, and the planted fault ``trim_polarity_before_valid``.
 
 Review of the first cut
 -----------------------

@@ -67,6 +67,22 @@ are the worst of ten seeds. The model does not exist yet.
 | DSB noise figure (dB) | at most 18, from the model | | not built | | |
 | drawn block gain (dB) | at least 7.5 (own row) | tt, ss_cold, ff_hot | | 9.86, 10.93, 8.16 | mixer_block |
 
+The calibration logic of the IIP2 trim, a successive-approximation search in
+`rtl/nuklo_trim_sar.sv`, has its own figures. They come from `signoff sim
+signoff/nuklo.toml trim_rtl` (Icarus, around the Python plant of the trim) and
+`signoff sim signoff/nuklo.toml trim_flow` (the stock OpenROAD flow on
+sky130hd, timed at each corner with a 5% derate). The trim DAC itself is not
+built yet. The search, its benches and its flow are described in the notes
+"IIP2 trim search (nuklo_trim_sar)".
+
+| figure | limit | result | testbench |
+|---|---|---|---|
+| search failures over 125 cases | at most 0 | 0 | trim_rtl |
+| unknown output bits after reset | at most 0 | 0 | trim_rtl |
+| routing, antenna and electrical violations | at most 0 | 0 | trim_flow |
+| setup and hold slack, slow corner (ns) | at least 0 | 76.548, 1.041 | trim_flow |
+| setup and hold slack, fast corner (ns) | at least 0 | 78.742, 0.175 | trim_flow |
+
 IIP2 misses after three recorded attempts. Two schematic seeds and three
 extracted seeds give no established figure, because their 4 MHz product does
 not rise 2:1 within 0.5 dB at any pair of levels. The analysis, which puts the
@@ -77,9 +93,10 @@ dominant term in the threshold offsets of the bottom switches, is in
 ## Using it
 
 You need `signoff` (the project's sign-off command), ngspice, Magic, a Python
-with the klayout module in `$PYTHON_EXE`, Python 3 with pip, and the SKY130 PDK
-under `$PDK_ROOT`. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+with the klayout module in `$PYTHON_EXE`, Python 3 with pip, the SKY130 PDK
+under `$PDK_ROOT`, and for the trim logic Icarus Verilog, Yosys, OpenROAD,
+KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list in `signoff/pending`.
 
 Draw and extract the block, then run the conversion bench at the typical
@@ -92,19 +109,25 @@ Run the tests and the whole sign-off, as CI does:
     bash .ci/setup && make check
 
 `.ci/setup` installs make where it is missing and the Python packages that the
-project imports, and checks that ngspice, `signoff`, Magic, the klayout module
-and the PDK are there. `make layout` draws the block into `build/layout`,
-extracts it and merges its parallel fingers; the GDS is never committed.
+project imports, and checks that ngspice, `signoff`, Magic, the klayout module,
+the PDK and the logic's tools and flow are there. `make layout` draws the block
+into `build/layout`, extracts it and merges its parallel fingers; the GDS is
+never committed.
 `make bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner.
+`make trim-rtl` runs the trim logic's testbenches and `make trim-flow` takes it
+through the flow, in `build/trim_rtl` and `build/trim_flow`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip | one subcircuit a file, the top cell in `nuklo.spice`, the drawn block in `nuklo_mixer.spice` |
+| rtl | the trim search in SystemVerilog |
+| tb | the trim search's testbench and reset test |
+| flow | the trim search's OpenROAD flow configuration, constraints, run script and corner timing |
 | layout | the drawing script, the finger merge and the block's extraction settings |
 | benches | ngspice testbenches and the scripts that read their records |
-| nuklo | measurement code (spectra, floors, intercepts) |
-| tests | tests of the measurement code and the finger merge, with hand-made cases in `tests/cases` and the planted faults in `tests/faults` |
+| nuklo | measurement code (spectra, floors, intercepts), the trim plant and the readers of the logic's logs and flow reports |
+| tests | tests of the measurement code, the finger merge, the trim plant and the report readers, with hand-made cases in `tests/cases`, flow reports copied from a run in `tests/fixtures` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table and design notes |
