@@ -6,7 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker
+.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
+	trim-rtl trim-flow
 
 setup:
 	bash .ci/setup
@@ -30,6 +31,14 @@ crossings: layout
 blocker: layout
 	signoff sim signoff/nuklo.toml model --corner $(CORNER)
 	$(PYTHON) -m nuklo.blocker build/signoff/nuklo.sim.model/spec/model/$(CORNER)/model.json
+
+# Run the trim logic's testbenches in Icarus (build/trim_rtl)
+trim-rtl:
+	$(PYTHON) benches/trim_rtl.py
+
+# Take the trim logic through the stock OpenROAD flow (build/trim_flow)
+trim-flow:
+	bash flow/run_flow.sh
 
 test:
 	$(PYTHON) -m pytest -v tests
