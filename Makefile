@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow
+	trim-rtl trim-flow datasheet
 
 setup:
 	bash .ci/setup
@@ -39,6 +39,11 @@ trim-rtl:
 # Take the trim logic through the stock OpenROAD flow (build/trim_flow)
 trim-flow:
 	bash flow/run_flow.sh
+
+# Write the datasheet's table and plots from a sign-off run, outside CI:
+# make datasheet RUN=build/signoff/nuklo
+datasheet:
+	$(PYTHON) doc/make_datasheet.py $(RUN)
 
 test:
 	$(PYTHON) -m pytest -v tests

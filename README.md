@@ -130,4 +130,4 @@ through the flow, in `build/trim_rtl` and `build/trim_flow`.
 | nuklo | measurement code (spectra, floors, intercepts), the trim plant and the readers of the logic's logs and flow reports |
 | tests | tests of the measurement code, the finger merge, the trim plant and the report readers, with hand-made cases in `tests/cases`, flow reports copied from a run in `tests/fixtures` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| doc | datasheet with its generator and plots, design review table and design notes |

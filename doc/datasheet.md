@@ -1,0 +1,350 @@
+# NUKLO datasheet
+
+NUKLO is a sub-harmonic direct-conversion mixer for the 2.4 GHz body-area
+radio of a wearable health patch, in SKY130 at 1.8 V. It takes a differential
+RF input and a differential LO at half the RF, and delivers a differential IF
+from source followers. Two stacked-LO switching cores commutate the RF current
+at twice the LO frequency, so no signal at the RF frequency is made on chip.
+Its main figure is the isolation between 2LO and the RF port, which the
+specification sets at 50 dB or more under the available LO power, so that LO
+self-mixing does not turn into drifting DC offset and second-order products in
+your baseband.
+
+## Circuit
+
+```
+            LOP LON (1.22 GHz, +3 dBm available from 50 ohm differential)
+                 |
+         +----------------+   LOIP LOQP LOIN LOQN
+         | nuklo_ppf      |--------------------------+
+         | 2-section RC   |                          |
+         +----------------+                          |
+                                  +------------------+------------------+
+                                  | top LOI / bottom LOQ   top LOQ / bottom LOI
+ VDD --[nuklo_load]--+-- OUTP,OUTN --+----------------------+
+        R loads      |             [nuklo_core main]   [nuklo_core comp]
+        PMOS bleed --+-- SP,SN ------+----------------------+
+                     |
+ RFP RFN --[nuklo_gm]+  degenerated NMOS pair, NMOS tail
+                                  OUTP,OUTN --[nuklo_buf]-- IFP IFN
+ IREF --[nuklo_bias]-- tail, bleed and sink gates, VCM, VBB and VBT
+```
+
+The RF reaches a degenerated NMOS differential pair (nuklo_gm) through on-chip
+MIM coupling capacitors. Its drain currents, less the PMOS bleed currents of
+nuklo_load, flow into the common source nodes SP and SN of two stacked-LO
+switching cores (nuklo_core) in parallel. The main core takes LOI on its top
+quad and LOQ on its bottom quad, and the compensation core has them swapped.
+The 2LO ripple that one core leaves at SP and SN is in antiphase with that of
+the other and cancels, as does the DC term of the switching function, while
+the 2LO commutation of the two cores adds. The cores drive res_high_po loads,
+and NMOS source followers (nuklo_buf) buffer the outputs to IFP and IFN. The
+technique follows "15 GHz High-Isolation Sub-Harmonic Mixer With Delay
+Compensation" (Syu and Meng, Section II.A), moved from SiGe HBTs to NMOS.
+
+A two-section RC polyphase filter (nuklo_ppf) makes the four LO phases from
+the differential drive at LOP and LON. Its poles lie near 0.97 and 1.49 GHz
+at tt. Each phase reaches its switch gates through a 0.8 pF MIM capacitor, and
+the gates are biased from VBB and VBT through resistors. The 2LO residue at SP
+and SN, and so the isolation, follows the quadrature error of the filter.
+
+The bias block (nuklo_bias) takes the reference current at IREF and sets the
+tail, bleed and follower sink currents and the levels VCM, VBB and VBT.
+
+## Modes of use
+
+### External differential LO
+
+This is the only LO mode that is built. Drive LOP and LON with a differential
+sine at 1.22 GHz from a 50 ohm differential source at +3 dBm available. The IF
+is the RF frequency minus twice the LO frequency, 12 MHz for RF at 2.452 GHz.
+The polyphase filter has no DC path of its own, so the LO source sets the DC
+level of LOP and LON (0 V in every testbench). If you AC-couple the LO at the
+pins, you must add a DC reference to LOP and LON.
+
+Drive RFP and RFN differentially. The RF inputs are AC-coupled on chip and
+biased from VCM. IFP and IFN are DC-coupled follower outputs, each with a
+0.3 mA sink, whose DC level moves with the corner. The IF DC offset is not
+trimmed (see the if_offset_stretch row).
+
+### On-chip divide-by-two LO
+
+This mode is not built. The IP contains no divider, and no testbench covers
+it. Its input would run at exactly 2LO, which neither core cancels, so it
+needs a fully differential, mirrored and guarded layout and the leakage
+testbench in that mode before it can be offered.
+
+## IIP2 trim
+
+Untrimmed IIP2 misses the specification's limit at some mismatch seeds, and
+the dominant term is the threshold offset of the bottom switches against the
+RF voltage at SP and SN (design notes "IIP2 over mismatch", section "Finding
+the dominant term"). An IIP2 trim is being added for this. A binary current
+DAC (nuklo_trim) adds a current to SP or SN, in parallel with one side's bleed
+source, under a 5-bit sign-magnitude code on TRIM4 to TRIM0.
+
+| pin | function |
+|---|---|
+| TRIM4 | sign (high steers the trim current into SP, low into SN) |
+| TRIM3 to TRIM0 | magnitude, 8, 4, 2 and 1 units of 10 uA in that order |
+
+The code runs from -15 to +15 (TRIM4 set for a negative code). A magnitude of
+0 drives no current whatever TRIM4 is. The DAC schematic now in development
+contains PMOS unit sources of L = 1 um mirrored from a copy of IREF taken off
+the tail mirror, NMOS steering switches to SP and SN, and a static CMOS
+decoder. It is not yet instantiated in the top cell, no sign-off run includes
+it, and its steps have not been measured. The trim pins below are marked
+accordingly.
+
+The calibration logic (nuklo_trim_sar) finds the code by a
+successive-approximation search on the polarity of the in-phase IM2 at 4 MHz,
+taken against the f2-f1 beat of a two-tone test signal. It is clocked at
+10 MHz, has a synchronous reset, and drives trim_code[4:0] onto TRIM4 to TRIM0.
+NUKLO contains no IM2 detector, so your baseband must supply the polarity
+(im2_positive) and a flag that it is valid for the present code (im2_valid).
+After each code change the search asserts measure_request and waits for
+im2_valid low, then high, and reads im2_positive only on a clock edge where
+im2_valid is high. With valid four clocks after each request, a search ends
+26 clocks (2.6 us) after start. The code it finds lies within one step of the
+zero crossing of IM2, or at the end of the range where the offset lies beyond
+it. The search assumes that a positive code raises the in-phase IM2. That
+polarity belongs to the DAC and has not yet been shown on transistors.
+
+| port | direction | width | description |
+|---|---|---|---|
+| clk | input | 1 | 10 MHz clock, rising edge |
+| reset | input | 1 | synchronous reset, active high |
+| start | input | 1 | starts a search when idle or done, ignored during a search |
+| im2_positive | input | 1 | high when the in-phase IM2 is above zero, read only while im2_valid is high |
+| im2_valid | input | 1 | high when im2_positive holds the polarity of the present code |
+| measure_request | output | 1 | asks for a measurement of the present code |
+| done | output | 1 | high from the end of a search until the next start |
+| trim_code | output | 5 | sign (bit 4) and magnitude (bits 3 to 0), to TRIM4 to TRIM0 |
+
+Every input must be synchronous to clk. A signal from another clock domain
+needs a synchroniser ahead of the port. Every output is a register and is
+defined from the first clock edge with reset asserted.
+
+## Ports
+
+The top cell is the subcircuit nuklo in ip/nuklo.spice.
+
+| port | direction | description |
+|---|---|---|
+| VDD | supply | 1.71 to 1.89 V |
+| VSS | supply | ground |
+| RFP, RFN | input | RF, differential, AC-coupled on chip |
+| LOP, LON | input | LO at half the RF, differential, DC level set by the source |
+| IFP, IFN | output | IF, differential, from NMOS source followers |
+| IREF | input | 50 uA reference current delivered into the pin and sunk by the mixer |
+| TRIM4 | input | IIP2 trim sign, CMOS level (being added, not in the top cell yet) |
+| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels (being added, not in the top cell yet) |
+
+## Operating conditions
+
+Every testbench applies these conditions, and the figures hold only under
+them.
+
+| parameter | condition |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | -20 to 85 C |
+| reference current | 50 uA from a current source fed by VDD into IREF |
+| LO | 1.22 GHz sine, +3 dBm available from 50 ohm differential (25 ohm per side), 0 V DC |
+| RF source | 100 ohm differential (50 ohm per side), 0 V DC |
+| RF frequency | 2.452 GHz, and 2.452 with 2.456 GHz for two-tone figures |
+| IF load | 1 pF from each of IFP and IFN to ground |
+| trim logic clock | 10 MHz |
+
+The sign-off runs four corners. Where a row has mismatch samples, it runs ten
+fixed seeds at each of its corners.
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.71 V | -20 C | high |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ff_hot | ff | 1.89 V | 85 C | low |
+
+The figures are defined as follows.
+
+| figure | definition |
+|---|---|
+| conversion gain | differential IF voltage at 12 MHz over differential RF pin voltage, one tone at -40 dBm available |
+| 2LO isolation | available LO power over the 2LO power delivered into both halves of the RF source, common mode included |
+| IIP3, IIP2 | available power per tone from the 100 ohm source, two tones at -35, -45 and -55 dBm per tone |
+| supply current | mean VDD current with LO and RF applied, the reference current included |
+| IF DC offset | magnitude of the mean differential IF voltage with the LO running and the RF source terminated |
+| noise figure | double sideband, an estimate from .noise composed by the model |
+| model gain agreement | magnitude of the model's conversion gain minus that of the transistors at the same corner |
+
+IIP3 is extrapolated from IM3 at 8 and 20 MHz, the worse of the two, and only
+where IM3 rises 3 dB for each dB of input within 0.5 dB between the upper two
+levels. IIP2 is taken from IM2 at 4 MHz at the highest pair of levels where IM2
+rises 2 dB for each dB within 0.5 dB. Each testbench reads its floor from the
+empty bins beside the product in the same record. A product within 20 dB of
+that floor is read as the bound that the floor allows, and a seed where no
+pair of levels holds the slope gives no IIP2 at all.
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient. The model therefore takes noise densities from .noise with the LO
+frozen at 16 phases of its period, at the gate levels that the transient
+shows, and averages them. The noise figure in this datasheet is that
+estimate, not a noise simulation with the LO running.
+
+## Results
+
+The block below is written by doc/make_datasheet.py (`make datasheet`, with
+`RUN=` naming a sign-off run folder) from the sign-off run that it names in
+each line, together with the plots under doc/plots. Rerun it on the run that
+you want to document rather than editing the block. Rows with mismatch
+samples are summarised by their worst seed at each corner. The view column
+tells whether a figure comes from the whole circuit with the drawn core
+extracted, from the model, or from the logic in Icarus or OpenROAD.
+
+<!-- generated by doc/make_datasheet.py from /tmp/ci/main/build/signoff/nuklo, do not edit by hand -->
+
+The nuklo configuration ran in /tmp/ci/main/build/signoff/nuklo (no commit recorded in its report). Its verdict was OPEN, and 2 of its 14 input files differ from this tree or are absent (build/extracted/nuklo_mixer_merged.spice, build/layout/nuklo_mixer.gds). The nuklo_mixer configuration ran in /tmp/ci/main/build/signoff/nuklo_mixer (no commit recorded in its report). Its verdict was PASS, and 2 of its 10 input files differ from this tree or are absent (build/extracted/nuklo_mixer_merged.spice, build/layout/nuklo_mixer.gds).
+
+| row | corner | figure | limit | margin | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | tt | 8.72 | at least 6 | +2.72 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| conversion_gain | tt | 8.72 | at least 6 | +2.72 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| conversion_gain | ss_cold | 9.86 | at least 6 | +3.86 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| conversion_gain | ss_hot | 7.50 | at least 6 | +1.50 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| conversion_gain | ff_hot | 6.67 | at least 6 | +0.67 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| lo2_rf_isolation | tt, worst of 10 seeds (seed 7) | 86.16 | at least 50 | +36.16 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| lo2_rf_isolation | ss_cold, worst of 10 seeds (seed 4) | 82.93 | at least 50 | +32.93 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| lo2_rf_isolation | ss_hot, worst of 10 seeds (seed 4) | 80.59 | at least 50 | +30.59 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| lo2_rf_isolation | ff_hot, worst of 10 seeds (seed 4) | 82.54 | at least 50 | +32.54 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| iip3 | tt | -8.62 | at least -10 | +1.38 | dBm | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| iip3 | ss_cold | -8.13 | at least -10 | +1.87 | dBm | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| iip3 | ss_hot | -7.11 | at least -10 | +2.89 | dBm | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| iip3 | ff_hot | -9.07 | at least -10 | +0.93 | dBm | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| iip2 | tt |  | at least 35 |  | dBm | not measured, pending | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| supply_current | tt | 4.17 | at most 7 | +2.83 | mA | met | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| noise_figure (DSB, estimate from .noise) | tt |  | at most 18 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| noise_figure (DSB, estimate from .noise) | ss_cold |  | at most 18 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| noise_figure (DSB, estimate from .noise) | ss_hot |  | at most 18 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| noise_figure (DSB, estimate from .noise) | ff_hot |  | at most 18 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| model_gain_agreement | tt |  | at most 0.5 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| model_gain_agreement | ss_cold |  | at most 0.5 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| model_gain_agreement | ss_hot |  | at most 0.5 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| model_gain_agreement | ff_hot |  | at most 0.5 |  | dB | not measured, pending | model | /tmp/ci/main/build/signoff/nuklo |
+| iip2_stretch | tt |  | at least 45 |  | dBm | stretch, not measured | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| if_offset_stretch | tt, worst of 10 seeds (seed 6) | 14.18 | at most 3 | -11.18 | mV | stretch, missed | extracted core | /tmp/ci/main/build/signoff/nuklo |
+| trim_logic_bench | tt |  | at most 0 |  |  | not measured, pending | Icarus | /tmp/ci/main/build/signoff/nuklo |
+| trim_logic_reset | tt |  | at most 0 |  |  | not measured, pending | Icarus | /tmp/ci/main/build/signoff/nuklo |
+| trim_flow_violations | tt |  | at most 0 |  |  | not measured, pending | OpenROAD | /tmp/ci/main/build/signoff/nuklo |
+| trim_setup_slack_slow | tt |  | at least 0 |  | ns | not measured, pending | OpenROAD | /tmp/ci/main/build/signoff/nuklo |
+| trim_hold_slack_slow | tt |  | at least 0 |  | ns | not measured, pending | OpenROAD | /tmp/ci/main/build/signoff/nuklo |
+| trim_setup_slack_fast | tt |  | at least 0 |  | ns | not measured, pending | OpenROAD | /tmp/ci/main/build/signoff/nuklo |
+| trim_hold_slack_fast | tt |  | at least 0 |  | ns | not measured, pending | OpenROAD | /tmp/ci/main/build/signoff/nuklo |
+| block_gain | tt | 9.86 | at least 7.5 | +2.36 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo_mixer |
+| block_gain | ss_cold | 10.93 | at least 7.5 | +3.43 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo_mixer |
+| block_gain | ff_hot | 8.16 | at least 7.5 | +0.66 | dB | met | extracted core | /tmp/ci/main/build/signoff/nuklo_mixer |
+
+The sign-off reported these rows as failed, not measured or missed:
+
+- iip2: 3 of 10 runs gave no value: at tt sample 5, no line 'iip2_dbm = number' was printed (only: iip3_dbm); see build/signoff/nuklo/spec/twotone/tt_sample_5/run.log. Pending: missed on the extracted core at tt: seed 4 reads +33.0 dBm and seeds 5, 7 and 10 give no established figure; out of reach after three recorded attempts, with the dominant term (bottom-switch offsets against the RF voltage at SP and SN) in the IIP2 notes; the IIP2 trim is the planned fix.
+- noise_figure: there is no [[bench]] named model yet. Pending: the model is not built yet, so no bench prints nf_dsb_db.
+- model_gain_agreement: there is no [[bench]] named model yet. Pending: the model is not built yet, so no bench prints gain_error_db.
+- iip2_stretch: 3 of 10 runs gave no value: at tt sample 5, no line 'iip2_dbm = number' was printed (only: iip3_dbm); see build/signoff/nuklo/spec/twotone/tt_sample_5/run.log.
+- if_offset_stretch: 14.1839 mV (at most 3) at tt sample 6; 10 values from 0.019163 to 14.184, 7 outside.
+- trim_logic_bench: there is no [[bench]] named trim_rtl yet. Pending: the IIP2 trim and its calibration logic are not built yet.
+- trim_logic_reset: there is no [[bench]] named trim_rtl yet. Pending: the IIP2 trim and its calibration logic are not built yet.
+- trim_flow_violations: there is no [[bench]] named trim_flow yet. Pending: the calibration logic is not built yet, so the flow has nothing to route.
+- trim_setup_slack_slow: there is no [[bench]] named trim_flow yet. Pending: the calibration logic is not built yet, so the flow has nothing to time.
+- trim_hold_slack_slow: there is no [[bench]] named trim_flow yet. Pending: the calibration logic is not built yet, so the flow has nothing to time.
+- trim_setup_slack_fast: there is no [[bench]] named trim_flow yet. Pending: the calibration logic is not built yet, so the flow has nothing to time.
+- trim_hold_slack_fast: there is no [[bench]] named trim_flow yet. Pending: the calibration logic is not built yet, so the flow has nothing to time.
+
+The layout checks of nuklo_mixer in the same nuklo_mixer run:
+
+| check | status | result |
+|---|---|---|
+| drc of nuklo_mixer | pass | no violation |
+| lvs of nuklo_mixer | pass | 70 devices and 17 ports match |
+| pex of nuklo_mixer | pass | 2027 fF and 0 resistors of wiring in build/signoff/nuklo_mixer/netlists/nuklo_mixer.spice |
+
+### Plots
+
+Conversion gain at every corner (extracted core, run /tmp/ci/main/build/signoff/nuklo):
+
+![Conversion gain over corners](plots/conversion_gain.png)
+
+Differential IF spectrum of the two-tone testbench at tt, upper level of -35.0 dBm per tone, in 2 MHz bins. The tones lie at 12 and 16 MHz, IM2 at 4 MHz and IM3 at 8 and 20 MHz (extracted core, run /tmp/ci/main/build/signoff/nuklo):
+
+![Two-tone IF spectrum](plots/twotone_spectrum.png)
+
+2LO isolation at each of 10 mismatch seeds at every corner (extracted core, run /tmp/ci/main/build/signoff/nuklo):
+
+![2LO isolation over seeds](plots/lo2_isolation.png)
+
+In-phase IM2 against trim code from the plant table of the model, at the case offset of +25.5 uV nearest seed 4's untrimmed term (model, plant table of run build/signoff/nuklo.sim.trim_rtl):
+
+![IIP2 trim IM2 against code](plots/trim_im2.png)
+
+<!-- end of the block generated by doc/make_datasheet.py, do not edit by hand -->
+
+## Layout
+
+The transconductor, both switching cores and the loads (nuklo_gm, the two
+nuklo_core instances and nuklo_load) are drawn as one block, nuklo_mixer, by a
+klayout.db script with the kit's resistors and MIM capacitors from Magic's
+device generators. Each switch quad is common-centroid, the two cores are
+mirror images about the axis of the input pair, and the four LO phases have
+equal wire lengths and crossings. The block is 197.3 by 150.9 um. Magic
+extracts its capacitance, and every whole-circuit testbench simulates that
+extracted netlist in place of the four schematics.
+
+![Drawn block nuklo_mixer](nuklo_mixer_layout.png)
+
+The picture is made from the drawn GDS by layout/plot_layout.py.
+
+The bias (nuklo_bias), the polyphase filter (nuklo_ppf), the IF followers
+(nuklo_buf) and the trim DAC (nuklo_trim) stay schematic, with junction areas
+and estimated wire capacitances. The calibration logic is synthesised, placed
+and routed on its own by the stock OpenROAD flow on sky130hd in a 70 um square
+die, and its timing is checked at the slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C) Liberty corners with a 5% derate. No top-level layout joins the
+blocks yet.
+
+## Bias and start-up
+
+No block contains a feedback amplifier, and no block is self-biased. IREF
+enters the tail reference unit, which sits under an input-pair unit as its
+cascode, and sets NTAIL. The tail halves, the bleed reference and the follower
+sinks are mirrored from NTAIL. The replicas that make VCM, VBB and VBT are fed
+from a mirror that takes half its current from a copy of IREF and half from a
+resistor from VDD into a diode-connected NMOS. That resistor branch conducts as
+soon as VDD rises, so VCM, which biases the cascode of the IREF reference,
+cannot rest at zero, and no start-up circuit is needed. No supply ramp has
+been simulated to show this (see below). NUKLO has no enable input and no
+power-down state.
+
+## What was not simulated
+
+- Wiring resistance. The drawn block is extracted for capacitance only, and
+  the schematic blocks carry estimated wire capacitances only.
+- Inductance, coupling through the substrate, the package, bond wires, pads
+  and ESD protection. The IP contains no pad or ESD device.
+- A supply ramp. Every testbench starts from the DC operating point.
+- Noise in transient. The noise figure is the model's estimate from .noise at
+  frozen LO phases, which holds for white noise. Flicker noise that the
+  switching moves to the IF is not in it.
+- RF and LO frequencies other than those listed above, LO levels other than
+  +3 dBm, and the port impedances (no input match or output impedance is
+  characterised). The IF load was only 1 pF per side.
+- Blockers and compression on transistors. Long records with blockers run
+  only on the model, and no 1 dB compression point is given.
+- Mismatch beyond ten fixed seeds, and mismatch in the gain, IIP3 and supply
+  current rows, which run without it.
+- Fast transistors at -20 C, and any crossing of the ranges other than the
+  three in the design notes "Crossings", which were run once outside the
+  sign-off.
+- The on-chip divide-by-two LO, which is not built.
+- The trim DAC on transistors in any sign-off run, and the whole circuit with
+  the calibration logic acting. The logic has been simulated only in Icarus
+  against a Python plant with nominal step weights (2 uV of in-phase IM2 per
+  LSB).
