@@ -197,6 +197,7 @@ module nuklo_trim_sar_tb;
 
         final_code = trim_code;
         found = code_value(final_code);
+        $display("case %0d, offset %0.3f uV: code %0d", case_index, offset_uv[case_index], found);
         if (!accepted[found + FULL_SCALE]) begin
             low = FULL_SCALE + 1;
             high = -FULL_SCALE - 1;
