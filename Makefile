@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings
+.PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings trim-study
 
 setup:
 	bash .ci/setup
@@ -25,6 +25,13 @@ iip2-terms:
 
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# Print IM2 against trim code on the extracted core at tt: make trim-study SEED=4
+# Leave SEED empty for the circuit without mismatch. CODES picks the codes.
+trim-study: layout
+	signoff sim signoff/nuklo.toml conversion --corner tt
+	$(PYTHON) benches/trim_study.py build/signoff/nuklo.sim.conversion/spec/conversion/tt \
+		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES))
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -25,7 +25,8 @@ rlon losn lon 25
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+* trim code zero
+xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Record 250 ns after 50 ns of settling: 305 LO, 613 RF and 3 IF periods.
 .options reltol=1e-4

@@ -16,7 +16,7 @@ from nuklo.spectrum import db20
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("nuklo", "nuklo_bias", "nuklo_ppf", "nuklo_mixer", "nuklo_gm", "nuklo_core", "nuklo_load",
-         "nuklo_buf")
+         "nuklo_buf", "nuklo_trim")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

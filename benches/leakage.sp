@@ -23,7 +23,8 @@ rlon losn lon 25
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+* trim code zero
+xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Record 50 LO periods in 4096 steps after 100 ns of settling, so 2LO is bin
 * 100. The step is written out in full because the span must hold exactly

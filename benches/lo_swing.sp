@@ -20,7 +20,8 @@ rlon losn lon 25
 
 cifp ifp 0 1p
 cifn ifn 0 1p
-xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+* trim code zero
+xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Device probes need the schematic's names: run with --schematic.
 .control

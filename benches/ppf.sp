@@ -17,7 +17,8 @@ rrfp rfp 0 50
 rrfn rfn 0 50
 cifp ifp 0 1p
 cifn ifn 0 1p
-xdut vdd 0 rfp rfn LOP LON ifp ifn iref nuklo
+* trim code zero
+xdut vdd 0 rfp rfn LOP LON ifp ifn iref 0 0 0 0 0 nuklo
 
 .save v(LOP) v(LON) v(xdut.loip) v(xdut.loin) v(xdut.loqp) v(xdut.loqn)
 

@@ -27,7 +27,8 @@ rlon losn lon 25
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xdut vdd 0 rfp rfn lop lon ifp ifn iref nuklo
+* trim code zero
+xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
 * every odd bin empty, and the products' floors are read there. The RF input

@@ -26,6 +26,7 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
  RFP RFN --[nuklo_gm]+  degenerated NMOS pair, NMOS tail
                                   OUTP,OUTN --[nuklo_buf]-- IFP IFN (1 pF each)
  IREF --[nuklo_bias]-- tail, bleed and sink gates; VCM, VBB, VBT levels
+ TRIM4..TRIM0 --[nuklo_trim]-- IIP2 trim current into SP or SN
 ```
 
 ## Ports
@@ -37,6 +38,8 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
 | LOP, LON | input | LO at half the RF, +3 dBm available from 50 ohm differential |
 | IFP, IFN | output | IF from source followers, DC near 0.5 V at tt, 1 pF load each |
 | IREF | input | 50 uA bias reference, sunk by the mixer |
+| TRIM4 | input | IIP2 trim sign, CMOS level: high steers the trim current into SP, low into SN |
+| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels, binary with TRIM0 one step of 2.5 uA |
 
 ## Results
 
@@ -96,6 +99,8 @@ project imports, and checks that ngspice, `signoff`, Magic, the klayout module
 and the PDK are there. `make layout` draws the block into `build/layout`,
 extracts it and merges its parallel fingers; the GDS is never committed.
 `make bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner.
+`make trim-study SEED=4` runs the two-tone deck at tt on the extracted core
+at several IIP2 trim codes and prints IM2 against code.
 
 ## Layout of the repository
 
