@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet
+	trim-rtl trim-flow datasheet trim-study
 
 setup:
 	bash .ci/setup
@@ -44,6 +44,13 @@ trim-flow:
 # make datasheet RUN=build/signoff/nuklo
 datasheet:
 	$(PYTHON) doc/make_datasheet.py $(RUN)
+
+# Print IM2 against trim code on the extracted core at tt: make trim-study SEED=4
+# Leave SEED empty for the circuit without mismatch. CODES picks the codes.
+trim-study: layout
+	signoff sim signoff/nuklo.toml conversion --corner tt
+	$(PYTHON) benches/trim_study.py build/signoff/nuklo.sim.conversion/spec/conversion/tt \
+		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES))
 
 test:
 	$(PYTHON) -m pytest -v tests
