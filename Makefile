@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet trim-study
+	trim-rtl trim-flow datasheet trim-study trim-run
 
 setup:
 	bash .ci/setup
@@ -44,6 +44,12 @@ trim-flow:
 # make datasheet RUN=build/signoff/nuklo
 datasheet:
 	$(PYTHON) doc/make_datasheet.py $(RUN)
+
+# Search the trim code for one seed and run the whole circuit before and after:
+# make trim-run SEED=4
+trim-run: layout
+	signoff sim signoff/nuklo.toml conversion --corner tt
+	$(PYTHON) benches/trim_run.py build/signoff/nuklo.sim.conversion/spec/conversion/tt --seed $(or $(SEED),4)
 
 # Print IM2 against trim code on the extracted core at tt: make trim-study SEED=4
 # Leave SEED empty for the circuit without mismatch. CODES picks the codes.

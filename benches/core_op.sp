@@ -23,6 +23,7 @@ rloqn loqn_s loqn 300
 xbias vdd 0 iref ntail nsink pbleed vcm vbb vbt nuklo_bias
 xmix vdd 0 rfp rfn sp sn outp outn loip loqp loin loqn vbb vbt ntail vcm pbleed nuklo_mixer
 xbuf vdd 0 outp outn ifp ifn nsink nuklo_buf
+xtrim vdd 0 ntail vcm sp sn 0 0 0 0 0 nuklo_trim
 cifp ifp 0 1p
 cifn ifn 0 1p
 

@@ -44,48 +44,54 @@ if top < 1.5 or sign < 1.5 or odd < 1.5 or low > 0.1
   quit 1
 end
 
-* currents into SN and SP, in uA
-let isn = i(vsn) * 1e6
+* currents into SP and SN, in uA, index 15 is code zero
 let isp = i(vsp) * 1e6
-let full = isn[30]
-let full_sp = isp[0]
-let lsb = full / 15
-echo "lsb_ua = $&lsb"
-echo "full_scale_ua = $&full"
-echo "full_scale_sp_ua = $&full_sp"
-let step = isn[16]
-echo "bit0_ua = $&step"
-let step = isn[17]
-echo "bit1_ua = $&step"
-let step = isn[19]
-echo "bit2_ua = $&step"
-let step = isn[23]
-echo "bit3_ua = $&step"
-let step = isp[14]
-echo "bit0_sp_ua = $&step"
-let step = isp[13]
-echo "bit1_sp_ua = $&step"
-let step = isp[11]
-echo "bit2_sp_ua = $&step"
-let step = isp[7]
-echo "bit3_sp_ua = $&step"
-
-* worst step error against the mean step of each side
-let steps_sn = isn[16,30] - isn[15,29]
-let steps_sp = isp[0,14] - isp[1,15]
-let error_sn = vecmax(abs(steps_sn - lsb))
-let error_sp = vecmax(abs(steps_sp - full_sp / 15))
-let worst = max(error_sn, error_sp)
-echo "worst_step_error_ua = $&worst"
-let side = full - full_sp
+let isn = i(vsn) * 1e6
+let pedestal_sp = isp[15]
+let pedestal_sn = isn[15]
+echo "pedestal_sp_ua = $&pedestal_sp"
+echo "pedestal_sn_ua = $&pedestal_sn"
+let side = pedestal_sp - pedestal_sn
 echo "side_difference_ua = $&side"
 
-* current at code zero and on the side that should carry none
-let zero = abs(isn[15]) + abs(isp[15])
-echo "code_zero_ua = $&zero"
-let other = max(vecmax(abs(isp[16,30])), vecmax(abs(isn[0,14])))
+* current taken off each side at full scale
+let full = pedestal_sp - isp[30]
+let full_sn = pedestal_sn - isn[0]
+let lsb = full / 15
+echo "full_scale_ua = $&full"
+echo "full_scale_sn_ua = $&full_sn"
+echo "lsb_ua = $&lsb"
+
+* bit currents, SP side from positive codes and SN side from negative ones
+let step = pedestal_sp - isp[16]
+echo "bit0_ua = $&step"
+let step = pedestal_sp - isp[17]
+echo "bit1_ua = $&step"
+let step = pedestal_sp - isp[19]
+echo "bit2_ua = $&step"
+let step = pedestal_sp - isp[23]
+echo "bit3_ua = $&step"
+let step = pedestal_sn - isn[14]
+echo "bit0_sn_ua = $&step"
+let step = pedestal_sn - isn[13]
+echo "bit1_sn_ua = $&step"
+let step = pedestal_sn - isn[11]
+echo "bit2_sn_ua = $&step"
+let step = pedestal_sn - isn[7]
+echo "bit3_sn_ua = $&step"
+
+* worst step error against the mean step of each side
+let steps_sp = isp[15,29] - isp[16,30]
+let steps_sn = isn[1,15] - isn[0,14]
+let error_sp = vecmax(abs(steps_sp - lsb))
+let error_sn = vecmax(abs(steps_sn - full_sn / 15))
+let worst = max(error_sp, error_sn)
+echo "worst_step_error_ua = $&worst"
+
+* the side that the code does not select must keep its pedestal
+let other = max(vecmax(abs(isn[16,30] - pedestal_sn)), vecmax(abs(isp[0,14] - pedestal_sp)))
 echo "wrong_side_ua = $&other"
-let supply = -i(vddtrim)[15] * 1e6
+let supply = -i(vddtrim)[15] * 1e6 - pedestal_sp - pedestal_sn
 echo "reference_ua = $&supply"
 .endc
 .end

@@ -209,3 +209,44 @@ alike. The findings and what became of them:
        corner. The layout fault wires the compensation core's LO as in the
        main core in the drawing script, which LVS refuses.
      - The faults check of the sign-off.
+
+Review of the model and the trim
+--------------------------------
+
+The model and the trim were read against their own runs: the model bench at
+every corner against the transistor gain, the DAC's step bench at every
+corner, and the IM2 study of the trim at seeds 1 and 4 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A DAC that adds current into SP or SN takes it from that side's
+       switches and scales the seed's IM2 up. Seed 4 kept its best IIP2,
+       +33.0 dBm, at code zero.
+     - high
+     - The DAC supplies a pedestal of 15 units a side beside a bleed cut to
+       0.95 mA, and a code takes units off one side. Seed 4 reaches +45.2 dBm
+       at code +15.
+     - ``trim_dac`` at every corner, the IM2 study and the trim run
+       (IIP2 trim DAC notes).
+   * - T2
+     - The pedestal's unit drains, switched into SP and SN, cost 0.43 dB of
+       gain at tt.
+     - medium
+     - A PMOS cascode per side with its gate at ground, and the bits switched
+       at their gates. The cost is 0.08 dB at tt and 0.09 dB at ff_hot.
+     - ``conversion`` at every corner in the sign-off.
+   * - T3
+     - The model's transconductor polynomial alone gives an IIP3 of +2.2 dBm
+       against -8.6 dBm on transistors.
+     - low
+     - The model also fits the whole path into held outputs at every frozen
+       LO phase and reads -8.1 dBm, which it uses for its blocker records.
+     - ``model`` bench (printed as iip3_dbm and gm_iip3_dbm).

@@ -42,8 +42,9 @@ ROW_LABELS = {"model.nf_dsb_db": "DSB, estimate from .noise"}
 
 # Seed 4's untrimmed in-phase IM2 from its compensation core, the largest term
 # in the design notes "IIP2 over mismatch"
-SEED = 4
-SEED_OFFSET_UV = 25.4
+SEED = 1
+# Seed 1 at code zero in the IM2 study (extracted core, tt, -35 dBm per tone)
+SEED_OFFSET_UV = 8.55
 
 SPECTRUM_BINS = 25
 PLOT_SIZE_INCHES = (6.0, 3.5)

@@ -23,10 +23,12 @@ xmnprep PREP NREP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74
 xmtprep PREP NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * bleed reference, one eleventh of a bleed side
+* The sink runs at 86.3 uA, so the eleven units of a side carry 0.95 mA and
+* the trim DAC's 150 uA at code zero makes up the 1.1 mA.
 xrbref VDD PBS VDD sky130_fd_pr__res_high_po w=1.41 l=7.47
 xmpbref PBLEED PBLEED PBS VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmbcas PBLEED VCM BREFX VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-xmbref BREFX NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xmbref BREFX NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20.72 l=0.5 nf=8 ad=3.0 as=3.75 pd=23.04 ps=28.8
 
 * VCM replica, input-pair unit over the tail drain level
 xmpcm VCM PREP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9

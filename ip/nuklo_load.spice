@@ -30,7 +30,7 @@ xrbn9 VDD BSN VDD sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrbn10 VDD BSN VDD sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrbn11 VDD BSN VDD sky130_fd_pr__res_high_po w=1.41 l=7.47
 
-* bleed sources, 1.1 mA per side
+* bleed sources, 0.95 mA per side, 1.1 mA with the trim pedestal
 * L is 0.25 um. At 0.15 um the bleed ran 15% high at ff_hot, where its
 * Vsd is 0.5 V above that of the reference, and a longer L leaves the
 * bleed reference sink no headroom at ss_cold.

@@ -4,11 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-# Values that the logic bench uses. The DAC's measured steps will replace them.
-# 2 uV per LSB gives a range of +-30 uV, which covers the untrimmed in-phase
-# IM2 of the worst seed in the IIP2 notes (+25.4 uV from one core).
-STEP_WEIGHTS_LSB = (1.0, 2.0, 4.0, 8.0)
-K_UV_PER_LSB = 2.0
+# Values that the logic bench uses, from the DAC's step bench at tt (bit
+# currents over the mean LSB of 9.78 uA) and the IM2 study on the extracted
+# core at tt, -35 dBm per tone (0.83 uV per LSB at seed 4, 0.77 at seed 1).
+# The table spreads offsets over the DAC's reach of about +-12 uV.
+STEP_WEIGHTS_LSB = (0.9953, 1.9911, 3.9846, 7.9789)
+K_UV_PER_LSB = 0.8
 
 MAGNITUDE_BITS = 4
 FULL_SCALE = (1 << MAGNITUDE_BITS) - 1

@@ -157,9 +157,10 @@ def test_value_in_the_wrong_unit_fails():
 def test_plant_table_of_the_bench_reads(tmp_path):
     path = trim_plant.write_table(tmp_path / "trim_plant.txt", trim_plant.case_offsets())
     offset, im2 = datasheet.plant_case(datasheet.read_plant(path), datasheet.SEED_OFFSET_UV)
-    assert offset == pytest.approx(25.5)
-    assert im2[15] == pytest.approx(25.5)
-    assert im2[0] == pytest.approx(25.5 - 30.0)
+    spacing = trim_plant.K_UV_PER_LSB * sum(trim_plant.STEP_WEIGHTS_LSB) / (2 * trim_plant.FULL_SCALE * 4)
+    assert abs(offset - datasheet.SEED_OFFSET_UV) <= spacing / 2 + 1e-9
+    assert im2[15] == pytest.approx(offset)
+    assert im2[0] == pytest.approx(offset - trim_plant.trim_range_uv())
 
 
 @pytest.mark.parametrize("text, reason", [

@@ -74,7 +74,8 @@ def test_table_holds_every_code(tmp_path):
 
 def test_command_line_writes_the_table(tmp_path):
     path = tmp_path / "table.txt"
-    result = subprocess.run([sys.executable, "-m", "nuklo.trim_plant", str(path), "--k-uv-per-lsb", "3"],
+    result = subprocess.run([sys.executable, "-m", "nuklo.trim_plant", str(path), "--k-uv-per-lsb", "3",
+                             "--weights", "1", "2", "4", "8"],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0

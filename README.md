@@ -26,7 +26,7 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
  RFP RFN --[nuklo_gm]+  degenerated NMOS pair, NMOS tail
                                   OUTP,OUTN --[nuklo_buf]-- IFP IFN (1 pF each)
  IREF --[nuklo_bias]-- tail, bleed and sink gates; VCM, VBB, VBT levels
- TRIM4..TRIM0 --[nuklo_trim]-- IIP2 trim current into SP or SN
+ TRIM4..TRIM0 --[nuklo_trim]-- IIP2 trim, part of the bleed current of SP and SN
 ```
 
 ## Ports
@@ -38,59 +38,29 @@ Meng, Section II.A), moved from SiGe HBTs to NMOS.
 | LOP, LON | input | LO at half the RF, +3 dBm available from 50 ohm differential |
 | IFP, IFN | output | IF from source followers, DC near 0.5 V at tt, 1 pF load each |
 | IREF | input | 50 uA bias reference, sunk by the mixer |
-| TRIM4 | input | IIP2 trim sign, CMOS level: high steers the trim current into SP, low into SN |
-| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels, binary with TRIM0 one step of 2.5 uA |
+| TRIM4 | input | IIP2 trim sign, CMOS level: low takes current off SP's bleed, high off SN's |
+| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels, binary with TRIM0 one step of 9.8 uA at tt |
 
 ## Results
 
 The transconductor, both cores and the loads are drawn (`layout/nuklo_mixer.py`)
-and every bench simulates their extracted netlist. The polyphase, the bias and
-the followers stay schematic with estimated wire loads. Each figure below names
-its view: "schematic" runs used `signoff sim signoff/nuklo.toml BENCH
---schematic`, "extracted" runs the same command without it. Isolation and IIP2
-are the worst of ten seeds. The model does not exist yet.
+and every bench simulates their extracted netlist. The polyphase, the bias, the
+followers and the trim DAC stay schematic with estimated wire loads. The
+datasheet (`doc/datasheet.md`, section Results) holds every row of the
+specification at every corner with its margin and view, written by
+`doc/make_datasheet.py` from the sign-off run that it names. How the schematic
+and the extracted core compare is in `doc/notes/extracted.md`.
 
-| figure | limit | corner | schematic | extracted | testbench |
-|---|---|---|---|---|---|
-| conversion gain (dB) | at least 6 | tt | 10.98 | 8.72 | conversion |
-| | | ss_cold | 11.86 | 9.86 | conversion |
-| | | ss_hot | 10.18 | 7.50 | conversion |
-| | | ff_hot | 9.37 | 6.67 | conversion |
-| supply current (mA) | at most 7 | tt | 4.18 | 4.17 | conversion |
-| 2LO isolation (dB) | at least 50 | tt | 78.7 | 86.2 | leakage |
-| | | ss_cold | 85.8 | 82.9 | leakage |
-| | | ss_hot | 80.7 | 80.6 | leakage |
-| | | ff_hot | 84.0 | 82.5 | leakage |
-| IIP3 (dBm per tone) | at least -10 | tt | -8.82 | -8.62 | twotone |
-| | | ss_cold | -8.18 | -8.13 | twotone |
-| | | ss_hot | -7.39 | -7.11 | twotone |
-| | | ff_hot | -9.74 | -9.07 | twotone |
-| IIP2 (dBm per tone) | at least +35 | tt | +30.2, missed | +33.0, missed | twotone |
-| IF DC offset (mV) | stretch, at most 3 | tt | 10.2, missed | 14.2, missed | leakage |
-| DSB noise figure (dB) | at most 18, from the model | | not built | | |
-| drawn block gain (dB) | at least 7.5 (own row) | tt, ss_cold, ff_hot | | 9.86, 10.93, 8.16 | mixer_block |
-
-The calibration logic of the IIP2 trim, a successive-approximation search in
-`rtl/nuklo_trim_sar.sv`, has its own figures. They come from `signoff sim
-signoff/nuklo.toml trim_rtl` (Icarus, around the Python plant of the trim) and
-`signoff sim signoff/nuklo.toml trim_flow` (the stock OpenROAD flow on
-sky130hd, timed at each corner with a 5% derate). The trim DAC itself is not
-built yet. The search, its benches and its flow are described in the notes
-"IIP2 trim search (nuklo_trim_sar)".
-
-| figure | limit | result | testbench |
-|---|---|---|---|
-| search failures over 125 cases | at most 0 | 0 | trim_rtl |
-| unknown output bits after reset | at most 0 | 0 | trim_rtl |
-| routing, antenna and electrical violations | at most 0 | 0 | trim_flow |
-| setup and hold slack, slow corner (ns) | at least 0 | 76.548, 1.041 | trim_flow |
-| setup and hold slack, fast corner (ns) | at least 0 | 78.742, 0.175 | trim_flow |
-
-IIP2 misses after three recorded attempts. Two schematic seeds and three
-extracted seeds give no established figure, because their 4 MHz product does
-not rise 2:1 within 0.5 dB at any pair of levels. The analysis, which puts the
-dominant term in the threshold offsets of the bottom switches, is in
-`doc/notes/iip2.md`. The IIP2 row and every part not built yet stand in
+Every row is met except IIP2, untrimmed at tt over ten seeds, which misses
+after three recorded attempts (`doc/notes/iip2.md`), and the stretch rows. The
+IIP2 trim lifts the worst seed, seed 4, from +33.0 to +45.2 dBm in a run on
+transistors (`make trim-run SEED=4`, `doc/notes/trim.md`), but the row is
+judged untrimmed. The noise figure and the model's gain agreement come from the
+model (`benches/model.py`, `doc/notes/model.md`), whose noise figure is an
+estimate from `.noise` at frozen LO phases. The calibration logic of the trim
+(`rtl/nuklo_trim_sar.sv`) is judged by its Icarus testbenches and by the stock
+OpenROAD flow on sky130hd, timed at a slow and a fast corner with a 5% derate
+(`doc/notes/trim_logic.md`). What is not met or not built stands in
 `signoff/pending`, which the sign-off prints.
 
 ## Using it
@@ -120,7 +90,11 @@ never committed.
 `make trim-rtl` runs the trim logic's testbenches and `make trim-flow` takes it
 through the flow, in `build/trim_rtl` and `build/trim_flow`.
 `make trim-study SEED=4` runs the two-tone deck at tt on the extracted core
-at several IIP2 trim codes and prints IM2 against code.
+at several IIP2 trim codes and prints IM2 against code, and `make trim-run
+SEED=4` searches the code for one seed and runs the whole two-tone deck before
+and after. `make blocker` runs the model at one corner and its long records
+with blockers. `make datasheet RUN=build/signoff/nuklo` writes the datasheet's
+table and plots from a sign-off run.
 
 ## Layout of the repository
 

@@ -79,22 +79,25 @@ testbench in that mode before it can be offered.
 Untrimmed IIP2 misses the specification's limit at some mismatch seeds, and
 the dominant term is the threshold offset of the bottom switches against the
 RF voltage at SP and SN (design notes "IIP2 over mismatch", section "Finding
-the dominant term"). An IIP2 trim is being added for this. A binary current
-DAC (nuklo_trim) adds a current to SP or SN, in parallel with one side's bleed
-source, under a 5-bit sign-magnitude code on TRIM4 to TRIM0.
+the dominant term"). One side usually dominates, and more switch current on
+that side shrinks its term. The trim DAC (nuklo_trim) therefore supplies part
+of each side's bleed current: fifteen PMOS units of 10 uA per side run beside
+the bleed sources at code zero, and a code turns units off on one side, whose
+switches then carry that current. The 5-bit sign-magnitude code is applied on
+TRIM4 to TRIM0.
 
 | pin | function |
 |---|---|
-| TRIM4 | sign (high steers the trim current into SP, low into SN) |
+| TRIM4 | sign (low takes units off SP, high off SN) |
 | TRIM3 to TRIM0 | magnitude, 8, 4, 2 and 1 units of 10 uA in that order |
 
-The code runs from -15 to +15 (TRIM4 set for a negative code). A magnitude of
-0 drives no current whatever TRIM4 is. The DAC schematic now in development
-contains PMOS unit sources of L = 1 um mirrored from a copy of IREF taken off
-the tail mirror, NMOS steering switches to SP and SN, and a static CMOS
-decoder. It is not yet instantiated in the top cell, no sign-off run includes
-it, and its steps have not been measured. The trim pins below are marked
-accordingly.
+The code runs from -15 to +15 (TRIM4 set for a negative code), and a positive
+code raises the in-phase IM2. Code zero leaves 15 units on each side whatever
+TRIM4 is. The step sizes at each corner and the IM2 against code are in the
+design notes "IIP2 trim DAC". On the extracted core at tt, one LSB moves the
+IM2 by about 0.8 uV at -35 dBm per tone, and the trim run brought seed 4 from
++33.0 to +45.2 dBm and seed 1 from +38.4 to at least +64.8 dBm
+(`make trim-run SEED=4`, design notes "IIP2 trim DAC", section "Trim run"). The iip2 rows of the table below are untrimmed.
 
 The calibration logic (nuklo_trim_sar) finds the code by a
 successive-approximation search on the polarity of the in-phase IM2 at 4 MHz,
@@ -107,8 +110,8 @@ im2_valid low, then high, and reads im2_positive only on a clock edge where
 im2_valid is high. With valid four clocks after each request, a search ends
 26 clocks (2.6 us) after start. The code it finds lies within one step of the
 zero crossing of IM2, or at the end of the range where the offset lies beyond
-it. The search assumes that a positive code raises the in-phase IM2. That
-polarity belongs to the DAC and has not yet been shown on transistors.
+it. The search assumes that a positive code raises the in-phase IM2, which the
+IM2 study of the DAC on transistors shows at seeds 1 and 4.
 
 | port | direction | width | description |
 |---|---|---|---|
@@ -137,8 +140,8 @@ The top cell is the subcircuit nuklo in ip/nuklo.spice.
 | LOP, LON | input | LO at half the RF, differential, DC level set by the source |
 | IFP, IFN | output | IF, differential, from NMOS source followers |
 | IREF | input | 50 uA reference current delivered into the pin and sunk by the mixer |
-| TRIM4 | input | IIP2 trim sign, CMOS level (being added, not in the top cell yet) |
-| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels (being added, not in the top cell yet) |
+| TRIM4 | input | IIP2 trim sign, CMOS level, tie low for code zero |
+| TRIM3 to TRIM0 | input | IIP2 trim magnitude, CMOS levels, tie low for code zero |
 
 ## Operating conditions
 
@@ -344,7 +347,9 @@ power-down state.
   three in the design notes "Crossings", which were run once outside the
   sign-off.
 - The on-chip divide-by-two LO, which is not built.
-- The trim DAC on transistors in any sign-off run, and the whole circuit with
-  the calibration logic acting. The logic has been simulated only in Icarus
-  against a Python plant with nominal step weights (2 uV of in-phase IM2 per
-  LSB).
+- Nonzero trim codes in any sign-off run, and the whole circuit with the
+  calibration logic acting. Every sign-off bench ties the code to zero. The
+  logic was simulated in Icarus against a Python plant whose step weights and
+  IM2 per LSB (0.8 uV) come from the DAC's step bench and the IM2 study, and
+  the trim run applied the code that it found to the transistors at seeds 4
+  and 1 only, at tt.

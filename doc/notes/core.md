@@ -1,6 +1,6 @@
 # DC signal path: transconductor, cores, loads and bias
 
-The signal path is a stack of four devices between the rails. Each half of the NMOS tail (30 units of the bias reference, 1.5 mA) feeds one input device, and the degeneration resistor joins the two tail drains, so it carries signal current only. A degenerated PMOS bleed takes 1.1 mA per side into SP and SN, which leaves about 0.4 mA per side for the two cores. The bottom quads of both cores share SP and SN, the top quads hand the current to the res_high_po loads.
+The signal path is a stack of four devices between the rails. Each half of the NMOS tail (30 units of the bias reference, 1.5 mA) feeds one input device, and the degeneration resistor joins the two tail drains, so it carries signal current only. A degenerated PMOS bleed takes 0.95 mA per side into SP and SN, and the trim DAC adds 0.15 mA at code zero, which leaves about 0.4 mA per side for the two cores. The bottom quads of both cores share SP and SN, the top quads hand the current to the res_high_po loads.
 
 The bias block sets the tail from IREF through a reference unit whose drain sits under an input-pair unit biased from VCM, so the 60:1 tail mirror sees the same Vds as the tail. The bleed reference is one eleventh of a bleed side, with its sink cascoded the same way. VCM, VBB and VBT come from replica stacks: an input-pair unit at the input-pair density, a bottom switch unit and a top switch unit at the idle switch density, each with its source on a resistor at the level of the node that it copies. The replica current is half a copy of IREF and half (VDD - Vgs)/R (see Design failures).
 
