@@ -17,7 +17,7 @@ from iip2_terms import SPICEINIT
 from nuklo import trim_plant, twotone
 from nuklo.record import read_record
 from nuklo.spectrum import NotEstablished
-from trim_study import body_with_code, header_of, run_code, top_cell
+from trim_study import body_with_code, load_run, run_code, top_cell
 
 FOUND = re.compile(r"^case 0, offset [-0-9.]+ uV: code (-?\d+)$", re.M)
 
@@ -84,12 +84,7 @@ def main():
     parser.add_argument("--out", default="build/trim_run")
     arguments = parser.parse_args()
 
-    run = Path(arguments.run)
-    header = header_of(run, arguments.seed)
-    cells = (run / "cells.spice").read_text()
-    if "nuklo_mixer, extracted" not in cells or ".subckt nuklo_trim " not in cells:
-        sys.exit(f"trim_run: {run / 'cells.spice'} lacks the extracted nuklo_mixer or nuklo_trim")
-    supply = float(re.search(r"^\.param vdd=([0-9.]+)$", header, re.M).group(1))
+    header, cells, supply = load_run(Path(arguments.run), arguments.seed, "trim_run")
     base = Path(arguments.out).resolve() / f"seed{arguments.seed}"
     study = SimpleNamespace(header=header + top_cell(None, 0), cells=cells, supply=supply, tone_dbm=-35.0,
                             base=base)

@@ -42,6 +42,16 @@ def header_of(run, seed):
     return header
 
 
+def load_run(run, seed, script):
+    """Header with mismatch at the seed, the cells and the supply of a run on the extracted core."""
+    header = header_of(run, seed)
+    cells = (run / "cells.spice").read_text()
+    if "nuklo_mixer, extracted" not in cells or ".subckt nuklo_trim " not in cells:
+        sys.exit(f"{script}: {run / 'cells.spice'} lacks the extracted nuklo_mixer or nuklo_trim")
+    supply = float(re.search(r"^\.param vdd=([0-9.]+)$", header, re.M).group(1))
+    return header, cells, supply
+
+
 def top_cell(sink, sink_ua):
     text = (ROOT / "ip/nuklo.spice").read_text()
     if sink is None:
@@ -101,12 +111,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     arguments = parser.parse_args()
 
-    run = Path(arguments.run)
-    header = header_of(run, arguments.seed)
-    cells = (run / "cells.spice").read_text()
-    if "nuklo_mixer, extracted" not in cells or ".subckt nuklo_trim " not in cells:
-        sys.exit(f"trim_study: {run / 'cells.spice'} lacks the extracted nuklo_mixer or nuklo_trim")
-    supply = float(re.search(r"^\.param vdd=([0-9.]+)$", header, re.M).group(1))
+    header, cells, supply = load_run(Path(arguments.run), arguments.seed, "trim_study")
     name = "nominal" if arguments.seed is None else f"seed{arguments.seed}"
     name += f"_{arguments.tone_dbm:g}dbm"
     if arguments.sink:
