@@ -85,4 +85,10 @@ After attempt 3 the drawn core lost about 2.5 dB of gain to its parasitics, so t
 
 Seeds 5, 7 and 10 give no figure: their 4 MHz product rises 19.1 to 19.3 dB for the upper step and 18.2 to 18.7 dB for the lower one, so some part of it does not grow with the square of the input.
 
+With the trim DAC added and its code at zero, the sign-off run of commit b4c31ec (`.ci/run` on a clean clone) reads:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| IIP2 (dBm) | 38.4 | 43.5 | 41.9 | 33.0 | n/e | 44.9 bound | n/e | 48.3 | 46.0 | n/e |
+
 The row stays pending with +33.0 dBm at seed 4 (extracted) as its best figure. The analysis above puts the untrimmed IIP2 of this topology near the limit: the combined bottom-switch term has a standard deviation of about 7 uV at -35 dBm, the worst of ten seeds lands near +31 to +35 dBm, and no size tried moves it by more than 1 dB without losing IIP3 or gain. The IIP2 trim (nuklo_trim) takes part of the bleed current off the dominant side, which shrinks that side's term. It brings seed 4 from +33.0 to +45.2 dBm on the extracted core (IIP2 trim DAC, Trim run), but the row is judged untrimmed.

@@ -80,22 +80,16 @@ source transfer from the AC run, and reads 1.
 
 ## Figures
 
-Runs of `signoff sim signoff/nuklo.toml model --corner C` on commit 58e1c92,
-before the trim DAC was added, with the core extracted:
+The model bench of the sign-off run of commit b4c31ec on a clean clone (`.ci/run`), with the core extracted and the trim at code zero:
 
-| corner | transistor gain (dB) | model gain (dB) | gain error (dB) | NF DSB, estimate (dB) |
-|---|---|---|---|---|
-| tt | 8.72 | 8.45 | 0.27 | 6.77 |
-| ss_cold | | | 0.24 | 5.96 |
-| ss_hot | | | 0.34 | 8.03 |
-| ff_hot | 6.67 | 6.41 | 0.26 | 7.92 |
+| corner | transistor gain (dB) | model gain (dB) | direct gain (dB) | gain error (dB) | NF DSB, estimate (dB) | model IIP3 (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 8.64 | 8.36 | 8.55 | 0.28 | 6.74 | -8.13 |
+| ss_cold | 9.78 | 9.54 | 9.70 | 0.24 | 5.94 | -8.05 |
+| ss_hot | 7.41 | 7.07 | 7.25 | 0.34 | 8.01 | -7.92 |
+| ff_hot | 6.58 | 6.31 | 6.54 | 0.27 | 7.91 | -8.19 |
 
-At tt the model reads g_m 9.12 mS, current efficiency 0.515, commutation
-0.509, Z_L 1159 ohm and A_f 0.953. Of the output noise, 47% comes through the
-RF band from devices, 31% from the load resistors and 21% from the source.
-The model's IIP3 is -8.11 dBm against -8.62 dBm from the two-tone bench. The
-transconductor alone would allow +2.2 dBm, so the switching path sets the
-intercept.
+At tt the model reads g_m 9.12 mS, current efficiency 0.511, commutation 0.509, Z_L 1157 ohm and A_f 0.953. The current efficiency falls to 0.43 at ss_hot and ff_hot, where the switches carry the least current and the SP/SN capacitance takes a larger share of the RF current. The model's split into g_m and eta reads 0.2 dB under the whole-path figure at every corner, because g_m is measured into held nodes. Of the output noise at tt, 46% comes through the RF band from devices, 32% from the load resistors and about 21% from the source. The two-tone bench of the same run reads IIP3 of -8.47, -8.01, -6.98 and -8.91 dBm. The transconductor alone would allow +1.3 to +2.9 dBm, so the switching path sets the intercept.
 
 ## Long record with blockers
 
@@ -104,20 +98,20 @@ intercept.
 of the wanted tone (-60 dBm at 2.452 GHz) with blockers in the 2.4 GHz band
 that a body-area receiver shares. The model is a cubic at the input gates
 times the 2LO coefficient of the path, and an IM2 term scaled to a given IIP2
-(+33 dBm, the worst untrimmed seed on the extracted core). At tt:
+(+33 dBm, the worst untrimmed seed on the extracted core). From the tt parameters (model.json) of the sign-off run above:
 
 | blocker | offset (MHz) | level (dBm) | gain change (dB) | product, input-referred (dBm) |
 |---|---|---|---|---|
 | one tone | 3, 10, 30 | -40 | -0.01 | |
 | one tone | 3, 10, 30 | -30 | -0.11 | |
 | one tone | 3, 10, 30 | -20 | -1.21 | |
-| pair, IM3 on the wanted IF | 5, 20 | -45 each | -0.02 | -118.8 |
-| pair, IM3 on the wanted IF | 5, 20 | -35 each | -0.40 | -88.8 |
+| pair, IM3 on the wanted IF | 5, 20 | -45 each | -0.02 | -118.7 |
+| pair, IM3 on the wanted IF | 5, 20 | -35 each | -0.40 | -88.7 |
 | pair 12 MHz apart, IM2 on the wanted IF | 12 | -45 each | 0.00 | -123.0 |
 | pair 12 MHz apart, IM2 on the wanted IF | 12 | -35 each | -0.01 | -103.0 |
 
 A -20 dBm blocker costs 1.2 dB of gain, and a pair of -35 dBm blockers puts
-an IM3 product 28.8 dB under a -60 dBm wanted signal.
+an IM3 product 28.7 dB under a -60 dBm wanted signal.
 
 The record reads the same at every offset, which is a limit of the model and
 not of the circuit: the model has no selectivity in the RF band, and it reads

@@ -42,3 +42,10 @@ specification's folder beside it, 8 cores, empty HOME, commit 58af94e) took
 spent 352 s on its rows and 24 s on the circuit fault, and the drawn block's
 configuration 21 s on its row and 3 s on the layout fault.
 
+
+With the model, the trim DAC and the trim logic added, the same CI run on
+commit b4c31ec took 21 min 52 s of wall time and 138 CPU minutes. The sign-off
+of signoff/nuklo.toml spent 954 s on its rows and 316 s on its three faults
+(the model fault reruns the model bench at every corner). The model bench
+takes about 50 s per corner on one thread, the trim logic bench about 1 s and
+the flow about 75 s on two cores.
