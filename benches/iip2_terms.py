@@ -137,36 +137,44 @@ for block in BLOCKS:
     CASES[f"only_{block[1:]}"] = frozen(*(b for b in BLOCKS if b != block))
 
 
-def build_deck(header, body, folder):
+def build_deck(header, body):
     # Keep the upper level only
     control = body.split(".control", 1)
     upper = control[1].split("alterparam", 1)[0]
     if "alterparam" in control[1]:
         upper += ".endc\n.end\n"
-    deck = header + control[0] + ".control" + upper
+    return header + control[0] + ".control" + upper
+
+
+def run_deck(folder, cells, deck, name):
+    """Run one deck in its own folder with the sign-off's .spiceinit."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
+    # Read the kit's models as the sign-off does
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    print(f"running {name} in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise RuntimeError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+
+
+def upper_level(folder):
+    """Tone level, IM2 against the beat, its floor and the weaker tone of the upper record."""
+    record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
+    level = twotone.Level(record)
+    fund = min(level.db(twotone.FUND_LOW), level.db(twotone.FUND_HIGH))
+    return level.input_dbm, twotone.im2_against_beat(record), level.floor_db(twotone.IM2), fund
 
 
 def run_case(name, deck, header, body, cells, base):
     folder = base / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(CASES[name](cells))
-    build_deck(header, body, folder)
-    # Read the kit's models as the sign-off does
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"{name}: ngspice exited {result.returncode}")
+    run_deck(folder, CASES[name](cells), build_deck(header, body), name)
     if deck == "leakage":
         record = read_record(folder / "leakage.txt", leakage.SPAN, leakage.COLUMNS)
         return name, leakage.lo2_isolation_db(record).value, leakage.signed_offset_mv(record), None, None
-    record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
-    level = twotone.Level(record)
-    im2 = twotone.im2_against_beat(record)
-    fund = min(level.db(twotone.FUND_LOW), level.db(twotone.FUND_HIGH))
-    return name, level.input_dbm, im2, level.floor_db(twotone.IM2), fund
+    return (name,) + upper_level(folder)
 
 
 def main():

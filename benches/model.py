@@ -152,23 +152,12 @@ def frozen_deck(title, header, netlist, extra, analyses, levels, rf_ac=0):
     return "".join(lines)
 
 
-def read_phases(folder, stem, plot, count):
-    return [read_raw(folder / f"{stem}_{phase}.raw") for phase in range(count)]
-
-
-def vector(plots, plot, name):
-    try:
-        return plots[plot][name][0]
-    except KeyError:
-        raise BenchError(f"no vector {name} in plot {plot}") from None
-
-
 def sweep_terms(path):
-    sweep = read_raw(path)["DC transfer characteristic"]
     try:
+        sweep = read_raw(path)["DC transfer characteristic"]
         return model.polynomial_terms(sweep["v(v-sweep)"], sweep["i(vclp)"] - sweep["i(vcln)"])
     except KeyError as missing:
-        raise BenchError(f"{path}: no vector {missing}") from None
+        raise BenchError(f"{path}: no plot or vector {missing}") from None
 
 
 def load_devices(netlist):
@@ -249,28 +238,31 @@ def main():
     phases = []
     loads = load_devices(netlist)
     for phase in range(count):
-        gm = read_raw(folder / f"gm_{phase}.raw")["AC Analysis"]
-        core = read_raw(folder / f"core_{phase}.raw")["AC Analysis"]
-        load = read_raw(folder / f"load_{phase}.raw")["AC Analysis"]
-        rf = read_raw(folder / f"rf_{phase}.raw")["AC Analysis"]
-        reverse = read_raw(folder / f"reverse_{phase}.raw")["AC Analysis"]
-        rf_noise = read_raw(folder / f"rfnoise_{phase}.raw")["Noise Spectral Density Curves"]
-        if_noise = read_raw(folder / f"ifnoise_{phase}.raw")["Noise Spectral Density Curves"]
-        phases.append(model.Phase(
-            gm_siemens=gm["v(sh)"][0] / (gm["v(rfp)"][0] - gm["v(rfn)"][0]),
-            gate_per_pin=(gm["v(xdut.xmix.xgm_gp)"][0] - gm["v(xdut.xmix.xgm_gn)"][0])
-            / (gm["v(rfp)"][0] - gm["v(rfn)"][0]),
-            efficiency=core["v(out)"][0],
-            load_ohm=load["v(xdut.outp)"][0] - load["v(xdut.outn)"][0],
-            follower_gain=(load["v(ifp)"][0] - load["v(ifn)"][0])
-            / (load["v(xdut.outp)"][0] - load["v(xdut.outn)"][0]),
-            through_per_emf=rf["v(out)"][0] / (rf["v(rfsp)"][0] - rf["v(rfsn)"][0]),
-            pin_per_emf=(rf["v(rfp)"][0] - rf["v(rfn)"][0]) / (rf["v(rfsp)"][0] - rf["v(rfsn)"][0]),
-            reverse=reverse["v(rfp)"][0] - reverse["v(rfn)"][0],
-            rf_noise=model.split_noise(rf_noise, exclude=loads + ["xdut.xbuf."]),
-            if_noise=model.split_noise(if_noise, include=loads + ["xdut.xbuf."]),
-            load_noise=model.split_noise(if_noise, include=loads),
-        ))
+        try:
+            gm = read_raw(folder / f"gm_{phase}.raw")["AC Analysis"]
+            core = read_raw(folder / f"core_{phase}.raw")["AC Analysis"]
+            load = read_raw(folder / f"load_{phase}.raw")["AC Analysis"]
+            rf = read_raw(folder / f"rf_{phase}.raw")["AC Analysis"]
+            reverse = read_raw(folder / f"reverse_{phase}.raw")["AC Analysis"]
+            rf_noise = read_raw(folder / f"rfnoise_{phase}.raw")["Noise Spectral Density Curves"]
+            if_noise = read_raw(folder / f"ifnoise_{phase}.raw")["Noise Spectral Density Curves"]
+            phases.append(model.Phase(
+                gm_siemens=gm["v(sh)"][0] / (gm["v(rfp)"][0] - gm["v(rfn)"][0]),
+                gate_per_pin=(gm["v(xdut.xmix.xgm_gp)"][0] - gm["v(xdut.xmix.xgm_gn)"][0])
+                / (gm["v(rfp)"][0] - gm["v(rfn)"][0]),
+                efficiency=core["v(out)"][0],
+                load_ohm=load["v(xdut.outp)"][0] - load["v(xdut.outn)"][0],
+                follower_gain=(load["v(ifp)"][0] - load["v(ifn)"][0])
+                / (load["v(xdut.outp)"][0] - load["v(xdut.outn)"][0]),
+                through_per_emf=rf["v(out)"][0] / (rf["v(rfsp)"][0] - rf["v(rfsn)"][0]),
+                pin_per_emf=(rf["v(rfp)"][0] - rf["v(rfn)"][0]) / (rf["v(rfsp)"][0] - rf["v(rfsn)"][0]),
+                reverse=reverse["v(rfp)"][0] - reverse["v(rfn)"][0],
+                rf_noise=model.split_noise(rf_noise, exclude=loads + ["xdut.xbuf."]),
+                if_noise=model.split_noise(if_noise, include=loads + ["xdut.xbuf."]),
+                load_noise=model.split_noise(if_noise, include=loads),
+            ))
+        except KeyError as missing:
+            raise BenchError(f"phase {phase}: no plot or vector {missing}") from None
 
     result = model.compose(phases, float(os.environ.get("SIGNOFF_TEMP", "27")))
     model_gain_db = result["gain_db"]

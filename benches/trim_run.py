@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from iip2_terms import SPICEINIT
+from iip2_terms import run_deck
 from nuklo import trim_plant, twotone
 from nuklo.record import read_record
 from nuklo.spectrum import NotEstablished
@@ -59,15 +59,8 @@ def search(folder, table):
 def full_run(code, study):
     """Run the whole two-tone deck, three levels, at one code and return IIP2 as the bench reads it."""
     folder = study.base / f"full{code:+d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(study.cells)
-    (folder / "run.sp").write_text(study.header + body_with_code(code, study.supply, -35.0))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"running the two-tone deck at code {code:+d} in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise TrimError(f"code {code:+d}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    deck = study.header + body_with_code(code, study.supply, -35.0)
+    run_deck(folder, study.cells, deck, f"the two-tone deck at code {code:+d}")
     levels = [twotone.Level(read_record(folder / name, twotone.SPAN, twotone.COLUMNS))
               for name in twotone.RECORDS]
     try:
@@ -111,5 +104,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except TrimError as error:
+    except (TrimError, RuntimeError) as error:
         sys.exit(f"trim_run: {error}")

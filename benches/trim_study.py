@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,9 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from iip2_terms import SPICEINIT, build_deck
-from nuklo import twotone
-from nuklo.record import read_record
+from iip2_terms import build_deck, run_deck, upper_level
 from nuklo.spectrum import db20
 from nuklo.trim import code_levels
 
@@ -81,22 +78,10 @@ def body_with_code(code, supply, tone_dbm):
 
 def run_code(code, study):
     folder = study.base / f"code{code:+d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(study.cells)
-    build_deck(study.header, body_with_code(code, study.supply, study.tone_dbm), folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"running code {code:+d} in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"code {code:+d}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
-
-    record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
-    level = twotone.Level(record)
-    im2 = twotone.im2_against_beat(record)
-    fund = min(level.db(twotone.FUND_LOW), level.db(twotone.FUND_HIGH))
+    deck = build_deck(study.header, body_with_code(code, study.supply, study.tone_dbm))
+    run_deck(folder, study.cells, deck, f"code {code:+d}")
     print(f"done code {code:+d}", flush=True)
-    return code, level.input_dbm, im2, level.floor_db(twotone.IM2), fund
+    return (code,) + upper_level(folder)
 
 
 def main():

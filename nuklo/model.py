@@ -98,7 +98,6 @@ def split_noise(plot, include=None, exclude=None):
     """
     source = 0.0
     devices = 0.0
-    resistors = 0
     seen = 0
     keys = set(plot)
     for name, values in plot.items():
@@ -118,7 +117,6 @@ def split_noise(plot, include=None, exclude=None):
         if exclude is not None and path.startswith(tuple(exclude)):
             continue
         seen += 1
-        resistors += device.startswith("r")
         density = float(np.real(values[0])) ** 2
         if device in ("rrfp", "rrfn"):
             source += density
@@ -126,7 +124,7 @@ def split_noise(plot, include=None, exclude=None):
             devices += density
     if seen == 0:
         raise ModelError("no device noise in the plot")
-    return {"source": source, "devices": devices, "resistors": resistors}
+    return {"source": source, "devices": devices}
 
 
 # Composition

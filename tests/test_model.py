@@ -18,20 +18,20 @@ T0_CELSIUS = model.T0_KELVIN - 273.15
 # Raw files
 
 def test_raw_ac_known_answer():
-    plot = read_raw(CASES / "ac.raw")["AC Analysis"]
+    plot = read_raw(CASES / "ac.txt")["AC Analysis"]
     assert plot["frequency"][1].real == pytest.approx(1e6)
     assert plot["v(out)"][0] == pytest.approx(0.75 - 0.25j)
     assert plot["i(vin)"][1] == pytest.approx(-5e-4 + 5e-4j)
 
 
 def test_raw_real_with_blank_lines():
-    plot = read_raw(CASES / "dc.raw")["DC transfer characteristic"]
+    plot = read_raw(CASES / "dc.txt")["DC transfer characteristic"]
     assert list(plot["v(v-sweep)"]) == pytest.approx([-0.1, 0.0, 0.1])
     assert list(plot["i(vclp)"]) == pytest.approx([-2e-3, 0.0, 2e-3])
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "bad_header.raw", "empty.raw",
-                                  "missing.raw"])
+@pytest.mark.parametrize("name", ["truncated.txt", "garbled.txt", "bad_header.txt", "empty.txt",
+                                  "missing.txt"])
 def test_raw_bad_file_fails(name):
     with pytest.raises(RecordError):
         read_raw(CASES / name)
@@ -134,9 +134,9 @@ def phases(device_density=0.0, scale=1.0):
         result.append(model.Phase(
             gm_siemens=0.01, gate_per_pin=1.0, efficiency=efficiency, load_ohm=1000.0,
             follower_gain=1.0, through_per_emf=through, pin_per_emf=1.0, reverse=0.1,
-            rf_noise={"source": source, "devices": device_density, "resistors": 1},
-            if_noise={"source": 0.0, "devices": 0.0, "resistors": 0},
-            load_noise={"source": 0.0, "devices": 0.0, "resistors": 0}))
+            rf_noise={"source": source, "devices": device_density},
+            if_noise={"source": 0.0, "devices": 0.0},
+            load_noise={"source": 0.0, "devices": 0.0}))
     return result
 
 
