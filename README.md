@@ -51,11 +51,12 @@ specification at every corner with its margin and view, written by
 `doc/make_datasheet.py` from the sign-off run that it names. How the schematic
 and the extracted core compare is in `doc/notes/extracted.md`.
 
-Every row is met except IIP2, untrimmed at tt over ten seeds, which misses
-after three recorded attempts (`doc/notes/iip2.md`), and the stretch rows. The
-IIP2 trim lifts the worst seed, seed 4, from +33.0 to +45.2 dBm in a run on
-transistors (`make trim-run SEED=4`, `doc/notes/trim.md`), but the row is
-judged untrimmed. The noise figure and the model's gain agreement come from the
+In the sign-off run of commit b4c31ec (`.ci/run` on a clean clone, extracted
+core), every row is met except IIP2, untrimmed at tt over ten seeds, which
+misses after three recorded attempts (`doc/notes/iip2.md`), and the stretch
+rows. The IIP2 trim lifts the worst seed, seed 4, from +33.0 to +45.2 dBm in a
+run of the whole circuit with the extracted core at tt (`make trim-run SEED=4`,
+`doc/notes/trim.md`), but the row is judged untrimmed. The noise figure and the model's gain agreement come from the
 model (`benches/model.py`, `doc/notes/model.md`), whose noise figure is an
 estimate from `.noise` at frozen LO phases. The calibration logic of the trim
 (`rtl/nuklo_trim_sar.sv`) is judged by its Icarus testbenches and by the stock
