@@ -55,27 +55,13 @@ The worst seed of the later runs, seed 4, was taken apart the same way (hsa): co
 
 ## Attempts
 
-Every attempt ran `signoff sim signoff/nuklo.toml twotone --corner tt` with its ten seeds. A "bound" is the figure that the floor allows at the lower pair of levels, and "n/e" means that no pair of levels gave an established figure. The first attempt is the first cut, recorded in the design review runs.
-
-| seed | attempt 1 | attempt 2 | attempt 3 |
-|---|---|---|---|
-| 1 | 32.8 | 37.6 | 39.1 |
-| 2 | 38.9 | 37.9 bound | 50.3 bound |
-| 3 | 41.1 | 35.4 bound | 40.2 |
-| 4 | 44.7 | 29.0 | 31.3 |
-| 5 | n/e | 45.8 | 48.4 |
-| 6 | 44.4 | 37.9 bound | 62.9 bound |
-| 7 | 55.4 bound | 39.4 bound | 44.2 |
-| 8 | 37.8 | 44.3 bound | 51.4 |
-| 9 | n/e | n/e | n/e |
-| 10 | 37.6 | 33.5 | 36.5 |
-| IIP3 at tt, nominal | -8.32 | -9.35 | -8.18 |
-
-The seeds of different attempts are not the same draws, because the netlist changed between them.
-
-Attempt 2. Tail halves twice as wide (w=360 l=0.5 nf=120) with every unit of the tail reference, the bleed reference sink and the follower sinks widened with them. Followers in isolated p-wells with the body on the source. VBB and VBT replicas at four times the current. Bottom switches 60 by 0.15 um (24 fingers) with the VBB replica widened to match. Two-tone settling 120 ns. The reasoning was to cut the common-mode IM2 current at its source, to remove the followers' body effect, and to lower both the offset and the impedance of the bottom switches. The wide bottom switches cost 1.1 dB of IIP3 at tt (-9.35 against -8.28 dBm with 30 um switches and everything else equal), which leaves no margin at ff_hot. The floor of the 4 MHz bin after 120 ns of settling was 10 dB higher than after 300 ns, because the RF input coupling (2.9 pF into about 10 kohm) had not settled, so five seeds fell back to the floor bound at the lower pair.
-
-Attempt 3. As attempt 2, with the bottom switches back at 30 um, the RF gate bias resistors cut to about 2.5 kohm (7 ns against the coupling) and 150 ns of settling. The worst seed reads +31.3 dBm and seed 9 gives no figure, because its 4 MHz product rises only 19.3 and 18.3 dB for the two 10 dB steps.
+Each recorded attempt has a note of its own with its change, its reasoning, its
+command and its ten seeds: the first cut (IIP2 attempt 1), the common-mode
+sources with wide bottom switches (IIP2 attempt 2), and narrow switches with a
+fast input bias (IIP2 attempt 3). Every attempt ran
+`signoff sim signoff/nuklo.toml twotone --corner tt` with seeds 1 to 10. The
+seeds of different attempts are not the same draws, because the netlist changed
+between them.
 
 After attempt 3 the drawn core lost about 2.5 dB of gain to its parasitics, so the degeneration was cut from 119 to 96 ohm (two 5.73 by 2.1 um resistors) and the LO coupling doubled to 0.8 pF. Neither change aims at IIP2. The ten seeds of that final design on the extracted core (`signoff sim signoff/nuklo.toml twotone`) read:
 
