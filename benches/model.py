@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """NUKLO model bench."""
 
+import argparse
 import json
 import os
 import re
@@ -89,17 +90,24 @@ class BenchError(Exception):
     pass
 
 
-def top_instance():
-    ports = re.search(r"^\.subckt nuklo (.*)$", (ROOT / "ip/nuklo.spice").read_text(), re.M).group(1).split()
+# Top cell and conversion deck of each LO path
+VARIANTS = {"nuklo": "benches/conversion.sp", "nuklo_divlo": "benches/conversion_divlo.sp"}
+
+
+def top_instance(top):
+    found = re.search(rf"^\.subckt {top} (.*)$", (ROOT / f"ip/{top}.spice").read_text(), re.M)
+    if not found:
+        raise BenchError(f"ip/{top}.spice has no subcircuit {top}")
+    ports = found.group(1).split()
     nets = {"VDD": "vdd", "VSS": "0", "RFP": "rfp", "RFN": "rfn", "LOP": "lop", "LON": "lon",
             "IFP": "ifp", "IFN": "ifn", "IREF": "iref"}
     # Hold the trim code at zero
-    return "xdut " + " ".join(nets.get(port, "0") for port in ports) + " nuklo\n"
+    return "xdut " + " ".join(nets.get(port, "0") for port in ports) + f" {top}\n"
 
 
-def frame(title, header, netlist):
-    return (f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / 'ip/nuklo.spice'}\n"
-            + SOURCES + top_instance())
+def frame(title, header, netlist, top):
+    return (f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT / f'ip/{top}.spice'}\n"
+            + SOURCES + top_instance(top))
 
 
 def run(folder, deck_name, text):
@@ -116,13 +124,13 @@ def run(folder, deck_name, text):
 
 
 # Whole circuit, as the conversion bench, with the switch gates recorded
-def conversion_deck(header, netlist):
-    deck = (ROOT / "benches/conversion.sp").read_text()
+def conversion_deck(header, netlist, top):
+    deck = (ROOT / VARIANTS[top]).read_text()
     title, body = deck.split("\n", 1)
-    if ".include ip/nuklo.spice\n" not in body or "wrdata conversion.txt" not in body:
-        raise BenchError("benches/conversion.sp no longer has the lines that the model edits")
-    body = body.replace(".include ip/nuklo.spice\n",
-                        f".include {header}\n.include {netlist}\n.include {ROOT / 'ip/nuklo.spice'}\n")
+    include = f".include ip/{top}.spice\n"
+    if include not in body or "wrdata conversion.txt" not in body:
+        raise BenchError(f"{VARIANTS[top]} no longer has the lines that the model edits")
+    body = body.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT / f'ip/{top}.spice'}\n")
     gates = " ".join(f"v(xdut.xmix.{gate})" for gate in GATES)
     body = body.replace("save v(rfp)", f"save {gates} v(rfp)")
     body = body.replace("linearize v(rfp)", f"linearize {gates} v(rfp)")
@@ -138,8 +146,8 @@ def gate_levels(folder):
 
 
 # One deck per block bench, every LO phase frozen in turn
-def frozen_deck(title, header, netlist, extra, analyses, levels, rf_ac=0):
-    lines = [frame(title, header, netlist).replace("{rf_ac}", str(rf_ac)), extra]
+def frozen_deck(title, header, netlist, top, extra, analyses, levels, rf_ac=0):
+    lines = [frame(title, header, netlist, top).replace("{rf_ac}", str(rf_ac)), extra]
     for index, gate in enumerate(GATES):
         lines.append(f".param g{index} = 0\nvfz{index} fz{index} 0 dc {{g{index}}}\n"
                      f"lfz{index} fz{index} xdut.xmix.{gate} 1\n")
@@ -171,6 +179,9 @@ def load_devices(netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Run the model's block decks at one corner.")
+    parser.add_argument("--top", default="nuklo", choices=sorted(VARIANTS), help="top cell of the LO path")
+    top = parser.parse_args().top
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -184,7 +195,7 @@ def main():
             raise BenchError(f"net {gate} is not in the configured nuklo_mixer netlist")
 
     # Run the whole circuit and fold the switch gates over the LO period
-    run(folder, "conversion.sp", conversion_deck(header, netlist))
+    run(folder, "conversion.sp", conversion_deck(header, netlist, top))
     record = read_record(folder / "conversion.txt", conversion.SPAN, conversion.COLUMNS)
     transistor_gain_db = conversion.gain_db(record)
     levels = gate_levels(folder)
@@ -193,12 +204,12 @@ def main():
     # Transconductor with SP and SN held
     gm_analyses = ("ac lin 1 {f} {f}\nwrite gm_{{phase}}.raw v(rfp) v(rfn) v(xdut.xmix.xgm_gp) "
                    "v(xdut.xmix.xgm_gn) v(sh)\n").format(f=model.F_RF)
-    run(folder, "gm.sp", frozen_deck("NUKLO model, transconductor", header, netlist,
+    run(folder, "gm.sp", frozen_deck("NUKLO model, transconductor", header, netlist, top,
                                      SHORT.format(name="sh", node="s"), gm_analyses, levels, rf_ac=0.5))
 
     # Cores with a current into SP and SN and the outputs held
     core_analyses = "ac lin 1 {f} {f}\nwrite core_{{phase}}.raw v(out)\n".format(f=model.F_RF)
-    run(folder, "core.sp", frozen_deck("NUKLO model, cores", header, netlist,
+    run(folder, "core.sp", frozen_deck("NUKLO model, cores", header, netlist, top,
                                        SHORT.format(name="out", node="out") + INJECT.format(name="in", node="s"),
                                        core_analyses, levels))
 
@@ -206,31 +217,31 @@ def main():
     load_analyses = ("ac lin 1 {f} {f}\nwrite load_{{phase}}.raw v(xdut.outp) v(xdut.outn) v(ifp) v(ifn)\n"
                      "noise v(ifp,ifn) ildp lin 1 {f} {f} 1\nwrite ifnoise_{{phase}}.raw all\n"
                      ).format(f=model.F_IF)
-    run(folder, "load.sp", frozen_deck("NUKLO model, loads and followers", header, netlist,
+    run(folder, "load.sp", frozen_deck("NUKLO model, loads and followers", header, netlist, top,
                                        INJECT.format(name="ld", node="out"), load_analyses, levels))
 
     # Noise of the RF path into the held outputs
     rf_analyses = ("noise v(out) vrfp lin 1 {f} {f} 1\nwrite rfnoise_{{phase}}.raw all\n"
                    "ac lin 1 {f} {f}\nwrite rf_{{phase}}.raw v(rfp) v(rfn) v(rfsp) v(rfsn) v(out)\n"
                    ).format(f=model.F_RF)
-    run(folder, "rf.sp", frozen_deck("NUKLO model, RF path noise", header, netlist,
+    run(folder, "rf.sp", frozen_deck("NUKLO model, RF path noise", header, netlist, top,
                                      SHORT.format(name="out", node="out"), rf_analyses, levels, rf_ac=0.5))
 
     # Leakage path from SP and SN back to the RF pins at 2LO
     reverse_analyses = ("ac lin 1 {f} {f}\nwrite reverse_{{phase}}.raw v(rfp) v(rfn)\n"
                         ).format(f=2 * model.F_LO)
-    run(folder, "reverse.sp", frozen_deck("NUKLO model, leakage path", header, netlist,
+    run(folder, "reverse.sp", frozen_deck("NUKLO model, leakage path", header, netlist, top,
                                           FORCE.format(name="fs", node="s"), reverse_analyses, levels))
 
     # Transconductor polynomial with SP and SN held, at the first phase
     run(folder, "polynomial.sp", frozen_deck(
-        "NUKLO model, transconductor polynomial", header, netlist, POLYNOMIAL.format(node="s"),
+        "NUKLO model, transconductor polynomial", header, netlist, top, POLYNOMIAL.format(node="s"),
         POLYNOMIAL_ANALYSES.format(node="s", stem="polynomial"), levels[:1]))
     gm_terms = sweep_terms(folder / "polynomial_0.raw")
 
     # Whole path polynomial into held outputs, at every phase
     run(folder, "path.sp", frozen_deck(
-        "NUKLO model, path polynomial", header, netlist, POLYNOMIAL.format(node="out"),
+        "NUKLO model, path polynomial", header, netlist, top, POLYNOMIAL.format(node="out"),
         POLYNOMIAL_ANALYSES.format(node="out", stem="path"), levels))
     path_terms = np.array([sweep_terms(folder / f"path_{phase}.raw") for phase in range(count)])
 

@@ -7,6 +7,7 @@ import hashlib
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -86,11 +87,11 @@ class Run:
     values: dict
     view: str
     states: dict = field(default_factory=dict)
+    commit: str = ""
 
     @property
     def label(self):
-        commit = self.report.get("commit")
-        return f"{shown(self.folder)} at commit {commit}" if commit else shown(self.folder)
+        return f"{shown(self.folder)} of `make check` at commit {self.commit}"
 
 
 @dataclass
@@ -104,13 +105,33 @@ class Line:
     run: str
 
 
-# Show a path relative to the project where it lies inside it
+# Show a path relative to the clone that holds it, so no machine's folder is named
+def clone_of(path):
+    path = Path(path).resolve()
+    for parent in path.parents:
+        if (parent / ".git").exists():
+            return parent
+    return None
+
+
 def shown(path):
     path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
+    root = clone_of(path)
+    if root is None:
+        return path.name
+    return str(path.relative_to(root))
+
+
+# Name the commit of the clone that made a run
+def clone_commit(folder):
+    root = clone_of(folder)
+    if root is None:
+        raise DatasheetError(f"{folder}: the run folder lies in no git clone, so its commit is unknown")
+    result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if result.returncode or not result.stdout.strip():
+        raise DatasheetError(f"{folder}: git gave no commit for {root.name}")
+    return result.stdout.strip()
 
 
 # Limits
@@ -262,14 +283,14 @@ def netlist_view(folder):
     raise DatasheetError(f"{netlists}: no netlist of {DRAWN_CELL}, so the view is unknown")
 
 
-def read_run(folder, config):
+def read_run(folder, config, commit=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such run folder")
     print(f"reading the {config} run in {shown(folder)}")
     report, items, notes = read_report(folder / "report.json", config)
     run = Run(config=config, folder=folder, report=report, values=read_values(folder / "spec" / "values.csv"),
-              view=netlist_view(folder))
+              view=netlist_view(folder), commit=commit or clone_commit(folder))
 
     # Keep the sign-off's own state of each row
     for item in items:
@@ -578,9 +599,8 @@ def block(runs, rows, lines, plots):
                      f"({', '.join(changed)})")
         else:
             drift = f"its {count} input files match this tree"
-        commit = run.report.get("commit")
-        commit_text = f"commit {commit}" if commit else "no commit recorded in its report"
-        verdicts.append(f"The {run.config} configuration ran in {shown(run.folder)} ({commit_text}). "
+        verdicts.append(f"The {run.config} configuration ran in {shown(run.folder)} by `make check` "
+                        f"(which `.ci/run` calls) at commit {run.commit}. "
                         f"Its verdict was {run.report.get('verdict')}, and {drift}.")
 
     notes = unmet_notes(rows, runs)
@@ -645,6 +665,7 @@ def main(arguments=None):
                         help="run folder of signoff/nuklo_mixer.toml (default: beside the run)")
     parser.add_argument("--trim-run", type=Path,
                         help="run folder that holds spec/trim_rtl/tt/trim_plant.txt (default: the run)")
+    parser.add_argument("--commit", help="commit that made the runs (default: HEAD of the clone that holds them)")
     options = parser.parse_args(arguments)
     folders = {"nuklo": options.run, "nuklo_mixer": options.block_run or options.run.parent / "nuklo_mixer"}
 
@@ -653,7 +674,7 @@ def main(arguments=None):
     for config, limits in CONFIGS:
         print(f"reading the rows of {limits}")
         config_rows = read_rows(config, ROOT / limits)
-        runs[config] = read_run(folders[config], config)
+        runs[config] = read_run(folders[config], config, options.commit)
         for row in config_rows:
             lines += row_lines(row, runs[config])
         rows += config_rows

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -226,8 +227,17 @@ def write_run(folder, config, rows, drop=(), states=()):
     (folder / "report.json").write_text(json.dumps({"name": config, "verdict": "PASS", "checks": checks}))
 
 
+def make_clone(folder):
+    git = ["git", "-C", str(folder), "-c", "user.name=nuklo", "-c", "user.email=nuklo@localhost"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    subprocess.run(git + ["commit", "-q", "--allow-empty", "-m", "run"], check=True)
+    return subprocess.run(git + ["rev-parse", "--short", "HEAD"], check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
 @pytest.fixture
 def runs(tmp_path, monkeypatch):
+    make_clone(tmp_path)
     monkeypatch.setattr(datasheet, "DATASHEET", tmp_path / "datasheet.md")
     monkeypatch.setattr(datasheet, "PLOTS", tmp_path / "plots")
     (tmp_path / "datasheet.md").write_text(MARKERS)
@@ -287,3 +297,21 @@ def test_whole_run_with_a_row_of_other_limits_fails(runs):
         handle.write("retired_row,tt,1.0,dB,schematic\n")
     with pytest.raises(datasheet.DatasheetError, match="retired_row are not in"):
         datasheet.main([str(main)])
+
+
+def test_whole_run_names_its_commit_and_no_machine_folder(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    commit = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                            check=True, capture_output=True, text=True).stdout.strip()
+    datasheet.main([str(main)])
+    text = (tmp_path / "datasheet.md").read_text()
+    assert f"from signoff/nuklo of `make check` at commit {commit}" in text
+    assert str(tmp_path) not in text
+
+
+def test_run_outside_a_clone_fails(tmp_path):
+    folder = tmp_path / "signoff" / "nuklo"
+    write_run(folder, "nuklo", [max_row()])
+    with pytest.raises(datasheet.DatasheetError, match="lies in no git clone"):
+        datasheet.read_run(folder, "nuklo")
