@@ -1,0 +1,62 @@
+* NUKLO LO driver
+
+.subckt nuklo_lodrv VDD VSS INP INN OUT NTAIL VCM
+
+* input coupling and gate bias
+* 52 fF against about 8 fF of gate keeps 87% of the input. About 100 kohm
+* to VCM puts the coupling corner near 30 MHz and settles in 6 ns.
+xcinp GP INP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcinn GN INN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrgp GP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=77
+xrgn GN VCM VSS sky130_fd_pr__res_high_po w=0.35 l=77
+
+* first stage, pair over two tail units
+* The pair compares INP with INN, so the crossing does not depend on the
+* input level. 2.5 um runs at 20 uA/um, near the VCM replica's density.
+xm1 D1 GP TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xm2 D2 GN TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=3.08 ps=6.16
+xmtail1 TAIL NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmtail2 TAIL NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* 9.7 kohm loads, about 1 V of swing at full steering
+* One tail unit with twice the load was too slow to switch the first
+* inverter at ss_cold.
+xrl1 VDD D1 VDD sky130_fd_pr__res_high_po w=0.69 l=20
+xrl2 VDD D2 VDD sky130_fd_pr__res_high_po w=0.69 l=20
+
+* self-biased inverter, AC-coupled from the first stage
+* The feedback resistor holds the input at the inverter's own trip point,
+* so its threshold offset does not move the crossings.
+xcc X1 D1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrf X1 Y1 VSS sky130_fd_pr__res_high_po w=0.35 l=77
+xmn1 Y1 X1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* predriver, three times the first inverter
+xmn2 Y2 Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp2 Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+
+* output inverter, sized for 80 ps edges at ss_cold
+xmn3 DRV Y2 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xmp3 DRV Y2 VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=4 ad=3.045 as=4.567 pd=22.16 ps=33.24
+
+* series capacitor and LO net bias
+* 87 fF over the block's LO input divides the rail swing to about 0.55 V
+* peak-to-peak. The block has no DC path on its LO inputs, so about 30 kohm
+* to VSS sets the level, 11 ns against the divider.
+xcs OUT DRV sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xrb OUT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23
+
+* wire loads
+* The bottom plates of the MIMs face INP, INN, D1 and DRV and are counted here.
+cwinp INP VSS 3f
+cwinn INN VSS 3f
+cwtail TAIL VSS 3f
+cwd1 D1 VSS 5f
+cwd2 D2 VSS 5f
+cwx1 X1 VSS 2f
+cwy1 Y1 VSS 2f
+cwy2 Y2 VSS 3f
+cwdrv DRV VSS 5f
+cwout OUT VSS 5f
+
+.ends nuklo_lodrv
