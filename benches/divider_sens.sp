@@ -10,10 +10,9 @@ xbias vdd 0 iref ntail nsink pbleed vcm vbb vbt nuklo_bias
 * LO source at 2.44 GHz, 50 ohm differential
 .param fin = 2.44e9
 .param plo_dbm = 3
-.param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
 .csparam fin = {fin}
-vlop losp 0 dc 0 sin(0 {vlo / 2} {fin})
-vlon losn 0 dc 0 sin(0 {-vlo / 2} {fin})
+vlop losp 0 dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10)) / 2} {fin})
+vlon losn 0 dc 0 sin(0 {-sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10)) / 2} {fin})
 rlop losp lop 25
 rlon losn lon 25
 

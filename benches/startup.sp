@@ -11,10 +11,9 @@ xbias vdd 0 iref ntail nsink pbleed vcm vbb vbt nuklo_bias
 * LO source at 2.44 GHz, 50 ohm differential, +3 dBm available
 .param fin = 2.44e9
 .param plo_dbm = 3
-.param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
 .csparam fin = {fin}
-vlop losp 0 dc 0 sin(0 {vlo / 2} {fin})
-vlon losn 0 dc 0 sin(0 {-vlo / 2} {fin})
+vlop losp 0 dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10)) / 2} {fin})
+vlon losn 0 dc 0 sin(0 {-sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10)) / 2} {fin})
 rlop losp lop 25
 rlon losn lon 25
 
@@ -57,14 +56,15 @@ let kick_set = kick_ua
 if kick_set > 0
   alterparam kick_ua = 0
   reset
-  echo "startup: transient without the kick, 98.4 ns"
-  tran $&tstep $&tstop 0 $&tstep
+  let tstop_free = 75/fout
+  echo "startup: transient without the kick, 61.5 ns"
+  tran $&tstep $&tstop_free 0 $&tstep
   if length(time) < 2
     echo "startup: transient failed"
     quit 1
   end
   linearize
-  if length(time) < last + 1
+  if length(time) < 75*npp
     echo "startup: transient record too short"
     quit 1
   end
