@@ -43,7 +43,7 @@ set num_threads=1
 
 * time the kick
 * A kick only chooses the state while the latches have gain, and the bias
-* cell brings them up between about 30 and 43 ns over the corners. A first
+* cell brings them up between about 32 and 44 ns over the corners. A first
 * run without the kick finds where numerical asymmetry lets the I output
 * leave 1 mV, and the kick then starts 1 ns before that instant. Where that
 * run stays balanced, the kick starts at 50 ns.
@@ -56,9 +56,9 @@ let kick_set = kick_ua
 if kick_set > 0
   alterparam kick_ua = 0
   reset
-  let tstop_free = 75/fout
+  let tstop_unkicked = 75/fout
   echo "startup: transient without the kick, 61.5 ns"
-  tran $&tstep $&tstop_free 0 $&tstep
+  tran $&tstep $&tstop_unkicked 0 $&tstep
   if length(time) < 2
     echo "startup: transient failed"
     quit 1
@@ -71,7 +71,12 @@ if kick_set > 0
   let kick_at = 50
   let dabs = abs(v(ip) - v(in))
   if vecmax(dabs) > 1e-3
+    let tleave = -1
     meas tran tleave when dabs=1e-3 cross=1 > /dev/null
+    if tleave <= 0
+      echo "startup: the unkicked run leaves balance at no time found"
+      quit 1
+    end
     let kick_at = tleave*1e9 - 1
   end
   echo "startup: kick of $&kick_set uA at $&kick_at ns"

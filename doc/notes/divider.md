@@ -102,7 +102,7 @@ The start-up time is set by nuklo_bias, not by the divider. VCM, which carries a
 
 ### Planted fault
 
-`tests/faults/divider_feedback_uninverted.patch` gives the master's data pair the slave outputs uncrossed. The loop then holds a static state and never divides. On a copy of the project with the patch applied, `signoff sim signoff/nuklo.toml startup --corner tt --samples 0` ended with "startup: the I output never divides" in both kick states, and the row `divider_startup` was not measured, which fails it. `signoff run --only faults` was not run, because it reruns every fault of the project.
+`tests/faults/divider_feedback_uninverted.patch` gives the master's data pair the slave outputs uncrossed. The loop then holds a static state and never divides. On a copy of the project with the patch applied, `signoff sim signoff/nuklo.toml startup --corner CORNER --samples 0` at tt and at ss_cold ended with "startup: the I output never divides" in both kick states, and the row `divider_startup` was not measured, which fails it. `signoff run --only faults` was not run, because it reruns every fault of the project.
 
 ## Design failures
 
