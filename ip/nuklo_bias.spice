@@ -1,6 +1,6 @@
 * NUKLO bias
 
-.subckt nuklo_bias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT
+.subckt nuklo_bias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT lbb=31 lbt=44.2
 
 * tail reference
 * The unit (w=12 l=0.5 nf=4, 50 uA) sits under an input-pair unit biased
@@ -41,12 +41,12 @@ xrcm VCMS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16.1
 * Four times the first cut's current cut that time constant from about 40 ns.
 xmpbb VBB PREP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 xmbb VBB VBB VBBS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
-xrbb VBBS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=31
+xrbb VBBS VSS VSS sky130_fd_pr__res_high_po w=2.85 l={lbb}
 
 * VBT replica, top switch unit at idle density over the mid node level
 xmpbt VBT PREP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 xmbt VBT VBT VBTS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=5.075 pd=33.48 ps=39.06
-xrbt VBTS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=44.2
+xrbt VBTS VSS VSS sky130_fd_pr__res_high_po w=2.85 l={lbt}
 
 * follower sink gate
 * Six tail units (w=72 nf=24) sink 0.3 mA from NSINK.
