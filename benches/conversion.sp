@@ -1,6 +1,11 @@
 NUKLO conversion bench
 .include ip/nuklo.spice
 
+* tone frequencies, read by the post script
+.param f_rf = 2.452e9
+.param f_lo = 1.22e9
+.param f_lo2 = 2.44e9
+
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -8,16 +13,16 @@ iref vdd iref 50u
 * RF source, 100 ohm differential
 .param prf_dbm = -40
 .param vrf = {sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
-vrfp rfsp 0 dc 0 sin(0 {vrf / 2} 2.452e9)
-vrfn rfsn 0 dc 0 sin(0 {-vrf / 2} 2.452e9)
+vrfp rfsp 0 dc 0 sin(0 {vrf / 2} {f_rf})
+vrfn rfsn 0 dc 0 sin(0 {-vrf / 2} {f_rf})
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
 * LO source, 50 ohm differential, +3 dBm available
 .param plo_dbm = 3
 .param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
-vlop losp 0 dc 0 sin(0 {vlo / 2} 1.22e9)
-vlon losn 0 dc 0 sin(0 {-vlo / 2} 1.22e9)
+vlop losp 0 dc 0 sin(0 {vlo / 2} {f_lo})
+vlon losn 0 dc 0 sin(0 {-vlo / 2} {f_lo})
 rlop losp lop 25
 rlon losn lon 25
 

@@ -1,6 +1,10 @@
 NUKLO 2LO leakage bench
 .include ip/nuklo.spice
 
+* LO frequencies, read by the post script
+.param f_lo = 1.22e9
+.param f_lo2 = 2.44e9
+
 * supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 50u
@@ -14,8 +18,8 @@ rrfn rfsn rfn 50
 * LO source, 50 ohm differential, +3 dBm available
 .param plo_dbm = 3
 .param vlo = {sqrt(8 * 50 * 1e-3 * pwr(10, plo_dbm / 10))}
-vlop losp 0 dc 0 sin(0 {vlo / 2} 1.22e9)
-vlon losn 0 dc 0 sin(0 {-vlo / 2} 1.22e9)
+vlop losp 0 dc 0 sin(0 {vlo / 2} {f_lo})
+vlon losn 0 dc 0 sin(0 {-vlo / 2} {f_lo})
 rlop losp lop 25
 rlon losn lon 25
 

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import conversion, model
+from nuklo.deck import DeckError, read_params
 from nuklo.rawfile import read_raw
 from nuklo.record import RecordError, read_record
 
@@ -130,6 +131,15 @@ def conversion_deck(header, netlist):
     return f"{title} (model)\n{body}"
 
 
+def model_tones(deck):
+    # The block benches run at the model's own frequencies, which must be the deck's
+    values = read_params(deck, ("f_rf", "f_lo"))
+    for name, value in (("f_rf", model.F_RF), ("f_lo", model.F_LO)):
+        if values[name] != value:
+            raise BenchError(f"{deck}: {name} = {values[name]:.6g} Hz, the model runs at {value:.6g} Hz")
+    return conversion.tones(deck)
+
+
 def gate_levels(folder):
     columns = tuple(f"v(xdut.xmix.{gate})" for gate in GATES)
     record = read_record(folder / "gates.txt", conversion.SPAN, columns)
@@ -185,8 +195,9 @@ def main():
 
     # Run the whole circuit and fold the switch gates over the LO period
     run(folder, "conversion.sp", conversion_deck(header, netlist))
+    tones = model_tones(folder / "conversion.sp")
     record = read_record(folder / "conversion.txt", conversion.SPAN, conversion.COLUMNS)
-    transistor_gain_db = conversion.gain_db(record)
+    transistor_gain_db = conversion.gain_db(record, tones)
     levels = gate_levels(folder)
     count = len(levels)
 
@@ -293,5 +304,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RecordError, model.ModelError) as error:
+    except (BenchError, DeckError, RecordError, model.ModelError) as error:
         sys.exit(f"model: {error}")

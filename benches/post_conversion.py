@@ -8,19 +8,28 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import conversion
+from nuklo.deck import DeckError
 from nuklo.record import RecordError, read_record, run_folder
 
 
 def main():
-    path = run_folder(sys.argv) / "conversion.txt"
+    folder = run_folder(sys.argv)
+
+    # Take the tone frequencies from the run deck
+    deck = folder / "run.sp"
+    print(f"reading {deck}")
+    tones = conversion.tones(deck)
+    print(f"RF on bin {tones.rf_bin}, IF on bin {tones.if_bin} of {conversion.SPAN:.6g} s")
+
+    path = folder / "conversion.txt"
     print(f"reading {path}")
     record = read_record(path, conversion.SPAN, conversion.COLUMNS)
-    print(f"gain_db = {conversion.gain_db(record):.6g}")
+    print(f"gain_db = {conversion.gain_db(record, tones):.6g}")
     print(f"idd_ma = {conversion.idd_ma(record):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RecordError as error:
+    except (RecordError, DeckError) as error:
         sys.exit(f"post_conversion: {error}")

@@ -8,15 +8,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import leakage
+from nuklo.deck import DeckError
 from nuklo.record import RecordError, read_record, run_folder
 
 
 def main():
-    path = run_folder(sys.argv) / "leakage.txt"
+    folder = run_folder(sys.argv)
+
+    # Take the LO frequencies from the run deck
+    deck = folder / "run.sp"
+    print(f"reading {deck}")
+    tones = leakage.tones(deck)
+    print(f"LO on bin {tones.lo_bin}, 2LO on bin {tones.lo2_bin} of {leakage.SPAN:.6g} s")
+
+    path = folder / "leakage.txt"
     print(f"reading {path}")
     record = read_record(path, leakage.SPAN, leakage.COLUMNS)
 
-    isolation = leakage.lo2_isolation_db(record)
+    isolation = leakage.lo2_isolation_db(record, tones)
     print(isolation.detail)
     print(f"lo2_isolation_db {isolation.kind}")
     print(f"lo2_isolation_db = {isolation.value:.6g}")
@@ -26,5 +35,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except RecordError as error:
+    except (RecordError, DeckError) as error:
         sys.exit(f"post_leakage: {error}")

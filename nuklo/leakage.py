@@ -1,22 +1,42 @@
 """Leakage bench figures."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
+from nuklo.deck import DeckError, check_commutation, read_params
 from nuklo.spectrum import Figure, bin_of, dbm, phasor, product_or_bound, rms_amplitude
 
-LO_FREQUENCY = 1.22e9
-SPAN = 50 / LO_FREQUENCY
+# Fifty periods of the 1.22 GHz LO, so a 2.44 GHz source lands on bin 100 as 2LO does
+SPAN = 50 / 1.22e9
 COLUMNS = ("v(rfp)", "v(rfn)", "v(rfsp)", "v(rfsn)", "v(losp)", "v(losn)", "v(ifp)", "v(ifn)")
-LO_BIN = bin_of(LO_FREQUENCY, SPAN)
-LO2_BIN = bin_of(2 * LO_FREQUENCY, SPAN)
-FLOOR_BINS = (LO2_BIN - 1, LO2_BIN + 1)
+PARAMS = ("f_lo", "f_lo2")
 LO_SOURCE_OHMS = 50.0
 RF_HALF_OHMS = 50.0
 
 
-def available_lo_power(record):
+@dataclass(frozen=True)
+class Tones:
+    lo_bin: int
+    lo2_bin: int
+
+    @property
+    def floor_bins(self):
+        return (self.lo2_bin - 1, self.lo2_bin + 1)
+
+
+def tones(deck):
+    values = read_params(deck, PARAMS)
+    check_commutation(deck, values["f_lo"], values["f_lo2"])
+    try:
+        return Tones(bin_of(values["f_lo"], SPAN), bin_of(values["f_lo2"], SPAN))
+    except ValueError as error:
+        raise DeckError(f"{deck}: {error}") from None
+
+
+def available_lo_power(record, tones):
     open_circuit = record["v(losp)"] - record["v(losn)"]
-    return abs(phasor(open_circuit, LO_BIN)) ** 2 / (8 * LO_SOURCE_OHMS)
+    return abs(phasor(open_circuit, tones.lo_bin)) ** 2 / (8 * LO_SOURCE_OHMS)
 
 
 def rf_source_power(record, bins):
@@ -27,10 +47,10 @@ def rf_source_power(record, bins):
     return total
 
 
-def lo2_isolation_db(record):
-    lo_dbm = dbm(available_lo_power(record))
-    lo2_dbm = dbm(rf_source_power(record, [LO2_BIN]))
-    floor_dbm = dbm(rf_source_power(record, FLOOR_BINS))
+def lo2_isolation_db(record, tones):
+    lo_dbm = dbm(available_lo_power(record, tones))
+    lo2_dbm = dbm(rf_source_power(record, [tones.lo2_bin]))
+    floor_dbm = dbm(rf_source_power(record, tones.floor_bins))
     judged_dbm, kind = product_or_bound(lo2_dbm, floor_dbm)
     detail = f"LO {lo_dbm:.2f} dBm available, 2LO {lo2_dbm:.2f} dBm, floor {floor_dbm:.2f} dBm"
     return Figure(lo_dbm - judged_dbm, kind, detail)
