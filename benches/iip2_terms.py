@@ -162,10 +162,11 @@ def run_deck(folder, cells, deck, name):
 
 def upper_level(folder):
     """Tone level, IM2 against the beat, its floor and the weaker tone of the upper record."""
-    record = read_record(folder / "twotone_upper.txt", twotone.SPAN, twotone.COLUMNS)
-    level = twotone.Level(record)
-    fund = min(level.db(twotone.FUND_LOW), level.db(twotone.FUND_HIGH))
-    return level.input_dbm, twotone.im2_against_beat(record), level.floor_db(twotone.IM2), fund
+    tones = twotone.tones(folder / "run.sp")
+    level = twotone.Record(read_record(folder / twotone.record_name("upper"), twotone.SPAN, twotone.COLUMNS),
+                           tones)
+    fund = min(level.db(tones.fund_low), level.db(tones.fund_high))
+    return level.input_dbm, level.im2, level.floor_db(tones.im2), fund
 
 
 def run_case(name, deck, header, body, cells, base):
@@ -173,7 +174,8 @@ def run_case(name, deck, header, body, cells, base):
     run_deck(folder, CASES[name](cells), build_deck(header, body), name)
     if deck == "leakage":
         record = read_record(folder / "leakage.txt", leakage.SPAN, leakage.COLUMNS)
-        return name, leakage.lo2_isolation_db(record).value, leakage.signed_offset_mv(record), None, None
+        isolation = leakage.lo2_isolation_db(record, leakage.tones(folder / "run.sp"))
+        return name, isolation.value, leakage.signed_offset_mv(record), None, None
     return (name,) + upper_level(folder)
 
 

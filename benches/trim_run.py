@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from iip2_terms import run_deck
 from nuklo import trim_plant, twotone
-from nuklo.record import read_record
-from nuklo.spectrum import NotEstablished
+from nuklo.deck import DeckError
+from nuklo.record import RecordError
 from trim_study import body_with_code, load_run, run_code, top_cell
 
 FOUND = re.compile(r"^case 0, offset [-0-9.]+ uV: code (-?\d+)$", re.M)
@@ -57,16 +57,13 @@ def search(folder, table):
 
 
 def full_run(code, study):
-    """Run the whole two-tone deck, three levels, at one code and return IIP2 as the bench reads it."""
+    """Run the whole two-tone deck at one code and return IIP2 as the bench reads it."""
     folder = study.base / f"full{code:+d}"
     deck = study.header + body_with_code(code, study.supply, -35.0)
     run_deck(folder, study.cells, deck, f"the two-tone deck at code {code:+d}")
-    levels = [twotone.Level(read_record(folder / name, twotone.SPAN, twotone.COLUMNS))
-              for name in twotone.RECORDS]
-    try:
-        figure = twotone.iip2_dbm_stepped(levels)
-    except NotEstablished as reason:
-        return code, None, str(reason)
+    tones = twotone.tones(folder / "run.sp")
+    levels = [twotone.read_level(folder, level, tones, report=lambda line: None) for level in twotone.LEVELS]
+    figure = twotone.iip2_dbm(*levels)
     return code, figure.value, f"{figure.kind} ({figure.detail})"
 
 
@@ -97,12 +94,11 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         figures = list(pool.map(lambda value: full_run(value, study), (0, code)))
     for value, iip2, detail in figures:
-        reading = f"{iip2:+.1f} dBm, {detail}" if iip2 is not None else f"not established: {detail}"
-        print(f"IIP2 at code {value:+d}: {reading}")
+        print(f"IIP2 at code {value:+d}: {iip2:+.1f} dBm, {detail}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, RuntimeError) as error:
+    except (TrimError, RuntimeError, RecordError, DeckError) as error:
         sys.exit(f"trim_run: {error}")

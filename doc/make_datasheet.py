@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nuklo import trim_plant, twotone
+from nuklo.deck import DeckError
 from nuklo.record import RecordError, read_record
 from nuklo.spectrum import db20
 
@@ -414,16 +415,18 @@ def megahertz(index):
 
 
 def spectrum(folder):
-    path = folder / "spec" / "twotone" / "tt" / twotone.RECORDS[0]
-    print(f"reading {shown(path)}")
+    run = folder / "spec" / "twotone" / "tt"
+    path = run / twotone.RECORDS[0]
+    print(f"reading {shown(run / 'run.sp')} and {shown(path)}")
     try:
-        level = twotone.Level(read_record(path, twotone.SPAN, twotone.COLUMNS))
-    except RecordError as error:
+        tones = twotone.tones(run / "run.sp")
+        level = twotone.Record(read_record(path, twotone.SPAN, twotone.COLUMNS), tones)
+    except (RecordError, DeckError) as error:
         raise DatasheetError(str(error)) from None
     amplitudes = np.abs(np.fft.rfft(level.baseband)) * 2 / len(level.baseband)
     bins = np.arange(1, SPECTRUM_BINS + 1)
     with np.errstate(divide="ignore"):
-        return level.input_dbm, megahertz(bins), db20(amplitudes[bins])
+        return level.input_dbm, megahertz(bins), db20(amplitudes[bins]), tones
 
 
 def read_plant(path):
@@ -483,6 +486,7 @@ class Plots:
     input_dbm: float
     frequencies: np.ndarray
     levels: np.ndarray
+    tones: twotone.Tones
     plant_offset: float
     plant_im2: np.ndarray
     main: Run
@@ -492,7 +496,7 @@ class Plots:
 def gather_plots(rows, main, trim_folder):
     gain_row = find_row(rows, "conversion_gain")
     isolation_row = find_row(rows, "lo2_rf_isolation")
-    input_dbm, frequencies, levels = spectrum(main.folder)
+    input_dbm, frequencies, levels, tones = spectrum(main.folder)
     plant_path = trim_folder / "spec" / "trim_rtl" / "tt" / "trim_plant.txt"
     print(f"reading {shown(plant_path)}")
     offset, im2 = plant_case(read_plant(plant_path), SEED_OFFSET_UV)
@@ -500,6 +504,7 @@ def gather_plots(rows, main, trim_folder):
     return Plots(corners=gain_row.corners, gains=gains, gain_row=gain_row,
                  isolation={corner: series(main, isolation_row, corner) for corner in isolation_row.corners},
                  isolation_row=isolation_row, input_dbm=input_dbm, frequencies=frequencies, levels=levels,
+                 tones=tones,
                  plant_offset=offset, plant_im2=im2, main=main, trim_folder=trim_folder)
 
 
@@ -521,9 +526,10 @@ def draw_plots(plots):
     figure, axes = new_plot(f"Two-tone IF spectrum at tt, {plots.input_dbm:.1f} dBm per tone, {view}", source)
     axes.vlines(plots.frequencies, -200, plots.levels, color="0.6", linewidth=1)
     axes.plot(plots.frequencies, plots.levels, ".", color="0.4", markersize=4)
-    marks = ((twotone.FUND_LOW, "tone", "tab:blue"), (twotone.FUND_HIGH, "tone", "tab:blue"),
-             (twotone.IM2, "IM2", "tab:red"), (twotone.IM3_LOW, "IM3", "tab:green"),
-             (twotone.IM3_HIGH, "IM3", "tab:green"))
+    tones = plots.tones
+    marks = ((tones.fund_low, "tone", "tab:blue"), (tones.fund_high, "tone", "tab:blue"),
+             (tones.im2, "IM2", "tab:red"), (tones.im3_low, "IM3", "tab:green"),
+             (tones.im3_high, "IM3", "tab:green"))
     for index, label, colour in marks:
         level = plots.levels[index - 1]
         axes.plot(plots.frequencies[index - 1], level, "o", color=colour)
@@ -607,9 +613,9 @@ def block(runs, rows, lines, plots):
         "",
         f"Differential IF spectrum of the two-tone testbench at tt, upper level of "
         f"{plots.input_dbm:.1f} dBm per tone, in {megahertz(1):g} MHz bins. The tones lie at "
-        f"{megahertz(twotone.FUND_LOW):g} and {megahertz(twotone.FUND_HIGH):g} MHz, IM2 at "
-        f"{megahertz(twotone.IM2):g} MHz and IM3 at {megahertz(twotone.IM3_LOW):g} and "
-        f"{megahertz(twotone.IM3_HIGH):g} MHz ({main.view}, run {main.label}):",
+        f"{megahertz(plots.tones.fund_low):g} and {megahertz(plots.tones.fund_high):g} MHz, IM2 at "
+        f"{megahertz(plots.tones.im2):g} MHz and IM3 at {megahertz(plots.tones.im3_low):g} and "
+        f"{megahertz(plots.tones.im3_high):g} MHz ({main.view}, run {main.label}):",
         "",
         "![Two-tone IF spectrum](plots/twotone_spectrum.png)",
         "",

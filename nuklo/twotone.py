@@ -1,45 +1,169 @@
 """Two-tone bench figures."""
 
+from dataclasses import dataclass
+
+import numpy as np
+
+from nuklo.deck import DeckError, check_commutation, read_params
+from nuklo.record import RecordError, read_record
 from nuklo.spectrum import (BOUND_MARGIN_DB, SLOPE_TOLERANCE_DB, Figure, NotEstablished,
                             bin_of, db20, dbm, phasor, product_or_bound, rms_amplitude)
 
 SPAN = 500e-9
-RECORDS = ("twotone_upper.txt", "twotone_middle.txt", "twotone_lower.txt")
+LEVELS = ("upper", "lower")
 COLUMNS = ("v(rfsp)", "v(rfsn)", "v(ifp)", "v(ifn)")
-TONE_BINS = (bin_of(2.452e9, SPAN), bin_of(2.456e9, SPAN))
-FUND_LOW = bin_of(12e6, SPAN)
-FUND_HIGH = bin_of(16e6, SPAN)
-IM3_LOW = bin_of(8e6, SPAN)
-IM3_HIGH = bin_of(20e6, SPAN)
-IM2 = bin_of(4e6, SPAN)
+PARAMS = ("f_rf1", "f_rf2", "f_lo", "f_lo2")
 SOURCE_OHMS = 100.0
+INVERSION_TOLERANCE = 1e-3
+LEVEL_TOLERANCE_DB = 0.01
 
 
-class Level:
-    def __init__(self, record):
-        source = record["v(rfsp)"] - record["v(rfsn)"]
-        powers = [abs(phasor(source, k)) ** 2 / (8 * SOURCE_OHMS) for k in TONE_BINS]
-        self.input_dbm = dbm(sum(powers) / 2)
-        self.baseband = record["v(ifp)"] - record["v(ifn)"]
-
-    def db(self, k):
-        return db20(abs(phasor(self.baseband, k)))
-
-    # Every product is on a multiple of 4 MHz, so the odd bins beside it are empty
-    def floor_db(self, k):
-        return db20(rms_amplitude(self.baseband, (k - 1, k + 1)))
+def record_name(level, inverted=False):
+    return f"twotone_{level}{'_inverted' if inverted else ''}.txt"
 
 
-def im2_against_beat(record):
-    # IM2 at 4 MHz as a phasor referred to the f2-f1 beat of the RF source,
-    # so its sign does not depend on where the record starts
+RECORDS = tuple(record_name(level, inverted) for level in LEVELS for inverted in (False, True))
+
+
+@dataclass(frozen=True)
+class Tones:
+    tone_bins: tuple
+    fund_low: int
+    fund_high: int
+    im3_low: int
+    im3_high: int
+    im2: int
+
+
+def tones(deck):
+    values = read_params(deck, PARAMS)
+    check_commutation(deck, values["f_lo"], values["f_lo2"])
+    try:
+        rf1, rf2, lo2 = (bin_of(values[name], SPAN) for name in ("f_rf1", "f_rf2", "f_lo2"))
+    except ValueError as error:
+        raise DeckError(f"{deck}: {error}") from None
+    if not lo2 < rf1 < rf2:
+        raise DeckError(f"{deck}: the tones must lie above f_lo2 with f_rf1 below f_rf2")
+    result = Tones((rf1, rf2), rf1 - lo2, rf2 - lo2, 2 * rf1 - rf2 - lo2, 2 * rf2 - rf1 - lo2, rf2 - rf1)
+
+    # Every product then lies on an even bin, and its odd neighbours hold only the floor
+    if result.im2 % 2 or result.fund_low % 2 or result.im3_low < 2:
+        raise DeckError(f"{deck}: the products do not leave odd bins empty in a {SPAN:.6g} s record "
+                        f"(IF bin {result.fund_low}, IM2 bin {result.im2}, IM3 bin {result.im3_low})")
+    return result
+
+
+def megahertz(k):
+    return k / SPAN / 1e6
+
+
+def im2_against_beat(record, tones):
+    # IM2 at f2-f1 as a phasor referred to the f2-f1 beat of the RF source, so
+    # its sign does not depend on where the record starts. The beat does not
+    # change sign when both tones are inverted, so the even-order part keeps
+    # its sign against it and the odd-order part flips.
     source = record["v(rfsp)"] - record["v(rfsn)"]
-    tone1, tone2 = (phasor(source, k) for k in TONE_BINS)
+    tone1, tone2 = (phasor(source, k) for k in tones.tone_bins)
     beat = tone2 * tone1.conjugate()
     if abs(beat) == 0.0:
         raise NotEstablished("the RF source holds no two-tone beat")
     baseband = record["v(ifp)"] - record["v(ifn)"]
-    return phasor(baseband, IM2) * abs(beat) / beat
+    return phasor(baseband, tones.im2) * abs(beat) / beat
+
+
+class Record:
+    """One transient at one tone level."""
+
+    def __init__(self, record, tones):
+        self.tones = tones
+        self.start = record["time"][0]
+        source = record["v(rfsp)"] - record["v(rfsn)"]
+        self.tone_phasors = tuple(phasor(source, k) for k in tones.tone_bins)
+        powers = [abs(tone) ** 2 / (8 * SOURCE_OHMS) for tone in self.tone_phasors]
+        if min(powers) == 0.0:
+            raise RecordError("the RF source holds no two-tone signal")
+        self.input_dbm = dbm(sum(powers) / 2)
+        self.baseband = record["v(ifp)"] - record["v(ifn)"]
+        self.im2 = im2_against_beat(record, tones)
+
+    def db(self, k):
+        return db20(abs(phasor(self.baseband, k)))
+
+    # Every product is on an even bin, so the odd bins beside it are empty
+    def floor(self, k):
+        return rms_amplitude(self.baseband, (k - 1, k + 1))
+
+    def floor_db(self, k):
+        return db20(self.floor(k))
+
+
+class Level:
+    """One tone level, run as it is and with both RF tones inverted."""
+
+    def __init__(self, plain, inverted):
+        check_inverted(plain, inverted)
+        self.plain = plain
+        self.tones = plain.tones
+        self.input_dbm = plain.input_dbm
+        self.even = (plain.im2 + inverted.im2) / 2
+        self.odd = (plain.im2 - inverted.im2) / 2
+
+        # Give both parts the rms of the two records' floors. The half-sum or
+        # half-difference of the floor bins can never exceed it, whatever the
+        # correlation of the two runs' numerical error.
+        k = self.tones.im2
+        self.part_floor = np.sqrt((plain.floor(k) ** 2 + inverted.floor(k) ** 2) / 2)
+
+    def db(self, k):
+        return self.plain.db(k)
+
+    def floor_db(self, k):
+        return self.plain.floor_db(k)
+
+    @property
+    def even_db(self):
+        return db20(abs(self.even))
+
+    @property
+    def odd_db(self):
+        return db20(abs(self.odd))
+
+    @property
+    def part_floor_db(self):
+        return db20(self.part_floor)
+
+    def iip2_at(self, im2_db):
+        fund = min(self.db(self.tones.fund_low), self.db(self.tones.fund_high))
+        return self.input_dbm + fund - im2_db
+
+    def describe(self):
+        return (f"{self.input_dbm:.2f} dBm: 4 MHz even-order part {self.even_db:.2f} dBV "
+                f"({self.even.real * 1e6:+.4f} uV in phase with the beat), odd-order part "
+                f"{self.odd_db:.2f} dBV, floor {self.part_floor_db:.2f} dBV")
+
+
+def check_inverted(plain, inverted):
+    if plain.tones != inverted.tones:
+        raise RecordError("the two records of a level were read with different tones")
+    if abs(plain.start - inverted.start) > 1e-15:
+        raise RecordError(f"the inverted record starts at {inverted.start:.6g} s, "
+                          f"not at {plain.start:.6g} s as the plain one")
+    if abs(plain.input_dbm - inverted.input_dbm) > LEVEL_TOLERANCE_DB:
+        raise RecordError(f"the inverted record runs at {inverted.input_dbm:.3f} dBm, "
+                          f"the plain one at {plain.input_dbm:.3f} dBm")
+    for number, (tone, flipped) in enumerate(zip(plain.tone_phasors, inverted.tone_phasors), start=1):
+        if abs(tone + flipped) > INVERSION_TOLERANCE * abs(tone):
+            raise RecordError(f"RF tone {number} of the inverted record at {plain.input_dbm:.2f} dBm "
+                              f"is not the plain record's tone inverted")
+
+
+def read_level(folder, level, tones, report=print):
+    records = []
+    for inverted in (False, True):
+        path = folder / record_name(level, inverted)
+        report(f"reading {path}")
+        records.append(Record(read_record(path, SPAN, COLUMNS), tones))
+    return Level(*records)
 
 
 def check_slope(upper, lower, k, order, name):
@@ -51,7 +175,7 @@ def check_slope(upper, lower, k, order, name):
 
 
 def iip3_sideband(upper, lower, im3_bin, fund_bin):
-    name = f"IM3 at {im3_bin * 1e-6 / SPAN:g} MHz"
+    name = f"IM3 at {megahertz(im3_bin):g} MHz"
     fund = upper.db(fund_bin)
     im3, kind = product_or_bound(upper.db(im3_bin), upper.floor_db(im3_bin))
 
@@ -63,39 +187,44 @@ def iip3_sideband(upper, lower, im3_bin, fund_bin):
 
 
 def iip3_dbm(upper, lower):
-    sidebands = [iip3_sideband(upper, lower, IM3_LOW, FUND_LOW),
-                 iip3_sideband(upper, lower, IM3_HIGH, FUND_HIGH)]
+    tones = upper.tones
+    sidebands = [iip3_sideband(upper, lower, tones.im3_low, tones.fund_low),
+                 iip3_sideband(upper, lower, tones.im3_high, tones.fund_high)]
     worst = min(sidebands, key=lambda figure: figure.value)
     detail = ", ".join(f"{figure.detail} {figure.value:.2f} dBm {figure.kind}" for figure in sidebands)
     return Figure(worst.value, worst.kind, detail)
 
 
 def iip2_dbm(upper, lower):
-    fund = min(upper.db(FUND_LOW), upper.db(FUND_HIGH))
-    im2, kind = product_or_bound(upper.db(IM2), upper.floor_db(IM2))
+    levels = (upper, lower)
+    margins = [level.even_db - level.part_floor_db for level in levels]
+    measured = [level.iip2_at(level.even_db) for level in levels]
+    where = f"at {upper.input_dbm:.1f} dBm"
 
-    # Check the 2:1 slope and the margin at the lower level
-    # A fifth-order product (3f1-2f2) also lands on 4 MHz and, in antiphase, can hide IM2 at one level.
-    if kind == "measured":
-        check_slope(upper, lower, IM2, 2, "IM2 at 4 MHz")
-        margin = lower.db(IM2) - lower.floor_db(IM2)
-        if margin < BOUND_MARGIN_DB:
-            raise NotEstablished(f"IM2 at 4 MHz stands only {margin:.2f} dB over its floor "
-                                 f"at the lower level")
+    # Bound from the floor only where the upper level's part is buried, never
+    # better than a part that stands clear at the lower level
+    if margins[0] < BOUND_MARGIN_DB:
+        bound = upper.iip2_at(upper.part_floor_db + BOUND_MARGIN_DB)
+        detail = f"even-order part {margins[0]:.2f} dB over its floor {where}"
+        if margins[1] >= BOUND_MARGIN_DB and measured[1] < bound:
+            return Figure(measured[1], "measured at the lower level",
+                          f"{detail}, {margins[1]:.2f} dB at {lower.input_dbm:.1f} dBm")
+        return Figure(min(bound, measured[0]), "floor bound", detail)
 
-    return Figure(upper.input_dbm + fund - im2, kind, "IM2 at 4 MHz")
+    if margins[1] < BOUND_MARGIN_DB:
+        return Figure(measured[0], "measured at the upper level",
+                      f"even-order part {where}, slope not checked: it stands only {margins[1]:.2f} dB "
+                      f"over its floor at {lower.input_dbm:.1f} dBm")
 
-
-def iip2_dbm_stepped(levels):
-    # Step down one level at a time until IM2 holds its 2:1 slope, because the
-    # fifth-order product on 4 MHz falls 3 dB faster than IM2 for every dB
-    reasons = []
-    for upper, lower in zip(levels, levels[1:]):
-        try:
-            figure = iip2_dbm(upper, lower)
-        except NotEstablished as reason:
-            reasons.append(f"at {upper.input_dbm:.1f} dBm: {reason}")
-            continue
-        figure.detail += f" from {upper.input_dbm:.1f} and {lower.input_dbm:.1f} dBm"
-        return figure
-    raise NotEstablished("; ".join(reasons))
+    # A part that misses its 2:1 slope is not purely second order, so the
+    # worse of the two levels' figures is printed
+    step = upper.input_dbm - lower.input_dbm
+    rise = upper.even_db - lower.even_db
+    span = f"{upper.input_dbm:.1f} and {lower.input_dbm:.1f} dBm"
+    if abs(rise - 2 * step) <= SLOPE_TOLERANCE_DB:
+        return Figure(measured[0], "measured", f"even-order part {where}, 2:1 slope from {span}")
+    worse = int(measured[1] < measured[0])
+    return Figure(measured[worse], "slope missed, worse level",
+                  f"even-order part rises {rise:.2f} dB for a {step:.2f} dB input step between {span}, "
+                  f"not {2 * step:.2f} dB within {SLOPE_TOLERANCE_DB} dB; figure at "
+                  f"{levels[worse].input_dbm:.1f} dBm")

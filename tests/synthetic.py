@@ -1,8 +1,12 @@
 """Synthetic bench records."""
 
+from pathlib import Path
+
 import numpy as np
 
 from nuklo import conversion, leakage, twotone
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LO_FREQUENCY = 1.22e9
 
@@ -48,10 +52,10 @@ def conversion_record(path, gain_db=10.0, idd_ma=4.5, rf_volts=8e-3, samples=125
 
 
 def leakage_record(path, lo_dbm=3.0, lo2_dbm=-60.0, common=0.5, floor_volts=0.3e-6,
-                   floor_tones=False, offset_volts=-2.5e-3, seed=1, samples=4000):
+                   floor_tones=False, offset_volts=-2.5e-3, seed=1, samples=4000, source_frequency=LO_FREQUENCY):
     time = time_axis(leakage.SPAN, samples)
     lo = np.sqrt(8 * 50 * 1e-3 * 10 ** (lo_dbm / 10))
-    open_circuit = tone(time, LO_FREQUENCY, lo) + tone(time, 3 * LO_FREQUENCY, 0.1 * lo)
+    open_circuit = tone(time, source_frequency, lo) + tone(time, 3 * source_frequency, 0.1 * lo)
 
     # Split 2LO power between common and differential parts of the two halves
     power = 0.0 if lo2_dbm is None else 1e-3 * 10 ** (lo2_dbm / 10)
@@ -91,35 +95,40 @@ def dbv(level):
 
 
 def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7), im3_order=3,
-                   iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000, im2_phase=0.8):
+                   iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000, im2_phase=0.8,
+                   im2_order=2, fifth_phase=0.8 + np.pi, inverted=False):
     time = time_axis(twotone.SPAN, samples)
     megahertz = 1e6
     source = np.sqrt(8 * 100 * 1e-3 * 10 ** (input_dbm / 10))
 
+    # Inverting both tones flips every odd-order product and keeps the even ones
+    sign = -1.0 if inverted else 1.0
+
     # Place each product from its intercept, with the gain of the fundamental beside it
     level = input_dbm
-    baseband = tone(time, 12 * megahertz, dbv(level + gains[0]), 0.5)
-    baseband += tone(time, 16 * megahertz, dbv(level + gains[1]), 2.1)
+    baseband = sign * tone(time, 12 * megahertz, dbv(level + gains[0]), 0.5)
+    baseband += sign * tone(time, 16 * megahertz, dbv(level + gains[1]), 2.1)
     for frequency, intercept, gain, phase in ((8, iip3[0], gains[0], 1.3), (20, iip3[1], gains[1], 2.9)):
         if intercept is not None:
             amplitude = dbv(im3_order * level - (im3_order - 1) * intercept + gain)
-            baseband += tone(time, frequency * megahertz, amplitude, phase)
+            baseband += sign * tone(time, frequency * megahertz, amplitude, phase)
     if iip2 is not None:
-        baseband += tone(time, 4 * megahertz, dbv(2 * level - iip2 + min(gains)), im2_phase)
+        amplitude = dbv(im2_order * level - (im2_order - 1) * iip2 + min(gains))
+        baseband += tone(time, 4 * megahertz, amplitude, im2_phase)
     if iip5 is not None:
-        baseband += tone(time, 4 * megahertz, dbv(5 * level - 4 * iip5 + min(gains)), 0.8 + np.pi)
+        baseband += sign * tone(time, 4 * megahertz, dbv(5 * level - 4 * iip5 + min(gains)), fifth_phase)
 
     # Add the floor as noise or as exact tones on the odd bins
     if floor_tones:
         for k in (1, 3, 5, 9, 11):
             baseband += tone(time, k / twotone.SPAN, floor_volts * UNEQUAL[k], 0.37 * k)
     else:
-        baseband += bin_noise(time, floor_volts, seed)
+        baseband += bin_noise(time, floor_volts, seed + 100 * inverted)
 
     # Add feedthrough on even bins away from the products
-    baseband += tone(time, 2 * LO_FREQUENCY, 1e-3) + tone(time, 2.452e9, 0.2e-3)
+    baseband += tone(time, 2 * LO_FREQUENCY, 1e-3) + sign * tone(time, 2.452e9, 0.2e-3)
 
-    rf = tone(time, 2.452e9, source, 0.2) + tone(time, 2.456e9, source, 1.7)
+    rf = sign * (tone(time, 2.452e9, source, 0.2) + tone(time, 2.456e9, source, 1.7))
     columns = {
         "v(rfsp)": rf / 2,
         "v(rfsn)": -rf / 2,
@@ -127,3 +136,18 @@ def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7
         "v(ifn)": 0.55 - 0.5e-3 - baseband / 2,
     }
     return write_record(path, time, columns)
+
+
+def twotone_level(folder, level, input_dbm, seed=1, **options):
+    """Both records of one level, as run and inverted."""
+    for inverted in (False, True):
+        twotone_record(folder / twotone.record_name(level, inverted), input_dbm, seed=seed,
+                       inverted=inverted, **options)
+
+
+def copy_deck(folder, bench):
+    """The bench's own deck as the run deck of a synthetic run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text((ROOT / "benches" / f"{bench}.sp").read_text())
+    return path

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from nuklo import trim_plant
-from synthetic import twotone_record
+from synthetic import copy_deck, twotone_record
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("make_datasheet", ROOT / "doc" / "make_datasheet.py")
@@ -179,9 +179,10 @@ def test_garbled_plant_table_fails(tmp_path, text, reason):
 
 def test_spectrum_known_answer(tmp_path):
     record = tmp_path / "spec" / "twotone" / "tt" / "twotone_upper.txt"
-    record.parent.mkdir(parents=True)
+    copy_deck(record.parent, "twotone")
     twotone_record(record, -35.0, gains=(10.0, 9.7), iip2=55.0)
-    input_dbm, frequencies, levels = datasheet.spectrum(tmp_path)
+    input_dbm, frequencies, levels, tones = datasheet.spectrum(tmp_path)
+    assert tones.im2 == 2
     assert input_dbm == pytest.approx(-35.0, abs=0.01)
     assert frequencies[5] == pytest.approx(12.0)
     assert levels[5] == pytest.approx(-25.0, abs=0.05)
@@ -190,6 +191,14 @@ def test_spectrum_known_answer(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="file not found"):
+        datasheet.spectrum(tmp_path)
+
+
+def test_spectrum_without_its_run_deck_fails(tmp_path):
+    record = tmp_path / "spec" / "twotone" / "tt" / "twotone_upper.txt"
+    record.parent.mkdir(parents=True)
+    twotone_record(record, -35.0)
+    with pytest.raises(datasheet.DatasheetError, match="run.sp: file not found"):
         datasheet.spectrum(tmp_path)
 
 
@@ -233,7 +242,7 @@ def runs(tmp_path, monkeypatch):
     (tmp_path / "datasheet.md").write_text(MARKERS)
     rows = {config: datasheet.read_rows(config, ROOT / limits) for config, limits in datasheet.CONFIGS}
     main = tmp_path / "signoff" / "nuklo"
-    (main / "spec" / "twotone" / "tt").mkdir(parents=True)
+    copy_deck(main / "spec" / "twotone" / "tt", "twotone")
     twotone_record(main / "spec" / "twotone" / "tt" / "twotone_upper.txt", -35.0)
     trim_plant.write_table(main / "spec" / "trim_rtl" / "tt" / "trim_plant.txt", trim_plant.case_offsets())
     write_run(tmp_path / "signoff" / "nuklo_mixer", "nuklo_mixer", rows["nuklo_mixer"])

@@ -1,35 +1,57 @@
 """Two-tone figure tests."""
 
+import cmath
 import math
 
 import pytest
 
 from nuklo import twotone
-from nuklo.record import read_record
+from nuklo.record import RecordError, read_record
 from nuklo.spectrum import NotEstablished
-from synthetic import twotone_record
+from synthetic import ROOT, copy_deck, twotone_level, twotone_record
 
 UPPER_DBM = -25.0
 LOWER_DBM = -35.0
 IIP3_LIMIT = -10.0
 IIP2_LIMIT = 35.0
+GAIN_DB = 9.7
 
 
-def levels(tmp_path, lower_options=None, count=2, **options):
-    paths = [twotone_record(tmp_path / twotone.RECORDS[0], UPPER_DBM, seed=1, **options)]
+def quiet(line):
+    pass
+
+
+def read_levels(folder):
+    tones = twotone.tones(copy_deck(folder, "twotone"))
+    return [twotone.read_level(folder, level, tones, report=quiet) for level in twotone.LEVELS]
+
+
+def levels(tmp_path, lower_options=None, upper_dbm=UPPER_DBM, **options):
+    twotone_level(tmp_path, "upper", upper_dbm, seed=1, **options)
     options.update(lower_options or {})
-    for step in range(1, count):
-        paths.append(twotone_record(tmp_path / twotone.RECORDS[step], UPPER_DBM - 10.0 * step,
-                                    seed=1 + step, **options))
-    return [twotone.Level(read_record(path, twotone.SPAN, twotone.COLUMNS)) for path in paths]
+    twotone_level(tmp_path, "lower", upper_dbm - 10.0, seed=2, **options)
+    return read_levels(tmp_path)
+
+
+def im2_dbv(input_dbm, iip2):
+    return 2 * input_dbm - iip2 + GAIN_DB
+
+
+def volts(dbv):
+    return 10 ** (dbv / 20)
 
 
 def fifth_order_hiding_im2(iip2):
     # IIP5 that cuts IM2 by 10 dB at the upper level when in antiphase
-    im2_db = 2 * UPPER_DBM - iip2 + 9.7
-    fifth_db = im2_db + 20 * math.log10(1 - 10 ** (-10 / 20))
-    return (5 * UPPER_DBM + 9.7 - fifth_db) / 4
+    fifth_db = im2_dbv(UPPER_DBM, iip2) + 20 * math.log10(1 - 10 ** (-10 / 20))
+    return (5 * UPPER_DBM + GAIN_DB - fifth_db) / 4
 
+
+def fifth_order_at(dbv):
+    return (5 * UPPER_DBM + GAIN_DB - dbv) / 4
+
+
+# Input power and intercepts
 
 def test_input_power_known_answer(tmp_path):
     upper, lower = levels(tmp_path)
@@ -59,6 +81,14 @@ def test_iip2_takes_smaller_fundamental(tmp_path, gains):
     assert twotone.iip2_dbm(upper, lower).value == pytest.approx(55.0, abs=0.3)
 
 
+def test_im3_wrong_slope_is_not_extrapolated(tmp_path):
+    upper, lower = levels(tmp_path, im3_order=2)
+    with pytest.raises(NotEstablished, match="IM3 at 8 MHz rises 20.0"):
+        twotone.iip3_dbm(upper, lower)
+
+
+# Floor bounds
+
 def test_absent_products_print_bounds(tmp_path):
     floor_volts = 50e-9
     # Raise the lower level's floor, which must not count
@@ -68,89 +98,185 @@ def test_absent_products_print_bounds(tmp_path):
     iip3 = twotone.iip3_dbm(upper, lower)
     iip2 = twotone.iip2_dbm(upper, lower)
     assert (iip3.kind, iip2.kind) == ("floor bound", "floor bound")
-    assert iip3.value == pytest.approx(UPPER_DBM + (UPPER_DBM + 9.7 - bound_db) / 2, abs=0.01)
-    assert iip2.value == pytest.approx(UPPER_DBM + (UPPER_DBM + 9.7) - bound_db, abs=0.01)
+    assert iip3.value == pytest.approx(UPPER_DBM + (UPPER_DBM + GAIN_DB - bound_db) / 2, abs=0.01)
+    assert iip2.value == pytest.approx(UPPER_DBM + (UPPER_DBM + GAIN_DB) - bound_db, abs=0.01)
 
 
 def test_im2_under_floor_margin_prints_bound(tmp_path):
     # IM2 sits 15 dB over its floor at the upper level
     floor_volts = 50e-9
-    iip2 = 2 * UPPER_DBM + 9.7 - (20 * math.log10(floor_volts) + 15.0)
+    iip2 = 2 * UPPER_DBM + GAIN_DB - (20 * math.log10(floor_volts) + 15.0)
     upper, lower = levels(tmp_path, iip2=iip2, floor_volts=floor_volts, floor_tones=True)
     figure = twotone.iip2_dbm(upper, lower)
     assert figure.kind == "floor bound"
     assert figure.value == pytest.approx(iip2 - 5.0, abs=0.01)
 
 
-def test_fifth_order_in_antiphase_is_not_established(tmp_path):
+def test_im2_buried_at_lower_level_reads_the_upper_level(tmp_path):
+    # IM2 sits 30 dB over its floor at the upper level, so 10 dB at the lower one
+    floor_volts = 50e-9
+    iip2 = 2 * UPPER_DBM + GAIN_DB - (20 * math.log10(floor_volts) + 30.0)
+    upper, lower = levels(tmp_path, iip2=iip2, floor_volts=floor_volts, floor_tones=True)
+    figure = twotone.iip2_dbm(upper, lower)
+    assert figure.kind == "measured at the upper level"
+    assert figure.value == pytest.approx(iip2, abs=0.05)
+    assert "only 10.00 dB over its floor" in figure.detail
+
+
+def test_failing_seed_over_a_generous_floor_reads_its_own_figure(tmp_path):
+    # A +33 dBm seed 37 dB over a floor that would allow +50 dBm at -35 dBm, 17 dB at -45 dBm
+    floor_dbv = im2_dbv(-35.0, 50.0) - 20.0
+    upper, lower = levels(tmp_path, upper_dbm=-35.0, iip2=33.0, floor_volts=volts(floor_dbv),
+                          floor_tones=True)
+    assert upper.even_db - upper.part_floor_db == pytest.approx(37.0, abs=0.05)
+    assert lower.even_db - lower.part_floor_db == pytest.approx(17.0, abs=0.05)
+    figure = twotone.iip2_dbm(upper, lower)
+    assert figure.value == pytest.approx(33.0, abs=0.05)
+    assert figure.value < IIP2_LIMIT
+    assert figure.kind == "measured at the upper level"
+
+
+@pytest.mark.parametrize("lower_iip2, value, kind", [
+    (40.0, 35.0, "floor bound"),
+    (30.0, 30.0, "measured at the lower level"),
+])
+def test_bound_is_never_better_than_a_clear_lower_level(tmp_path, lower_iip2, value, kind):
+    # The upper level's part sits 15 dB over a raised floor, where the bound reads +35 dBm
+    upper_floor = volts(im2_dbv(UPPER_DBM, 40.0) - 15.0)
+    upper, lower = levels(tmp_path, iip2=40.0, floor_volts=upper_floor, floor_tones=True,
+                          lower_options={"iip2": lower_iip2, "floor_volts": 1e-9})
+    figure = twotone.iip2_dbm(upper, lower)
+    assert (figure.kind, figure.value) == (kind, pytest.approx(value, abs=0.05))
+
+
+# Even and odd parts
+
+@pytest.mark.parametrize("fifth_db", [-6.0, +6.0])
+@pytest.mark.parametrize("im2_phase", [0.8, 0.8 + math.pi])
+def test_split_returns_each_part(tmp_path, fifth_db, im2_phase):
+    # Known parts on 4 MHz, referred to the beat at 1.5 rad
+    even_dbv = im2_dbv(UPPER_DBM, 40.0)
+    upper, _ = levels(tmp_path, iip2=40.0, im2_phase=im2_phase, iip5=fifth_order_at(even_dbv + fifth_db),
+                      fifth_phase=2.0, floor_volts=1e-9)
+    even = volts(even_dbv) * cmath.exp(1j * (im2_phase - 1.5))
+    odd = volts(even_dbv + fifth_db) * cmath.exp(1j * (2.0 - 1.5))
+    assert abs(upper.even - even) < 0.01 * abs(even)
+    assert abs(upper.odd - odd) < 0.01 * abs(odd)
+    assert upper.even_db == pytest.approx(even_dbv, abs=0.05)
+    assert upper.odd_db == pytest.approx(even_dbv + fifth_db, abs=0.05)
+
+
+def test_split_with_the_records_swapped_flips_the_odd_part(tmp_path):
+    upper, _ = levels(tmp_path, iip2=40.0, iip5=fifth_order_at(im2_dbv(UPPER_DBM, 40.0) - 6.0))
+    swapped = twotone.Level(*reversed(twotone_pair(tmp_path, "upper", upper.tones)))
+    assert abs(swapped.even - upper.even) < 1e-3 * abs(upper.even)
+    assert abs(swapped.odd + upper.odd) < 1e-3 * abs(upper.odd)
+
+
+def test_fifth_order_in_antiphase_leaves_the_even_part(tmp_path):
     # A 30 dBm IIP2 whose IM2 is cut by 10 dB at the upper level would read 40 dBm
     iip2 = 30.0
     upper, lower = levels(tmp_path, iip2=iip2, iip5=fifth_order_hiding_im2(iip2))
 
-    fund = min(upper.db(twotone.FUND_LOW), upper.db(twotone.FUND_HIGH))
-    single_level = upper.input_dbm + fund - upper.db(twotone.IM2)
+    single_level = upper.iip2_at(upper.plain.db(upper.tones.im2))
     assert single_level == pytest.approx(40.0, abs=0.3) and single_level > IIP2_LIMIT
 
-    with pytest.raises(NotEstablished, match="IM2 at 4 MHz rises"):
-        twotone.iip2_dbm(upper, lower)
-
-
-def test_im2_buried_at_lower_level_is_not_established(tmp_path):
-    # IM2 sits 30 dB over its floor at the upper level, so 10 dB at the lower one
-    floor_volts = 50e-9
-    iip2 = 2 * UPPER_DBM + 9.7 - (20 * math.log10(floor_volts) + 30.0)
-    upper, lower = levels(tmp_path, iip2=iip2, floor_volts=floor_volts, floor_tones=True)
-    with pytest.raises(NotEstablished, match="only 10.00 dB over its floor"):
-        twotone.iip2_dbm(upper, lower)
-
-
-def test_im3_wrong_slope_is_not_extrapolated(tmp_path):
-    upper, lower = levels(tmp_path, im3_order=2)
-    with pytest.raises(NotEstablished, match="IM3 at 8 MHz rises 20.0"):
-        twotone.iip3_dbm(upper, lower)
-
-
-def test_stepped_iip2_reads_true_value_one_level_down(tmp_path):
-    # The upper pair is spoilt by the fifth order, the next pair reads the true 30 dBm
-    iip2 = 30.0
-    records = levels(tmp_path, count=3, iip2=iip2, iip5=fifth_order_hiding_im2(iip2))
-    figure = twotone.iip2_dbm_stepped(records)
+    figure = twotone.iip2_dbm(upper, lower)
     assert figure.kind == "measured"
     assert figure.value == pytest.approx(iip2, abs=0.3)
     assert figure.value < IIP2_LIMIT
-    assert f"from {UPPER_DBM - 10:.1f} and {UPPER_DBM - 20:.1f} dBm" in figure.detail
+    assert f"from {UPPER_DBM:.1f} and {LOWER_DBM:.1f} dBm" in figure.detail
 
 
-def test_stepped_iip2_keeps_upper_pair_when_clean(tmp_path):
-    records = levels(tmp_path, count=3, iip2=55.0)
-    figure = twotone.iip2_dbm_stepped(records)
+def test_clean_even_part_reads_from_both_levels(tmp_path):
+    figure = twotone.iip2_dbm(*levels(tmp_path, iip2=55.0))
     assert figure.value == pytest.approx(55.0, abs=0.3)
-    assert f"from {UPPER_DBM:.1f} and {UPPER_DBM - 10:.1f} dBm" in figure.detail
+    assert f"from {UPPER_DBM:.1f} and {LOWER_DBM:.1f} dBm" in figure.detail
 
 
-def test_stepped_iip2_fails_when_no_pair_holds(tmp_path):
-    # A pure fifth-order product on 4 MHz rises 5:1 at every level
-    records = levels(tmp_path, count=3, iip2=None, iip5=-20.0)
-    with pytest.raises(NotEstablished, match="rises"):
-        twotone.iip2_dbm_stepped(records)
+def test_pure_fifth_order_goes_to_the_odd_part(tmp_path):
+    # A fifth-order product alone on 4 MHz rises 5:1 and leaves the even part at the floor
+    upper, lower = levels(tmp_path, iip2=None, iip5=-20.0, floor_volts=50e-9, floor_tones=True)
+    assert upper.odd_db == pytest.approx(5 * UPPER_DBM + 80.0 + GAIN_DB, abs=0.05)
+    assert upper.even_db < upper.part_floor_db
+    assert twotone.iip2_dbm(upper, lower).kind == "floor bound"
 
+
+@pytest.mark.parametrize("order, worse", [(3.0, 0), (1.5, 1)])
+def test_missed_slope_prints_the_worse_level(tmp_path, order, worse):
+    # Rising 3:1 the upper level reads worse, rising 1.5:1 the lower one
+    pair = levels(tmp_path, iip2=20.0, im2_order=order, floor_volts=1e-9)
+    figures = [level.iip2_at(level.even_db) for level in pair]
+    assert abs(figures[0] - figures[1]) > 4.0
+    figure = twotone.iip2_dbm(*pair)
+    assert figure.kind == "slope missed, worse level"
+    assert figure.value == pytest.approx(figures[worse], abs=1e-9)
+    assert figure.value == min(figures)
+    assert f"figure at {pair[worse].input_dbm:.1f} dBm" in figure.detail
+
+
+# Garbled pairs of records
+
+def twotone_pair(folder, level, tones):
+    return [twotone.Record(read_record(folder / twotone.record_name(level, inverted), twotone.SPAN,
+                                       twotone.COLUMNS), tones) for inverted in (False, True)]
+
+
+def test_record_that_is_not_inverted_fails(tmp_path):
+    upper, _ = levels(tmp_path)
+    plain, _ = twotone_pair(tmp_path, "upper", upper.tones)
+    with pytest.raises(RecordError, match="RF tone 1 of the inverted record"):
+        twotone.Level(plain, plain)
+
+
+def test_inverted_record_at_another_level_fails(tmp_path):
+    upper, _ = levels(tmp_path)
+    twotone_record(tmp_path / "twotone_upper_inverted.txt", UPPER_DBM - 0.5, inverted=True)
+    with pytest.raises(RecordError, match="the inverted record runs at"):
+        read_levels(tmp_path)
+
+
+def test_inverted_record_on_another_time_base_fails(tmp_path):
+    levels(tmp_path)
+    path = twotone_record(tmp_path / "twotone_lower_inverted.txt", LOWER_DBM, inverted=True)
+    lines = path.read_text().splitlines()
+    shifted = [lines[0]] + [" ".join([f"{float(line.split()[0]) + 1e-9:.12e}"] + line.split()[1:])
+                            for line in lines[1:]]
+    path.write_text("\n".join(shifted) + "\n")
+    with pytest.raises(RecordError, match="the inverted record starts at"):
+        read_levels(tmp_path)
+
+
+def test_missing_inverted_record_fails(tmp_path):
+    levels(tmp_path)
+    (tmp_path / "twotone_lower_inverted.txt").unlink()
+    with pytest.raises(RecordError, match="twotone_lower_inverted.txt: file not found"):
+        read_levels(tmp_path)
+
+
+# IM2 against the beat
 
 def im2_record(path, im2_phase, level=-35.0, iip2=40.0):
     twotone_record(path, level, iip2=iip2, im2_phase=im2_phase)
     return read_record(path, twotone.SPAN, twotone.COLUMNS)
 
 
+def bench_tones():
+    return twotone.tones(ROOT / "benches" / "twotone.sp")
+
+
 def test_im2_against_beat_has_its_amplitude_and_phase(tmp_path):
     # The generator puts f1 at 0.2 rad, f2 at 1.7 rad and IM2 at 0.8 rad, so IM2 lags the beat by 0.7 rad
-    im2 = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 0.8))
+    im2 = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 0.8), bench_tones())
     expected = 10 ** ((2 * -35.0 - 40.0 + 9.7) / 20)
     assert abs(im2) == pytest.approx(expected, rel=0.01)
     assert math.atan2(im2.imag, im2.real) == pytest.approx(-0.7, abs=0.01)
 
 
 def test_im2_against_beat_follows_the_sign_of_im2(tmp_path):
-    positive = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 1.5))
-    negative = twotone.im2_against_beat(im2_record(tmp_path / "b.txt", 1.5 + math.pi))
+    tones = bench_tones()
+    positive = twotone.im2_against_beat(im2_record(tmp_path / "a.txt", 1.5), tones)
+    negative = twotone.im2_against_beat(im2_record(tmp_path / "b.txt", 1.5 + math.pi), tones)
     assert positive.real > 0.9 * abs(positive)
     assert negative.real < -0.9 * abs(negative)
     assert abs(positive) == pytest.approx(abs(negative), rel=0.03)
@@ -161,4 +287,4 @@ def test_im2_against_beat_needs_the_two_tones(tmp_path):
     record["v(rfsp)"] = record["v(rfsp)"] * 0.0
     record["v(rfsn)"] = record["v(rfsn)"] * 0.0
     with pytest.raises(NotEstablished, match="beat"):
-        twotone.im2_against_beat(record)
+        twotone.im2_against_beat(record, bench_tones())
