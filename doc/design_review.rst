@@ -104,15 +104,15 @@ Each was checked with the shortest run that shows it.
        mismatch. In antiphase with IM2 it can make a seed that misses the IIP2
        limit by 2 dB read as passing.
      - high
-     - IIP2 is accepted only where the 4 MHz product rises 20 dB, within
-       0.5 dB, for the 10 dB step and stands 20 dB over its floor at the lower
-       level. Otherwise the bench steps down to the next pair of levels, and
-       where no pair holds the figure is not established and the run fails.
-       The case held: at ff_hot without mismatch a 4 MHz product at -35 dBm
-       rose 35 dB for 10 dB.
-     - Measurement tests (a fifth-order product in antiphase is refused at
-       the upper pair and the next pair reads the true IIP2), and the
-       ``twotone`` bench, which now records three levels.
+     - Each level runs a second time with both tones inverted, in the same
+       ngspice run. IIP2 comes from the half-sum of the two 4 MHz products,
+       the even-order part, and the fifth-order product falls in the
+       half-difference. The case held: at ff_hot without mismatch a 4 MHz
+       product at -35 dBm rose 35 dB for 10 dB. A first fix with a third
+       level, which stepped down a pair, has been replaced.
+     - Measurement tests (a fifth-order product in antiphase leaves the true
+       IIP2 in the even-order part), and the ``twotone`` bench, which records
+       two levels, each also with both tones inverted.
    * - S2
      - The trim search acts on the sign of IM2, a 4 MHz tone that is known only
        after correlation with the f2-f1 beat. A search that decides one bit

@@ -175,19 +175,25 @@ The figures are defined as follows.
 |---|---|
 | conversion gain | differential IF voltage at 12 MHz over differential RF pin voltage, one tone at -40 dBm available |
 | 2LO isolation | available LO power over the 2LO power delivered into both halves of the RF source, common mode included |
-| IIP3, IIP2 | available power per tone from the 100 ohm source, two tones at -35, -45 and -55 dBm per tone |
+| IIP3, IIP2 | available power per tone from the 100 ohm source, two tones at -35 and -45 dBm per tone, each level run a second time with both tones inverted |
 | supply current | mean VDD current with LO and RF applied, the reference current included |
 | IF DC offset | magnitude of the mean differential IF voltage with the LO running and the RF source terminated |
 | noise figure | double sideband, an estimate from .noise composed by the model |
 | model gain agreement | magnitude of the model's conversion gain minus that of the transistors at the same corner |
 
 IIP3 is extrapolated from IM3 at 8 and 20 MHz, the worse of the two, and only
-where IM3 rises 3 dB for each dB of input within 0.5 dB between the upper two
-levels. IIP2 is taken from IM2 at 4 MHz at the highest pair of levels where IM2
-rises 2 dB for each dB within 0.5 dB. Each testbench reads its floor from the
-empty bins beside the product in the same record. A product within 20 dB of
-that floor is read as the bound that the floor allows, and a seed where no
-pair of levels holds the slope gives no IIP2 at all.
+where IM3 rises 3 dB for each dB of input within 0.5 dB between the two
+levels. IIP2 is taken at the upper level from the even-order part of the 4 MHz
+product, the half-sum of the product in the run as it is and in the run with
+both tones inverted, which leaves out odd-order products such as 3f1-2f2.
+Each testbench reads its floor from the empty bins beside the product in the
+same record. Where the even-order part stands 20 dB over its floor at both
+levels and rises 2 dB for each dB within 0.5 dB, the figure is measured. Where
+it misses that slope, the worse of the two levels' figures is given. Where it
+stands clear at the upper level only, the upper level's figure is given
+without the slope check. Only where it lies within 20 dB of its floor at the
+upper level is the figure the bound that the floor allows, and never better
+than the measured part.
 
 ngspice has no periodic noise analysis, and its devices are silent in
 transient. The model therefore takes noise densities from .noise with the LO

@@ -1,6 +1,48 @@
-# Testbench failures
+# Testbenches
 
-## Leakage record off its bins
+## Tone frequencies
+
+Every RF and leakage deck states its frequencies as plain numeric `.param` lines and uses them in its sources:
+
+| parameter | value | meaning | decks |
+|---|---|---|---|
+| f_rf | 2.452e9 | RF tone | conversion, mixer_block |
+| f_rf1, f_rf2 | 2.452e9, 2.456e9 | two-tone pair | twotone |
+| f_lo | 1.22e9 | LO source | all |
+| f_lo2 | 2.44e9 | frequency at which the cores commutate | all |
+
+The post scripts read these values from the run deck `run.sp` in the run folder (`nuklo/deck.py`) and fail on a parameter that is missing, set twice, not a plain number, or changed by `alterparam`. f_lo2 must equal f_lo or twice f_lo, because a divided LO's source runs at f_lo2 itself. The IF bins follow from the deck (IF at f_rf - f_lo2, IM2 at f_rf2 - f_rf1, IM3 at 2 f_rf1 - f_rf2 - f_lo2 and 2 f_rf2 - f_rf1 - f_lo2), and a tone off a bin of its record fails the script. The record spans stay constants of the measurement modules (250 ns, 500 ns, and 50 periods of 1.22 GHz for the leakage record, where a 2.44 GHz source is bin 100 as 2LO is). The leakage bench reads the available LO power at f_lo and the power at the RF port at f_lo2. The model bench checks that f_rf and f_lo of its conversion deck are the frequencies of its own block benches. `signoff sim signoff/nuklo.toml model --corner tt -j 1 --out build/signoff/im2_model` still runs (157 s) and reads a transistor gain of 8.6358 dB and a gain error of 0.2763 dB.
+
+`signoff sim signoff/nuklo.toml conversion --corner tt -j 1 --out build/signoff/im2_conversion` reads a gain of 8.6358 dB and 4.1844 mA with the frequencies from the deck, the same as before the change, and `signoff sim signoff/nuklo.toml leakage --corner tt -j 1 --out build/signoff/im2_leakage` reads 88.079 dB of isolation and 0.00996 mV of offset (2LO on bin 100). The post scripts of commit d85c930 print the same figures to the last digit from the same records.
+
+## Two-tone deck
+
+The two-tone deck runs four transients in one ngspice run: -35 dBm per tone, the same with both RF tones inverted (`rf_sign = -1`), then -45 dBm plain and inverted. Each transient settles for 150 ns and records 500 ns. The maximum step is 10 ps. Side by side on the same machine, the upper level alone took 103 s with 5 ps and 54 s with 10 ps, with the same floor of the 4 MHz bin (-148.3 and -148.5 dBV at tt without mismatch) and IIP3 within 0.01 dB. This pays for the inverted runs.
+
+| run | command | wall time |
+|---|---|---|
+| tt, nominal | `signoff sim signoff/nuklo.toml twotone --corner tt --samples 0 -j 2 --out build/signoff/im2_twotone_nominal` | 205 s |
+| ss_cold, nominal | same with `--corner ss_cold -j 1` | 218 s |
+| ss_hot, nominal | same with `--corner ss_hot -j 1` | 205 s |
+| ff_hot, nominal | same with `--corner ff_hot -j 1` | 204 s |
+| tt, nominal and ten seeds | `signoff sim signoff/nuklo.toml twotone --corner tt -j 2 --out build/signoff/im2_twotone` | 20 min 49 s, 2282 s of CPU (207 s a run) |
+
+The machine was shared with other jobs during these runs, so they are slower than the three-level deck's 159 s of CPU a run in the run-time notes, which was measured on a quieter machine. The nominal figures on the extracted core are:
+
+| corner | IIP3 (dBm) | IIP2 (dBm) | IIP2 kind |
+|---|---|---|---|
+| tt | -8.47 | +60.2 | measured at the upper level |
+| ss_cold | -8.02 | +61.3 | floor bound (16.8 dB over the floor) |
+| ss_hot | -6.98 | +59.6 | floor bound (2.9 dB over the floor) |
+| ff_hot | -8.92 | +60.5 | measured, 2:1 slope |
+
+At ff_hot, where the three-level deck met a 4 MHz product that rose 35 dB for 10 dB, the odd-order part stands at -136.4 dBV, 24 dB over its floor and 11 dB under the even-order part at -35 dBm, and the even-order part rises 19.8 dB for the 10 dB step. The split therefore separates the fifth-order product there as intended.
+
+The seeds are in the IIP2 notes (Even-order measurement).
+
+## Failures
+
+### Leakage record off its bins
 
 Cause: the first leakage deck computed its step as 50 / 1.22e9 / 4096 with
 `let` and passed it to `tran` through `$&`, which prints six digits. The record
@@ -9,7 +51,7 @@ refused it (`leakage` bench, tt, all ten seeds).
 
 Fix: the step and stop time are written out in full in the `tran` line.
 
-## Two-tone floor set by settling
+### Two-tone floor set by settling
 
 Cause: 50 ns of settling left a skirt around the tones, so the IIP2 floor
 bound read only +37 dBm and the IM3 slope missed its 0.5 dB window on half the
@@ -18,7 +60,7 @@ seeds (`twotone` bench, tt, -30 and -40 dBm).
 Fix: 300 ns of settling and levels of -35, -45 and -55 dBm. The runs behind the
 fix are in the design review runs.
 
-## Fifth-order product on 4 MHz
+### Fifth-order product on 4 MHz
 
 Cause: at ff_hot without mismatch a 4 MHz product rose 35 dB for a 10 dB step
 between -35 and -45 dBm, so IIP2 was not established and the run gave no
@@ -26,8 +68,11 @@ figure, IIP3 included (`twotone` bench, ff_hot).
 
 Fix: a third level, and IIP2 from the next pair down where the upper pair
 misses its 2:1 slope.
+The third level has since been replaced by a second run at each level with
+both tones inverted, which puts the fifth-order product in the odd-order part
+and leaves IM2 in the even-order part (IIP2 notes, Even-order measurement).
 
-## Two-tone floor set by the RF input coupling
+### Two-tone floor set by the RF input coupling
 
 Cause: with the switch-gate levels settling in about 60 ns, the two-tone
 settling was cut from 300 to 120 ns. The floor of the 4 MHz bin then rose from
@@ -39,7 +84,7 @@ gate bias, 28 ns.
 Fix: gate bias of about 2.5 kohm (7 ns) and 150 ns of settling. The floor at
 120 ns is then -149.0 dBV.
 
-## Compensation core that settles slowly
+### Compensation core that settles slowly
 
 Cause: VBB moved 4.1 mV and VBT 1.8 mV between 10 and 200 ns after the LO
 started, with a time constant near 50 ns (probe deck at tt, conversion stimulus).
@@ -50,7 +95,7 @@ decoupling.
 Fix: both replicas run at four times the current with a quarter of the source
 resistance. VBB and VBT now settle within 60 ns.
 
-## IIP3 voided by IIP2 at a nominal corner
+### IIP3 voided by IIP2 at a nominal corner
 
 Cause: at ff_hot without mismatch the 4 MHz product rose 21.3 dB for the upper
 10 dB step and stood only 14.9 dB over its floor at -55 dBm, so IIP2 was not
@@ -62,7 +107,7 @@ Fix: the post script prints every figure that is established, reports the
 others on stderr, and exits non-zero only when no figure is established. A
 row that judges a figure left out reads it as not measured and fails.
 
-## Block benches that named cells no longer listed
+### Block benches that named cells no longer listed
 
 Cause: once nuklo_gm, nuklo_core and nuklo_load became subcells of the drawn
 block, the sign-off stopped including their schematics, so `core_op` and `ppf`,
@@ -72,3 +117,12 @@ corner.
 Fix: `core_op` instantiates nuklo_mixer and reads each core's current from its
 top switches by device name (`--schematic`), and `ppf` loads the filter with
 the whole top cell, so it sees the drawn block's extracted LO wiring.
+
+### Two-tone floor set by a long maximum step
+
+Cause: with the maximum step raised from 10 to 20 ps, the floor of the 4 MHz
+bin rose from -148.5 to -126.5 dBV and the IM3 floors by 16 dB (upper level
+alone, tt without mismatch, extracted core). The run time did not fall.
+
+Fix: the deck keeps 10 ps.
+

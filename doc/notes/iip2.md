@@ -78,3 +78,37 @@ With the trim DAC added and its code at zero, the sign-off run of commit b4c31ec
 | IIP2 (dBm) | 38.4 | 43.5 | 41.9 | 33.0 | n/e | 44.9 bound | n/e | 48.3 | 46.0 | n/e |
 
 The row stays pending with +33.0 dBm at seed 4 (extracted) as its best figure. The analysis above puts the untrimmed IIP2 of this topology near the limit: the combined bottom-switch term has a standard deviation of about 7 uV at -35 dBm, the worst of ten seeds lands near +31 to +35 dBm, and no size tried moves it by more than 1 dB without losing IIP3 or gain. The IIP2 trim (nuklo_trim) takes part of the bleed current off the dominant side, which shrinks that side's term. It brings seed 4 from +33.0 to +45.2 dBm on the extracted core (IIP2 trim DAC, Trim run), but the row is judged untrimmed.
+
+## Even-order measurement
+
+The 4 MHz bin of a two-tone record holds IM2, the fifth-order product 3f1-2f2 after conversion, and the floor. The two-tone testbench therefore runs each level twice in one ngspice run, as it is and with both RF tones inverted, so that the mismatch draw is the same in both. Each 4 MHz phasor is referred to the f2-f1 beat of its own record. That beat does not change sign when both tones are inverted, so the even-order part keeps its sign against it and the odd-order part flips. The half-sum of the two phasors is the even-order part and the half-difference the odd-order part. Both parts are given the rms of the two records' floors, which the half-sum or half-difference of the floor bins can never exceed, whatever the correlation between the runs.
+
+IIP2 comes from the even-order part at the upper level (-35 dBm per tone). The rules are applied in this order:
+
+| even-order part over its floor | figure | kind |
+|---|---|---|
+| at least 20 dB at both levels, 2:1 slope within 0.5 dB | upper level | measured |
+| at least 20 dB at both levels, slope missed | worse of the two levels | slope missed, worse level |
+| at least 20 dB at the upper level only | upper level, slope not checked | measured at the upper level |
+| under 20 dB at the upper level | floor + 20 dB taken as the product, or a clear lower level's figure where that is worse | floor bound |
+
+A missed slope means the part is not purely second order, so the worse reading is printed rather than none. The bound is always worse than the figure that the buried part itself would give, so a seed can never pass on the floor alone. IIP3 is read from the plain runs of the two levels, with its 3:1 slope check. The -55 dBm level is gone.
+
+The ten seeds on the extracted core at tt (`signoff sim signoff/nuklo.toml twotone --corner tt -j 2 --out build/signoff/im2_twotone`) read as below. Levels are in dBV at the differential IF, upper level -35.02 dBm and lower level -45.02 dBm per tone.
+
+| seed | IIP2 (dBm) | kind | even, upper | odd, upper | floor, upper | even, lower | odd, lower | floor, lower |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 38.3 | measured | -101.30 | -139.94 | -148.23 | -121.25 | -164.20 | -156.58 |
+| 2 | 43.4 | measured | -106.10 | -147.58 | -148.68 | -126.02 | -163.37 | -157.29 |
+| 3 | 42.0 | measured | -104.78 | -143.91 | -147.53 | -124.85 | -163.75 | -155.02 |
+| 4 | 33.0 | measured | -95.65 | -145.12 | -148.69 | -115.59 | -166.82 | -158.87 |
+| 5 | 51.4 | measured | -114.19 | -144.16 | -147.82 | -133.94 | -166.21 | -157.30 |
+| 6 | 53.5 | measured at the upper level | -116.06 | -146.61 | -145.31 | -136.70 | -162.32 | -148.81 |
+| 7 | 48.6 | measured | -111.22 | -145.42 | -147.69 | -130.86 | -166.18 | -155.05 |
+| 8 | 48.5 | measured | -110.97 | -147.86 | -148.31 | -131.25 | -166.18 | -155.28 |
+| 9 | 45.8 | measured at the upper level | -108.71 | -140.80 | -145.41 | -129.25 | -167.46 | -147.54 |
+| 10 | 53.0 | measured at the upper level | -115.73 | -141.45 | -147.02 | -135.13 | -167.63 | -154.75 |
+
+Every seed now prints a figure. Seeds 5, 7 and 10, which gave none with the three-level deck, read +48.6 to +53.4 dBm, and the odd-order part lies 25.7 dB or more under the even-order part at every seed and at most 8.3 dB over its floor. The misses of the old deck came from the floor at the lower levels, not from a fifth-order product. The nominal run (no mismatch) reads +60.2 dBm, measured at the upper level, with the even-order part at -122.97 dBV. The extracted layout is not exactly symmetric, so IM2 no longer vanishes without mismatch. Where both levels qualify, the even-order part rises 19.64 to 20.28 dB for the 10.00 dB step.
+
+The row is still missed at seed 4 (+33.0 dBm, untrimmed), which is unchanged from the three-level deck.

@@ -49,3 +49,5 @@ of signoff/nuklo.toml spent 954 s on its rows and 316 s on its three faults
 (the model fault reruns the model bench at every corner). The model bench
 takes about 50 s per corner on one thread, the trim logic bench about 1 s and
 the flow about 75 s on two cores.
+
+The two-tone deck has since become four transients of 650 ns with a 10 ps maximum step, two levels each run plain and with both tones inverted. Its times are in the testbench notes (Two-tone deck).

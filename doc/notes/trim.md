@@ -105,7 +105,7 @@ The IM2 of a mismatch seed comes mostly from the threshold offsets of the bottom
 
 ## Trim run
 
-`make trim-run SEED=4` runs the conversion bench at tt for its run folder and then `benches/trim_run.py`: the upper two-tone level at codes 0, +15 and -15 gives the seed's IM2 and its slope on each side, the search (`rtl/nuklo_trim_sar.sv` with its testbench in Icarus) runs on that table, and the whole two-tone deck with all three levels runs at code zero and at the code found. IIP2 is read as the two-tone bench reads it. The iip2 rows of the specification stay untrimmed.
+`make trim-run SEED=4` runs the conversion bench at tt for its run folder and then `benches/trim_run.py`: the upper two-tone level at codes 0, +15 and -15 gives the seed's IM2 and its slope on each side, the search (`rtl/nuklo_trim_sar.sv` with its testbench in Icarus) runs on that table, and the whole two-tone deck, both levels with their inverted runs, runs at code zero and at the code found. IIP2 is read as the two-tone bench reads it. The iip2 rows of the specification stay untrimmed.
 
 | seed | IM2 at code 0 (uV) | slope above 0 (uV per LSB) | slope below 0 (uV per LSB) | code found | IIP2 at code 0 (dBm) | IIP2 at the code found (dBm) |
 |---|---|---|---|---|---|---|
