@@ -140,9 +140,10 @@ def conversion_deck(header, netlist, top):
 
 
 def model_tones(deck):
-    # The block benches run at the model's own frequencies, which must be the deck's
-    values = read_params(deck, ("f_rf", "f_lo"))
-    for name, value in (("f_rf", model.F_RF), ("f_lo", model.F_LO)):
+    # The block benches run at the model's own frequencies, which must be the deck's.
+    # The switches run at half the commutation frequency in either LO path.
+    values = read_params(deck, ("f_rf", "f_lo2"))
+    for name, value in (("f_rf", model.F_RF), ("f_lo2", 2 * model.F_LO)):
         if values[name] != value:
             raise BenchError(f"{deck}: {name} = {values[name]:.6g} Hz, the model runs at {value:.6g} Hz")
     return conversion.tones(deck)
