@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet trim-study trim-run
+	trim-rtl trim-flow datasheet trim-study trim-run coupling
 
 setup:
 	bash .ci/setup
@@ -31,6 +31,17 @@ crossings: layout
 blocker: layout
 	signoff sim signoff/nuklo.toml model --corner $(CORNER)
 	$(PYTHON) -m nuklo.blocker build/signoff/nuklo.sim.model/spec/model/$(CORNER)/model.json
+
+# Sweep the estimated coupling of LOP and LON to the RF nets in the
+# divide-by-two variant at tt: the near-far difference, the P/N skew, and the
+# case of 5 fF near and 1 fF far (build/signoff/coupling_*)
+coupling: layout
+	signoff sim signoff/nuklo.toml leakage_divlo --corner tt --samples 0 \
+		--at c_near=0.8e-15,1.3e-15,1.8e-15,2.3e-15,3.3e-15 --out build/signoff/coupling_near
+	signoff sim signoff/nuklo.toml leakage_divlo --corner tt --samples 0 \
+		--at c_skew=1e-15,2e-15,4e-15,8e-15 --out build/signoff/coupling_skew
+	signoff sim signoff/nuklo.toml leakage_divlo --corner tt --samples 0 \
+		--at c_near=5e-15 --at c_far=1e-15 --out build/signoff/coupling_case
 
 # Run the trim logic's testbenches in Icarus (build/trim_rtl)
 trim-rtl:

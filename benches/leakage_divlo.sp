@@ -43,7 +43,7 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 + c_lop_rfp={c_near + c_skew / 2} c_lon_rfn={c_near - c_skew / 2}
-+ c_lop_rfn={c_far + c_skew / 2} c_lon_rfp={c_far - c_skew / 2}
++ c_lop_rfn={c_skew / 2 + c_far} c_lon_rfp={c_far - c_skew / 2}
 
 * Record 50 LO periods in 4096 steps after 100 ns of settling, so 2LO is bin
 * 100. The step is written out in full because the span must hold exactly
