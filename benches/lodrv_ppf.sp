@@ -108,38 +108,71 @@ let lodrv_in_phase_error_deg = abs(e_in[0])
 let lodrv_lo_pk_v = mag(zoip)
 
 * 10% to 90% edges at each LO net, first edge of each kind in the window
+* The levels of each edge are the extremes within a quarter period on either
+* side of its midpoint crossing. The block's gate bias resistors make the LO
+* net droop between edges, so levels taken over the whole window put the 10%
+* or 90% threshold on the slow droop ahead of the edge (122 ps at ff_hot).
+let tq = 0.25 / flo
 let t_rise = vector(4)
 let t_fall = vector(4)
 let k = 0
 foreach net loip loqp loin loqn
+  let vec = v($net)[first,last]
+  let lev_mid = mean(vec)
+  let t_mr = -1e30
+  let t_mf = -1e30
+  meas tran t_mr when v($net)=$&lev_mid rise=1 td=$&tfirst
+  meas tran t_mf when v($net)=$&lev_mid fall=1 td=$&tfirst
+  if t_mr < -1e29 | t_mf < -1e29
+    echo "lodrv: $net midpoint crossings not measured"
+    quit 1
+  end
+
+  * rising edge
+  let t_from = t_mr - tq
+  let t_to = t_mr + tq
   let lev_lo = -1e30
   let lev_hi = -1e30
-  meas tran lev_lo min v($net) from=$&tfirst to=$&tstop
-  meas tran lev_hi max v($net) from=$&tfirst to=$&tstop
+  meas tran lev_lo min v($net) from=$&t_from to=$&t_mr
+  meas tran lev_hi max v($net) from=$&t_mr to=$&t_to
   if lev_lo < -1e29 | lev_hi < -1e29
-    echo "lodrv: $net levels not measured"
+    echo "lodrv: $net rise levels not measured"
     quit 1
   end
   let v10 = lev_lo + 0.1 * (lev_hi - lev_lo)
   let v90 = lev_lo + 0.9 * (lev_hi - lev_lo)
   let t_a = -1e30
   let t_b = -1e30
-  meas tran t_a when v($net)=$&v10 rise=1 td=$&tfirst
+  meas tran t_a when v($net)=$&v10 rise=1 td=$&t_from
   if t_a > -1e29
     meas tran t_b when v($net)=$&v90 rise=1 td=$&t_a
   end
-  if t_b < -1e29 | t_b - t_a > 0.5 / flo
+  if t_b < -1e29 | t_b > t_to
     echo "lodrv: $net rise not measured"
     quit 1
   end
   let t_rise[k] = t_b - t_a
+
+  * falling edge
+  let t_from = t_mf - tq
+  let t_to = t_mf + tq
+  let lev_lo = -1e30
+  let lev_hi = -1e30
+  meas tran lev_hi max v($net) from=$&t_from to=$&t_mf
+  meas tran lev_lo min v($net) from=$&t_mf to=$&t_to
+  if lev_lo < -1e29 | lev_hi < -1e29
+    echo "lodrv: $net fall levels not measured"
+    quit 1
+  end
+  let v10 = lev_lo + 0.1 * (lev_hi - lev_lo)
+  let v90 = lev_lo + 0.9 * (lev_hi - lev_lo)
   let t_a = -1e30
   let t_b = -1e30
-  meas tran t_a when v($net)=$&v90 fall=1 td=$&tfirst
+  meas tran t_a when v($net)=$&v90 fall=1 td=$&t_from
   if t_a > -1e29
     meas tran t_b when v($net)=$&v10 fall=1 td=$&t_a
   end
-  if t_b < -1e29 | t_b - t_a > 0.5 / flo
+  if t_b < -1e29 | t_b > t_to
     echo "lodrv: $net fall not measured"
     quit 1
   end
