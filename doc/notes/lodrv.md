@@ -4,14 +4,14 @@
 
 nuklo_lodrv turns one differential LO phase pair at 1.22 GHz into a steep, reduced-swing LO at one LO input of the drawn block. Four instances are used, one per phase. The driver for LOIP takes (IP, IN), the one for LOIN takes (IN, IP), and likewise for Q.
 
-Both inputs are AC-coupled and biased at VCM, so the divider's unknown DC level and the polyphase's 0 V level are both accepted. A pair over two tail units compares INP with INN, so neither the input common mode nor a trip point sets the crossing. Its D1 output is AC-coupled into an inverter held at its own trip point by a feedback resistor, which cancels the inverter's threshold offset. A predriver and an output inverter follow. The output inverter swings rail to rail into an 87 fF series MIM ahead of the block's own 0.8 pF couplings. The LO input net is the middle node of that capacitive divider and is biased to VSS through about 30 kohm.
+Both inputs are AC-coupled and biased at VCM, so the divider's unknown DC level and the polyphase's 0 V level are both accepted. A pair over three half units of the tail reference compares INP with INN, so neither the input common mode nor a trip point sets the crossing. Its D1 output is AC-coupled into an inverter held at its own trip point by a feedback resistor, which cancels the inverter's threshold offset. A predriver and an output inverter follow. The output inverter swings rail to rail into an 87 fF series MIM ahead of the block's own 0.8 pF couplings. The LO input net is the middle node of that capacitive divider and is biased to VSS through about 30 kohm.
 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, a supply of its own in the testbenches |
 | INP, INN | input | one LO phase pair at 1.22 GHz, AC-coupled, about 12 fF each |
 | OUT | output | one LO input net of nuklo_mixer (LOIP, LOQP, LOIN or LOQN) |
-| NTAIL | bias | tail reference gate from nuklo_bias, two units (100 uA) |
+| NTAIL | bias | tail reference gate from nuklo_bias, three half units (75 uA) |
 | VCM | bias | input gate level from nuklo_bias |
 
 ## Sizes
@@ -20,14 +20,14 @@ Both inputs are AC-coupled and biased at VCM, so the divider's unknown DC level 
 |---|---|---|
 | input coupling | MIM 5 x 5 um, 52 fF | 87% of the input reaches the gate |
 | gate bias | res_high_po 0.35 x 77 um, about 100 kohm | coupling corner near 30 MHz |
-| pair | nfet w=2.5 l=0.15 nf=2 | 50 uA a side, source near the tail reference's drain level |
-| tail | two units, nfet w=12 l=0.5 nf=4 each | 100 uA |
-| loads | res_high_po 0.69 x 20 um, 9.7 kohm | about 1 V of swing at full steering |
+| pair | nfet w=2.5 l=0.15 nf=2 | 37.5 uA a side, source near the tail reference's drain level |
+| tail | three half units, nfet w=6 l=0.5 nf=2 each | 75 uA |
+| loads | res_high_po 0.69 x 26.7 um, 12.9 kohm | about 1 V of swing at full steering |
 | inverter coupling | MIM 4 x 4 um, 33 fF | |
 | feedback | res_high_po 0.35 x 77 um | holds the trip point |
 | first inverter | n 1 um, p 3 um | |
-| predriver | n 3 um, p 9 um | |
-| output inverter | n 7 um, p 21 um | edges near 80 ps at ss_cold |
+| predriver | n 3.5 um, p 7.5 um | strong NMOS for the slower rising LO edge |
+| output inverter | n 6 um, p 18 um | edges under 80 ps at ss_cold |
 | series capacitor | MIM 6.5 x 6.5 um, 87 fF | gate swing about 0.24 V peak |
 | LO net bias | res_high_po 0.35 x 23 um, about 30 kohm | 11 ns against the divider |
 
@@ -35,54 +35,74 @@ The input capacitance of each input is about 12 fF (the coupling capacitor in se
 
 ## Results
 
-All figures come from `signoff sim signoff/nuklo.toml BENCH --corner CORNER --samples 0`, with the drawn block's extracted netlist and the driver, bias, followers, trim and polyphase on the schematic. Rise and fall are 10% to 90% of the swing at each LO input net, worst of the four. The phase error is the quadrature error added by the drivers, worst of the differential I against Q and the four neighbouring single-ended phases, from the fundamentals at the driver inputs and at the LO nets. The current is that of all four drivers from their own supply. The gate swing is the peak over the mean, lowest of the eight switch gate nets.
+All figures come from `signoff sim signoff/nuklo.toml BENCH --corner CORNER --samples 0`, with the drawn block's extracted netlist and the driver, bias, followers, trim and polyphase on the schematic. Rise and fall are 10% to 90% at each LO input net, worst of the four. The levels of each edge are the lowest and highest value within a quarter period before and after its midpoint crossing (see Design failures). The phase error is the quadrature error added by the drivers, worst of the differential I against Q and the four neighbouring single-ended phases, from the fundamentals at the driver inputs and at the LO nets. The current is that of all four drivers from their own supply. The gate swing is the peak over the mean, lowest of the eight switch gate nets.
 
 Testbench lodrv, divider stand-in (four trapezoids of 0.4 V peak differential, 100 ps edges, 1.2 V DC, behind 1 kohm):
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| lodrv_rise_ps | 77.5 | 85.1 | 82.7 | 122.5 |
-| lodrv_fall_ps | 59.1 | 64.9 | 72.6 | 60.1 |
-| lodrv_phase_error_deg | 1.84 | 1.77 | 1.77 | 1.90 |
-| lodrv_idd_ma | 1.751 | 1.649 | 1.721 | 1.976 |
-| lodrv_gate_swing_v | 0.243 | 0.250 | 0.241 | 0.229 |
-| lodrv_sp_v | 0.503 | 0.483 | 0.515 | 0.515 |
-| lodrv_mid_v | 0.698 | 0.660 | 0.698 | 0.731 |
-| lodrv_out_v | 1.258 | 1.059 | 1.051 | 1.456 |
-| lodrv_top_vds_min_v | 0.531 | 0.368 | 0.325 | 0.699 |
+| figure | budget | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| lodrv_rise_ps | < 80 at ss_cold | 58.5 | 76.6 | 72.5 | 49.8 |
+| lodrv_fall_ps | < 80 at ss_cold | 57.5 | 68.3 | 74.9 | 51.0 |
+| lodrv_phase_error_deg | 0.5 | 1.83 | 1.76 | 1.77 | 1.89 |
+| lodrv_idd_ma | 1.6 at tt | 1.581 | 1.461 | 1.549 | 1.816 |
+| lodrv_gate_swing_v | | 0.228 | 0.231 | 0.227 | 0.215 |
+| lodrv_sp_v | | 0.494 | 0.471 | 0.505 | 0.508 |
+| lodrv_mid_v | | 0.683 | 0.638 | 0.679 | 0.718 |
+| lodrv_out_v | | 1.260 | 1.062 | 1.053 | 1.457 |
+| lodrv_top_vds_min_v | | 0.547 | 0.392 | 0.345 | 0.710 |
 
 Testbench lodrv_ppf, behind the real nuklo_ppf from the 50 ohm, +3 dBm LO source:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| lodrv_rise_ps | 71.5 | 79.5 | 77.4 | 123.4 |
-| lodrv_fall_ps | 57.4 | 60.7 | 69.5 | 61.1 |
+| lodrv_rise_ps | 54.6 | 73.0 | 69.2 | 47.8 |
+| lodrv_fall_ps | 55.4 | 66.1 | 73.4 | 51.7 |
 | lodrv_in_phase_error_deg | 1.34 | 0.32 | 0.99 | 0.47 |
-| lodrv_phase_error_deg | 1.83 | 1.77 | 1.77 | 1.89 |
-| lodrv_idd_ma | 1.757 | 1.660 | 1.730 | 1.977 |
-| lodrv_gate_swing_v | 0.238 | 0.239 | 0.236 | 0.230 |
-| lodrv_top_vds_min_v | 0.537 | 0.384 | 0.334 | 0.699 |
+| lodrv_phase_error_deg | 1.82 | 1.76 | 1.76 | 1.88 |
+| lodrv_idd_ma | 1.585 | 1.469 | 1.555 | 1.813 |
+| lodrv_gate_swing_v | 0.224 | 0.222 | 0.220 | 0.216 |
+| lodrv_top_vds_min_v | 0.551 | 0.403 | 0.352 | 0.709 |
 
-Testbench lodrv_stage, AC run of the first stage at its operating point with the rest of the driver and the block as its load, differential out over differential in at the pins:
+Testbench lodrv_stage, AC run of the first stage at its operating point with the rest of the driver and the block as its load, differential out over differential in at the pins. The first cut's figures are given for comparison.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| lodrv_stage_gain_db at 1.22 GHz | 9.69 | 10.54 | 9.34 | 8.70 |
-| lodrv_stage_bw_hz | 2.48e9 | 2.25e9 | 2.03e9 | 2.83e9 |
-| lodrv_stage_x1_gain_db (to the inverter input) | 1.32 | 1.96 | 0.84 | 0.31 |
+| lodrv_stage_gain_db at 1.22 GHz | 9.74 | 10.45 | 9.26 | 8.78 |
+| same, first cut (two whole units, 9.7 kohm) | 9.69 | 10.54 | 9.34 | 8.70 |
+| lodrv_stage_bw_hz | 1.93e9 | 1.78e9 | 1.60e9 | 2.21e9 |
+| lodrv_stage_x1_gain_db (to the inverter input) | 1.02 | 1.51 | 0.41 | 0.03 |
 
-The lodrv and lodrv_ppf benches take about 37 s a corner on one thread (60 LO periods, the last 10 measured), and lodrv_stage about 2 s.
+The lodrv and lodrv_ppf benches take about 37 s a corner on one thread (60 LO periods, the last 10 measured), and lodrv_stage about 2 s. No mismatch seed was run.
+
+## Where the current goes
+
+A copy of the first cut with one supply source per stage (plain ngspice on the lodrv deck at tt, extracted block, outside the project) read, per driver: 100.7 uA in the first stage, 47.9 uA in the self-biased inverter, 99.3 uA in the predriver and 190.1 uA in the output inverter, 438 uA in all. The self-biased inverter is overdriven by the first stage's 1 V swing, so most of its current charges the predriver's gates rather than flowing at the trip point. Every inverter of the chain spends about its load capacitance times VDD times the LO frequency, so the chain's current follows the size of the output inverter. The charge into the LO net itself is the block's load times the net's swing, about 0.14 mA per phase, whatever the series capacitor, because the divider delivers the same charge to the block that it takes from the driver.
+
+The second cut saves 170 uA at tt. The first stage runs at 75 uA with 12.9 kohm loads, which keeps its gain at 1.22 GHz (10.45 dB at ss_cold against 10.54 dB) and costs about 3 ps of rise. The output inverter is 10% narrower, and its predriver drives the rising LO edge harder than the falling one, which wins back the rise.
 
 ## Stack levels under the square LO
 
 The square LO lifts SP, SN and the mid nodes, because they follow the highest gate of each quad for most of the period. Under the polyphase's sine the first cut read SP 0.448 V and mid nodes 0.627 V at tt (core notes, core_op). Under the driver they read 0.503 V and 0.698 V. The lowest instantaneous Vds of the top switches (lowest OUT minus highest mid node) is 0.325 V at ss_hot and 0.368 V at ss_cold, below the 0.44 V asked for the top switches. The bias was not changed, so VBB and VBT still need a setting for this LO path.
 
+## Quadrature error against a lower LO net impedance
+
+The added error scales with the coupling capacitance between the LO nets over the total capacitance at each net, because the driver holds DRV at a rail between edges and the net is a capacitive divider of the series capacitor and the block's LO input (about 0.3 pF in all with 87 fF in series, from the LO net's fundamental over the rail's). A loss of 1.8 to 0.5 degrees asks for about 3.6 times that capacitance, or an equivalent resistance of about 120 ohm at the net.
+
+| option | estimate | outcome |
+|---|---|---|
+| resistive termination of the LO net, about 120 ohm to a mid level | 0.24 V over 120 ohm, about 2 mA per phase | far over the 1.6 mA budget, not simulated |
+| larger series capacitor (about 0.9 pF) with a 0.68 V output swing | a PMOS from a 0.68 V rail has no drive at ss_cold, so the pull-up must be an NMOS with its own complementary gate drive, about 470 uA per driver from the chain's charge per stage | over the budget, not simulated |
+| series capacitor of 260 fF from a 1 V rail | error 1.84 x 0.3 / 0.47, about 1.2 degrees | short of 0.5 degrees, not simulated |
+| NMOS pull-up and pull-down to an ideal 0.45 V rail (first cut, outside the project) | | 0.09 degrees at tt, 0.12 at ss_cold, but the rail is ideal |
+
+No lower-impedance output fits the current budget with the present block, so the cell keeps the series capacitor. The estimates above are hand calculations from the measured current breakdown and the extracted capacitances. None of the first three was simulated in this pass. The fix belongs to the block's redraw, which must balance the coupling between the four LO nets (4.6 fF from LOIN to LOQN against 0.62 fF from LOQN to LOQP today).
+
 ## Open points
 
-- The added quadrature error is 1.8 to 1.9 degrees at every corner, against 0.5 degrees. With the block on the schematic (`--schematic`, first sizes of the driver) the same bench read 0.004 degrees at tt, so the error comes from the extracted coupling between the LO input nets (for example 4.6 fF from LOIN to LOQN and 0.62 fF from LOQN to LOQP). The LO net in the middle of a capacitive divider has a high impedance, so a coupled step from a neighbouring phase stays on it for half a period.
-- The supply current of the four drivers is 1.75 mA at tt, against 1.6 mA.
-- Rise at ss_cold is 85 ps against 80 ps. At ff_hot the rise reads 122 ps, which has not been looked into.
-- The top switches' Vds falls below 0.44 V at ss_hot and ss_cold (above).
+- The added quadrature error is 1.8 to 1.9 degrees at every corner, against 0.5 degrees (see above). With the block on the schematic (`--schematic`, first sizes of the driver) the same bench read 0.004 degrees at tt.
+- The gate swing is 0.215 to 0.231 V, against 0.24 to 0.25 V in the first cut, because the skewed predriver moves the duty cycle of the LO a little. A larger series capacitor would restore it at about 12 uA per driver.
+- The rise at ss_cold is 76.6 ps against 80 ps, and the current at tt 1.581 mA against 1.6 mA, so both margins are small.
+- The top switches' Vds falls below 0.44 V at ss_hot and ss_cold (stack levels above), so VBB and VBT still need a setting for this LO path.
 - No mismatch run has been made. An offset of the pair moves the crossings on the input slope.
 
 ## Design failures
@@ -91,4 +111,8 @@ The square LO lifts SP, SN and the mid nodes, because they follow the highest ga
 
 **Edges set by the predriver.** The first sizes (output n 4 um, p 12 um, a 1 um predriver) gave 120 ps edges at tt, because the predriver's own edges were slow. The predriver and the output inverter were widened at a taper of about three.
 
-**Quadrature error from the LO net coupling.** See the open points. A hard output tried outside the project (an NMOS pull-down and an NMOS pull-up to an ideal 0.45 V rail, extracted block) cut the added error to 0.09 degrees at tt and 0.12 degrees at ss_cold, at 65 and 75 ps of rise. The ideal rail was not replaced by a transistor rail that works. A follower from VBT left the rail too low and the driver too slow at ss_cold, so that variant is not in the cell.
+**Slow rise read at ff_hot.** The first cut's bench took the 10% and 90% levels from the lowest and highest value over the ten measured periods, and read 122.5 ps of rise at ff_hot. The edge itself was 54 ps. The block's 10 kohm gate bias resistors sit behind its 0.8 pF couplings and load the high-impedance LO net, so the net droops by about 50 mV between edges (res low at ff_hot makes it worst). The lowest value is then a dip just after each falling edge, and the 10% threshold fell on the slow recovery ahead of the next rising edge. The bench now takes each edge's levels within a quarter period either side of its midpoint crossing. With that fix the first cut read 76.6 ps at ss_cold and 54.4 ps at ff_hot. The droop itself is real and stays.
+
+**Edges slowed by a shrunk chain.** Narrowing the self-biased inverter (n 0.5, p 1.5 um) and the predriver (n 2, p 6 um) saved only 25 uA a driver and slowed the rise at ss_cold to 87.3 ps, because the chain's current is mostly charge into the next stage's gates, not class-A current at the trip point. Shrinking every stage by a fifth gave 88.3 ps. The fix kept the chain and took the current from the first stage and the output inverter, with the predriver's NMOS made stronger for the rising edge.
+
+**Quadrature error from the LO net coupling.** See the section on a lower LO net impedance. A hard output tried outside the project (an NMOS pull-down and an NMOS pull-up to an ideal 0.45 V rail, extracted block) cut the added error to 0.09 degrees at tt and 0.12 degrees at ss_cold, at 65 and 75 ps of rise. The ideal rail was not replaced by a transistor rail that works. A follower from VBT left the rail too low and the driver too slow at ss_cold, so that variant is not in the cell.
