@@ -57,17 +57,20 @@ datasheet:
 	$(PYTHON) doc/make_datasheet.py $(RUN)
 
 # Search the trim code for one seed and run the whole circuit before and after:
-# make trim-run SEED=4
+# make trim-run SEED=4, or TOP=nuklo_divlo for the divide-by-two variant
+TOP ?= nuklo
+TOP_BENCH := $(if $(filter nuklo_divlo,$(TOP)),conversion_divlo,conversion)
 trim-run: layout
-	signoff sim signoff/nuklo.toml conversion --corner tt
-	$(PYTHON) benches/trim_run.py build/signoff/nuklo.sim.conversion/spec/conversion/tt --seed $(or $(SEED),4)
+	signoff sim signoff/nuklo.toml $(TOP_BENCH) --corner tt --samples 0
+	$(PYTHON) benches/trim_run.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
+		--seed $(or $(SEED),4) --top $(TOP)
 
 # Print IM2 against trim code on the extracted core at tt: make trim-study SEED=4
 # Leave SEED empty for the circuit without mismatch. CODES picks the codes.
 trim-study: layout
-	signoff sim signoff/nuklo.toml conversion --corner tt
-	$(PYTHON) benches/trim_study.py build/signoff/nuklo.sim.conversion/spec/conversion/tt \
-		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES))
+	signoff sim signoff/nuklo.toml $(TOP_BENCH) --corner tt --samples 0
+	$(PYTHON) benches/trim_study.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
+		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES)) --top $(TOP)
 
 test:
 	$(PYTHON) -m pytest -v tests

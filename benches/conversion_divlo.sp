@@ -32,8 +32,10 @@ cifn ifn 0 1p
 
 * symmetry kick
 * A nominal netlist holds the divider at its balanced point, so 5 uA for 1 ns
-* into IP starts it. With mismatch the kick only picks the same state.
-ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
+* into IP starts it, and into IN (kick_node = 1) in its other state.
+.param kick_node = 0
+ikickp 0 xdut.ip pulse(0 {5e-6 * (1 - kick_node)} 1n 20p 20p 1n 1)
+ikickn 0 xdut.in pulse(0 {5e-6 * kick_node} 1n 20p 20p 1n 1)
 
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo

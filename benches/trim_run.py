@@ -17,7 +17,7 @@ from iip2_terms import run_deck
 from nuklo import trim_plant, twotone
 from nuklo.deck import DeckError
 from nuklo.record import RecordError
-from trim_study import body_with_code, load_run, run_code, top_cell
+from trim_study import DECKS, body_with_code, load_run, run_code, top_cell
 
 FOUND = re.compile(r"^case 0, offset [-0-9.]+ uV: code (-?\d+)$", re.M)
 
@@ -59,7 +59,7 @@ def search(folder, table):
 def full_run(code, study):
     """Run the whole two-tone deck at one code and return IIP2 as the bench reads it."""
     folder = study.base / f"full{code:+d}"
-    deck = study.header + body_with_code(code, study.supply, -35.0)
+    deck = study.header + body_with_code(code, study.supply, -35.0, study.top)
     run_deck(folder, study.cells, deck, f"the two-tone deck at code {code:+d}")
     tones = twotone.tones(folder / "run.sp")
     levels = [twotone.read_level(folder, level, tones, report=lambda line: None) for level in twotone.LEVELS]
@@ -72,12 +72,13 @@ def main():
     parser.add_argument("run", help="folder of a signoff sim run at tt on the extracted core")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--out", default="build/trim_run")
+    parser.add_argument("--top", default="nuklo", choices=sorted(DECKS), help="top cell of the LO path")
     arguments = parser.parse_args()
 
     header, cells, supply = load_run(Path(arguments.run), arguments.seed, "trim_run")
-    base = Path(arguments.out).resolve() / f"seed{arguments.seed}"
-    study = SimpleNamespace(header=header + top_cell(None, 0), cells=cells, supply=supply, tone_dbm=-35.0,
-                            base=base)
+    base = Path(arguments.out).resolve() / f"{arguments.top}_seed{arguments.seed}"
+    study = SimpleNamespace(header=header + top_cell(None, 0, arguments.top), cells=cells, supply=supply,
+                            tone_dbm=-35.0, base=base, top=arguments.top)
 
     # Measure IM2 at code zero and both ends for the search's table
     ends = (0, trim_plant.FULL_SCALE, -trim_plant.FULL_SCALE)

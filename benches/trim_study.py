@@ -18,7 +18,8 @@ from nuklo.trim import code_levels
 
 CODES = (-15, -8, -4, 0, 4, 8, 15)
 MOST_JOBS = 3
-TIED_PINS = re.compile(r"^\* trim code zero\n(xdut [^\n]* iref) 0 0 0 0 0 nuklo$", re.M)
+# Two-tone deck of each top cell
+DECKS = {"nuklo": "benches/twotone.sp", "nuklo_divlo": "benches/twotone_divlo.sp"}
 
 
 def header_of(run, seed):
@@ -49,19 +50,19 @@ def load_run(run, seed, script):
     return header, cells, supply
 
 
-def top_cell(sink, sink_ua):
-    text = (ROOT / "ip/nuklo.spice").read_text()
+def top_cell(sink, sink_ua, top="nuklo"):
+    text = (ROOT / f"ip/{top}.spice").read_text()
     if sink is None:
         return text
 
     # Add an ideal sink for the study only, which raises that side's switch current
     line = f"isink{sink.lower()} {sink} VSS dc {sink_ua:g}u\n"
-    return text.replace(".ends nuklo\n", f"{line}.ends nuklo\n")
+    return text.replace(f".ends {top}\n", f"{line}.ends {top}\n")
 
 
-def body_with_code(code, supply, tone_dbm):
-    body = (ROOT / "benches/twotone.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include ip/nuklo.spice\n", "")
+def body_with_code(code, supply, tone_dbm, top="nuklo"):
+    body = (ROOT / DECKS[top]).read_text().split("\n", 1)[1]
+    body = body.replace(f".include ip/{top}.spice\n", "")
     body, count = re.subn(r"^\.param prf_dbm = -35$", f".param prf_dbm = {tone_dbm:g}", body, flags=re.M)
     if count != 1:
         sys.exit("trim_study: the two-tone deck does not set its upper level to -35 dBm")
@@ -70,7 +71,8 @@ def body_with_code(code, supply, tone_dbm):
     sources = "".join(f"v{pin.lower()} {pin.lower()} 0 {level:g}\n"
                       for pin, level in code_levels(code, supply).items())
     drive = f"* trim code {code:+d}\n{sources}"
-    body, count = TIED_PINS.subn(lambda match: f"{drive}{match.group(1)} trim4 trim3 trim2 trim1 trim0 nuklo", body)
+    tied = re.compile(rf"^\* trim code zero\n(xdut [^\n]* iref) 0 0 0 0 0 {top}$", re.M)
+    body, count = tied.subn(lambda match: f"{drive}{match.group(1)} trim4 trim3 trim2 trim1 trim0 {top}", body)
     if count != 1:
         sys.exit("trim_study: the two-tone deck has no xdut line with its code pins tied to 0")
     return body
@@ -78,7 +80,7 @@ def body_with_code(code, supply, tone_dbm):
 
 def run_code(code, study):
     folder = study.base / f"code{code:+d}"
-    deck = build_deck(study.header, body_with_code(code, study.supply, study.tone_dbm))
+    deck = build_deck(study.header, body_with_code(code, study.supply, study.tone_dbm, study.top))
     run_deck(folder, study.cells, deck, f"code {code:+d}")
     print(f"done code {code:+d}", flush=True)
     return (code,) + upper_level(folder)
@@ -94,6 +96,7 @@ def main():
     parser.add_argument("--sink-ua", type=float, default=75.0)
     parser.add_argument("--out", default="build/trim_study")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
+    parser.add_argument("--top", default="nuklo", choices=sorted(DECKS), help="top cell of the LO path")
     arguments = parser.parse_args()
 
     header, cells, supply = load_run(Path(arguments.run), arguments.seed, "trim_study")
@@ -101,8 +104,8 @@ def main():
     name += f"_{arguments.tone_dbm:g}dbm"
     if arguments.sink:
         name += f"_sink{arguments.sink.lower()}{arguments.sink_ua:g}ua"
-    study = SimpleNamespace(header=header + top_cell(arguments.sink, arguments.sink_ua), cells=cells,
-                            supply=supply, tone_dbm=arguments.tone_dbm,
+    study = SimpleNamespace(header=header + top_cell(arguments.sink, arguments.sink_ua, arguments.top),
+                            cells=cells, supply=supply, tone_dbm=arguments.tone_dbm, top=arguments.top,
                             base=Path(arguments.out).resolve() / name)
 
     with ThreadPoolExecutor(min(arguments.jobs, MOST_JOBS)) as pool:

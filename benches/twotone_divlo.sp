@@ -43,17 +43,16 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
-* Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The RF input
-* coupling settles with 7 ns and the switch gate levels within 60 ns.
-* Tight tolerances keep the floor of the 4 MHz bin under the IM2 of a +45 dBm
-* IIP2. Each level runs a second time with both tones inverted, in the same
-* ngspice run so that the mismatch draw is kept: the half-sum of the two
-* 4 MHz products is their even-order part and the half-difference the
-* odd-order part, such as 3f1-2f2 after conversion.
-* A maximum step of 10 ps runs in half the time of 5 ps with the same floor,
-* while 20 ps raises the floor of the 4 MHz bin by 22 dB.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+* Record 500 ns at each level after 300 ns of settling. The 2 MHz bins leave
+* every odd bin empty, and the products' floors are read there. The LO nets
+* behind the drivers are biased through about 30 kohm and settle with about
+* 60 ns, and VBB, VBT and the gates follow. After 150 ns that drift still
+* left a skirt of -106 dBV beside the IF tones, 300 ns leave -125 dBV or less.
+* The floor is then set by the drift, not by reltol, so reltol=1e-4 runs in
+* a third of the time of 1e-5 for a floor within 3 to 10 dB of it. Each level
+* runs a second time with both tones inverted in the same ngspice run, and
+* the half-sum of the two 4 MHz products is their even-order part.
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,14 +61,14 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level, 10 dB above the lower one
-tran 10p 650n 150n 10p
+tran 10p 800n 300n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 800n 300n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
@@ -78,14 +77,14 @@ alterparam prf_dbm = -45
 alterparam rf_sign = 1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 800n 300n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 800n 300n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc

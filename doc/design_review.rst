@@ -250,3 +250,139 @@ corner, and the IM2 study of the trim at seeds 1 and 4 on the extracted core.
      - The model also fits the whole path into held outputs at every frozen
        LO phase and reads -8.1 dBm, which it uses for its blocker records.
      - ``model`` bench (printed as iip3_dbm and gm_iip3_dbm).
+
+Review of the drawn core, the model and the trim
+------------------------------------------------
+
+The landed design was read as netlists, layout script and extracted netlist,
+and run from a clean clone as CI runs it. G5 to G7 are left to the next
+stage of work, which redraws the mixer block and extends the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The README's results had become prose that pointed to the datasheet.
+     - high
+     - The README opens with the IP, its block diagram and a table of every
+       row at every corner for both top cells, with its view and the run that
+       made it.
+     - Reading the README.
+   * - G2
+     - The datasheet named its run by a machine's folder with no commit.
+     - medium
+     - The generator names the commit of the clone that made the run, the
+       command (``make check``) and the run folder inside that clone, and
+       fails where the run lies in no clone.
+     - ``test_whole_run_names_its_commit_and_no_machine_folder`` and
+       ``test_run_outside_a_clone_fails`` in the datasheet tests.
+   * - G3
+     - The unmet stretch rows were missing from the pending list.
+     - medium
+     - Every unmet figure stands in ``signoff/pending`` with its best figure,
+       the stretch rows among them.
+     - The list that CI prints.
+   * - G4
+     - Three IIP2 seeds gave no figure. Their 4 MHz product missed its 2:1
+       slope at the floor of the middle and lower levels, not because of a
+       fifth-order product.
+     - high
+     - Each level runs again with both tones inverted. IIP2 comes from the
+       even-order half-sum, with the floor's bound only where that part lies
+       within 20 dB of the floor at the upper level, and never better than
+       the measured part. The lower level is gone.
+     - ``iip2`` prints ten values, and the measurement tests of the split and
+       of a +33 dBm seed over a floor that would allow +50 dBm.
+   * - G5
+     - The model has no IIP2 terms and no 2LO leakage figure.
+     - high
+     - Left to the next stage: IM2 per unit offset of each matched group with
+       the kit's mismatch coefficients, and the 2LO at SP and SN times the
+       reverse path.
+     - Not covered yet.
+   * - G6
+     - The input pair, tail halves and bleed sources are not matched in the
+       drawing, and the quad rows have no dummies.
+     - medium
+     - Left to the redraw of the mixer block.
+     - Not covered yet.
+   * - G7
+     - The LO nets couple unequally onto SP, SN, OUTP and OUTN, and onto each
+       other. The LO drivers show the same coupling: 4.6 fF from LOIN to
+       LOQN against 0.62 fF from LOQN to LOQP add 1.8 degrees of quadrature
+       error at the high-impedance LO nets.
+     - medium
+     - Left to the redraw of the mixer block. The drivers' quadrature row
+       stays pending until then.
+     - ``lodrv_quadrature`` (pending).
+   * - G8
+     - The post scripts fixed the tone frequencies in code.
+     - medium
+     - Every deck states its frequencies as plain ``.param`` lines, which the
+       post scripts read from the run deck. A missing, duplicated,
+       non-numeric or off-bin frequency fails.
+     - The deck reader's tests, with the garbled-frequency case in
+       ``tests/cases``.
+
+Review of the plan for the divide-by-two variant
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With LOP beside RFP and LON beside RFN, each RF net takes the
+       near-minus-far difference of an antiphase pair, a purely differential
+       2LO that no P/N imbalance shows.
+     - high
+     - The top cell carries all four capacitances of each 2.44 GHz pair to
+       RFP and RFN, equal by the floor plan. The sweep gives the layout's
+       budget.
+     - ``make coupling`` at tt (extracted core): 1.5 fF of near-far
+       difference or about 1.6 fF of P/N skew brings the isolation to 56 dB,
+       and 5 fF near with 1 fF far reads 47.6 dB. ``divlo_lo2_rf_isolation``
+       at every corner and seed.
+   * - D2
+     - A floor-bound fallback could pass a +33 dBm seed over a floor that
+       allows +50 dBm.
+     - high
+     - The bound stands only where the upper level's even-order part lies
+       within 20 dB of the floor, and no figure is better than the measured
+       part.
+     - ``test_failing_seed_over_a_generous_floor_reads_its_own_figure``.
+   * - D3
+     - A square LO lifts SP, SN and the mid nodes by nearly its peak, which
+       leaves the top switches 0.33 V of Vds at ss_hot.
+     - medium
+     - nuklo_divlo sets its own VBB and VBT (replica resistors lbb=23 and
+       lbt=35 against 31 and 44.2), which brings the stack back to the
+       polyphase variant's levels.
+     - ``core_op_divlo`` at ss_hot and ss_cold (divide-by-two notes) and
+       ``divlo_iip3`` at every corner.
+   * - D4
+     - An inverter held at its trip point has little gain at ss_cold, so a
+       static CMOS divider may not divide from -3 dBm.
+     - medium
+     - Current-mode latches and input in the divider, and a differential pair
+       as the drivers' first stage.
+     - ``divider_sensitivity`` at every corner, and ``lodrv_stage`` (AC gain
+       of the first stage at 1.22 GHz, 10.45 dB at ss_cold).
+   * - D5
+     - The inverted two-tone runs and the second variant's rows would bring
+       CI to about 42 minutes.
+     - medium
+     - The two-tone deck dropped its lower level and runs with a 10 ps
+       maximum step, which halves its time at the same floor.
+     - The CI time on a clean clone (run-time notes).

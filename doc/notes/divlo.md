@@ -1,0 +1,107 @@
+# Divide-by-two variant (nuklo_divlo)
+
+## Top cell
+
+nuklo_divlo has the ports of nuklo and the same bias, drawn block, followers
+and trim. LOP and LON take the LO at 2.44 GHz, twice the switching frequency,
+from a 50 ohm differential source at +3 dBm available. nuklo_divider divides it
+into I (IP, IN) and Q (QP, QN) at 1.22 GHz, and four nuklo_lodrv instances
+drive the block's LO inputs: LOIP from (IP, IN), LOIN from (IN, IP), and
+likewise LOQP and LOQN. The divider and the drivers are described in the
+divider notes and the LO driver notes.
+
+## Bias levels for the square LO
+
+A square LO holds the highest gate of each quad for half the period, so SP,
+SN and the mid nodes rise by nearly its peak. With the polyphase variant's
+VBB and VBT (replica resistors lbb=31, lbt=44.2 in nuklo_bias) the drivers'
+LO left the top switches 0.33 V of Vds at ss_hot and 0.37 V at ss_cold, under
+the 0.44 V that the stack needs there. nuklo_bias takes the lengths of the two
+replica source resistors as parameters, and nuklo_divlo sets lbb=23 and
+lbt=35, which lowers VBB by about 95 mV and VBT by about 105 mV and brings SP
+and the mid nodes back near the polyphase variant's levels under its sine LO.
+The polyphase variant keeps the defaults, so its netlist is unchanged.
+
+Levels under the running LO, from `signoff sim signoff/nuklo.toml
+core_op_divlo --corner CORNER --samples 0` (extracted core, 30 to 38.2 ns):
+
+| corner | SP (V) | mid node (V) | OUTP (V) | VBB (V) | VBT (V) | lowest top-switch Vds (V) | lowest bottom-switch Vds (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.411 | 0.578 | 1.280 | 1.036 | 1.183 | 0.664 | 0.139 |
+| ss_cold | 0.392 | 0.542 | 1.081 | 1.075 | 1.216 | 0.505 | 0.119 |
+| ss_hot | 0.418 | 0.578 | 1.076 | 1.049 | 1.205 | 0.468 | 0.138 |
+| ff_hot | 0.421 | 0.608 | 1.477 | 0.995 | 1.145 | 0.830 | 0.155 |
+
+For comparison, the polyphase variant reads SP 0.434 V, mid node 0.612 V and
+OUTP 1.275 V at tt in `core_op` with its sine LO.
+
+## Start-up and the two states
+
+A nominal netlist holds the divider at its balanced point indefinitely, so
+every bench of the variant starts it with a kick of 5 uA for 1 ns into IP at
+1 ns, which is after the operating point and before the first measurement.
+With mismatch the divider starts by itself and the kick only picks a state.
+The start-up bench (divider notes) ramps the supply with the LO running and
+shows division within 32 to 43 ns of the ramp at every corner, in both
+states, and at three seeds without a kick. That time is under the lead-in of
+every whole-circuit bench of the variant (conversion 50 ns, leakage 100 ns,
+two-tone 300 ns), whose supply is up from the start.
+
+The two start states give the same IF. `signoff sim signoff/nuklo.toml
+conversion_divlo --corner tt --samples 0 --at kick_node=0,1` (kick into IP or
+into IN) reads 11.717 dB and 6.4035 mA in both. A state 180 degrees away
+shifts the LO by a whole 2LO period, so the commutation is the same.
+
+## Estimated coupling of the 2.44 GHz nets
+
+The divider's input runs at exactly 2LO at +3 dBm, and the cores do not
+cancel it. Until the divider is drawn, the top cell carries the estimated
+coupling of LOP and LON and of the clock nets CKP and CKN to RFP and RFN as
+a labelled group of capacitors, all four of each pair. In the floor plan the
+LO pair enters from the side of the block opposite the RF pins and runs
+across the block's axis, so each RF net sees both nets of each pair at the
+same distance: 0.3 fF for each LO pin and 0.1 fF for each clock net. Equal
+capacitances cancel, so the estimate adds no 2LO at nominal.
+
+The leakage bench of the variant takes the four LO-pin capacitances as
+parameters: c_near (LOP to RFP and LON to RFN), c_far (the crossed pairs) and
+c_skew (added to both capacitances of LOP and taken from both of LON).
+`make coupling` runs it at tt (extracted core, nominal):
+
+| near-far difference (fF) | 0.5 | 1.0 | 1.5 | 2.0 | 3.0 |
+|---|---|---|---|---|---|
+| isolation (dB) | 65.4 | 59.6 | 56.1 | 53.6 | 50.1 |
+| IF offset (mV) | 1.26 | 2.54 | 3.81 | 5.09 | 7.64 |
+
+| P/N skew (fF) | 1 | 2 | 4 | 8 |
+|---|---|---|---|---|
+| isolation (dB) | 60.7 | 54.0 | 47.7 | 41.5 |
+
+The isolation falls to 56 dB at a near-far difference of 1.5 fF or a skew of
+about 1.6 fF, which is the budget for the layout of the divider and its input
+wiring. The case of 5 fF near and 1 fF far reads 47.6 dB, so the bench sees a
+coupling of that size. The near-far difference also self-mixes into an IF
+offset of about 2.5 mV per fF, which the skew does not. The sweep ran with
+the first cut of the LO driver. Coupling through the supply is not simulated,
+because every bench feeds VDD from an ideal source.
+
+## Two-tone deck
+
+The first two-tone deck of the variant copied the polyphase variant's 150 ns
+of settling and reltol of 1e-5. One run took 21 minutes, and the nominal
+record at tt showed a skirt of -106 dBV beside the IF tones, so IM3 rose only
+29.4 dB for 10 dB at 8 MHz and IIP3 was not established, and the IM2 floor
+allowed only a +41.8 dBm bound. The cause was settling, not the simulator.
+The LO nets are biased through about 30 kohm behind the drivers' series
+capacitors and settle with about 60 ns, and VBB, VBT and the gates follow
+(1.8 mV on LOIP and 1.2 mV on a gate between 150 and 600 ns). Runs of one
+level outside CI (tt, nominal) compared the settings:
+
+| settling, reltol | CPU time (s) | floor beside the tones (dBV) |
+|---|---|---|
+| 150 ns, 1e-5 | 372 | -106 to -112 |
+| 150 ns, 1e-4 | 159 | -106 to -112 |
+| 300 ns, 1e-5 | 418 | -130 to -135 |
+| 300 ns, 1e-4 | 153 | -125 to -134 |
+
+The deck now settles 300 ns at reltol 1e-4.
