@@ -63,6 +63,11 @@ fast input bias (IIP2 attempt 3). Every attempt ran
 seeds of different attempts are not the same draws, because the netlist changed
 between them.
 
+A fourth attempt put four LO drivers (nuklo_lodrv) between the polyphase and
+the block (IIP2 attempt 4). It cut the IM2 of seed 4 by 10.6 dB but was not
+kept, because the two-tone deck no longer establishes IIP3 at tt with the
+drivers in place and only seed 4 and the nominal run were measured.
+
 After attempt 3 the drawn core lost about 2.5 dB of gain to its parasitics, so the degeneration was cut from 119 to 96 ohm (two 5.73 by 2.1 um resistors) and the LO coupling doubled to 0.8 pF. Neither change aims at IIP2. The ten seeds of that final design on the extracted core (`signoff sim signoff/nuklo.toml twotone`) read:
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
