@@ -11,6 +11,7 @@ from nuklo import trim_plant
 from synthetic import copy_deck, twotone_record
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("make_datasheet", ROOT / "doc" / "make_datasheet.py")
 datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
@@ -153,6 +154,119 @@ def test_value_in_the_wrong_unit_fails():
         datasheet.row_lines(min_row(), run_of(values))
 
 
+# Places of rows with conditions
+
+def test_conditions_are_named_as_the_signoff_names_them():
+    row = datasheet.Row(config="nuklo", name="startup", figure="startup.divide_ns", unit="ns",
+                        corners=["tt", "ss_cold"], maximum=60, at={"kick_node": [0, 1]})
+    assert row.places("ss_cold") == ["ss_cold kick_node=0", "ss_cold kick_node=1"]
+    assert [label for label, _ in row.groups("tt")] == ["tt, kick_node=0", "tt, kick_node=1"]
+
+
+def test_conditions_with_seeds_name_each_seed():
+    row = datasheet.Row(config="nuklo", name="seeds", figure="startup.divide_ns", unit="ns",
+                        corners=["tt"], samples=2, maximum=60, at={"kick_ua": 0})
+    assert row.groups("tt") == [("tt, kick_ua=0", ["tt kick_ua=0 sample 1", "tt kick_ua=0 sample 2"])]
+
+
+def test_rows_of_the_configuration_and_its_limits_are_read():
+    rows = {row.name: row for row in datasheet.read_rows("nuklo", ROOT / "signoff" / "nuklo.toml")}
+    assert rows["conversion_gain"].source == "signoff/nuklo.limits.toml"
+    assert rows["lodrv_rise"].source == "signoff/nuklo.toml"
+    assert rows["divider_startup"].places("tt") == ["tt kick_node=0", "tt kick_node=1"]
+    assert rows["divider_startup_seeds"].places("tt") == [f"tt kick_ua=0 sample {index}" for index in (1, 2, 3)]
+    assert [rows[name].group for name in ("iip3", "divlo_iip3", "divider_quadrature", "trim_flow_violations")] \
+        == ["polyphase", "divlo", "block", "logic"]
+
+
+def test_seeds_at_a_condition_are_summarised_by_the_worst():
+    row = datasheet.Row(config="nuklo", name="seeds", figure="startup.divide_ns", unit="ns",
+                        corners=["tt"], samples=3, maximum=60, at={"kick_ua": 0})
+    values = {("seeds", f"tt kick_ua=0 sample {index}"): (value, "ns")
+              for index, value in enumerate((36.2, 41.5, 35.8), start=1)}
+    (line,) = datasheet.row_lines(row, run_of(values))
+    assert line.corner == "tt, kick_ua=0, worst of 3 seeds (seed 2)"
+    assert line.margin == pytest.approx(18.5)
+
+
+@pytest.mark.parametrize("bench, view", [("divider", "schematic"), ("startup", "schematic"),
+                                         ("lodrv", "schematic, drawn core extracted"),
+                                         ("model_divlo", "model"), ("conversion_divlo", "extracted core")])
+def test_views_of_the_variant_and_its_blocks(bench, view):
+    row = datasheet.Row(config="nuklo", name="row", figure=f"{bench}.figure", unit="", corners=["tt"], maximum=1)
+    assert datasheet.row_view(row, run_of({})) == view
+
+
+def test_driver_rows_of_a_schematic_run_read_schematic():
+    row = datasheet.Row(config="nuklo", name="row", figure="lodrv.lodrv_rise_ps", unit="ps", corners=["tt"],
+                        maximum=80)
+    run = run_of({})
+    run.view = "schematic"
+    assert datasheet.row_view(row, run) == "schematic"
+
+
+# Divider sensitivity log
+
+def test_divider_levels_known_answer():
+    levels = datasheet.read_levels(CASES / "divider_sens.log")
+    assert [level.dbm for level in levels] == [3, 2, 1, 0, -1, -2]
+    assert [level.divides for level in levels] == [True] * 5 + [False]
+    assert levels[4].amplitude == pytest.approx(0.231994)
+    assert levels[4].share == pytest.approx(0.70211)
+    assert levels[0].error == pytest.approx(2.216e-5)
+    assert datasheet.sensitivity(levels, "case") == -1
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("I 0.231994 V peak, I share 0.70211, half-period error 0.0412", "I 0.231994 V peak",
+     "line 3[0-9] is not a whole level line"),
+    ("I 0.231994 V peak", "I 0.23l994 V peak", "not a whole level line"),
+    ("-1 dBm, divides 1", "-1 dBm, divides 2", "not a whole level line"),
+    ("-1 dBm, divides 1", "-1 dB, divides 1", "not a whole level line"),
+    ("half-period error 0.0412", "half-period error nan", "not a whole level line"),
+    ("-2 dBm, transient", "-2 dBm, transient run", "not a whole level line"),
+    ("-1 dBm, divides 1", "0 dBm, divides 1", "repeats the level 0 dBm"),
+    ("divider_sens: -2 dBm, divides 0", "-2 dBm, divides 0", "-2 dBm were started and give no result"),
+])
+def test_garbled_divider_log_fails(tmp_path, old, new, reason):
+    text = (CASES / "divider_sens.log").read_text()
+    assert old in text
+    path = tmp_path / "run.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.read_levels(path)
+
+
+def test_divider_log_without_a_level_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("divider_sens: transient failed\n")
+    with pytest.raises(datasheet.DatasheetError, match="no level line"):
+        datasheet.read_levels(path)
+
+
+def test_missing_divider_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="file not found"):
+        datasheet.read_levels(tmp_path / "run.log")
+
+
+def level(dbm, divides):
+    return datasheet.Level(dbm=dbm, divides=divides, amplitude=0.4, share=0.9, error=0.0)
+
+
+@pytest.mark.parametrize("levels", [[level(-4, True), level(-5, True), level(-6, False)],
+                                    [level(-6, False), level(-5, True), level(-4, True)]])
+def test_sensitivity_is_the_least_level_that_divides(levels):
+    assert datasheet.sensitivity(levels, "case") == -5
+
+
+@pytest.mark.parametrize("levels, reason", [([level(3, False)], "no level divides"),
+                                            ([level(3, True), level(2, False), level(1, True)],
+                                             "below a level that failed")])
+def test_sensitivity_of_a_broken_sweep_fails(levels, reason):
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.sensitivity(levels, "case")
+
+
 # Plant table and spectrum
 
 def test_plant_table_of_the_bench_reads(tmp_path):
@@ -225,7 +339,10 @@ def write_run(folder, config, rows, drop=(), states=()):
     (folder / "netlists" / "nuklo_mixer.spice").write_text("* nuklo_mixer, extracted by the project\n")
     lines = []
     for row in rows:
-        value = row.minimum + 1.0 if row.minimum is not None else max(row.maximum - 1.0, 0.0)
+        if row.minimum is not None:
+            value = row.minimum + 1.0
+        else:
+            value = max(row.maximum - 1.0, 0.0) if row.maximum >= 0 else row.maximum - 1.0
         for corner in row.corners:
             lines += [f"{row.name},{where},{value},{row.unit},schematic" for where in row.places(corner)
                       if (row.name, where) not in drop]
@@ -234,6 +351,19 @@ def write_run(folder, config, rows, drop=(), states=()):
     for name in ("drc", "lvs", "pex"):
         checks[name] = {"items": [{"name": "nuklo_mixer", "status": "pass", "text": "clean"}]}
     (folder / "report.json").write_text(json.dumps({"name": config, "verdict": "PASS", "checks": checks}))
+
+
+def divider_log(folder, corner, least):
+    path = folder / "spec" / "divider_sens" / corner / "run.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for dbm in range(3, int(least) - 2, -1):
+        divides = int(dbm >= least)
+        lines += [f"divider_sens: {dbm} dBm, transient, 24 output periods",
+                  f"divider_sens: {dbm} dBm, divides {divides}, I {0.3 + 0.02 * dbm * divides:.4f} V peak, "
+                  f"I share {0.5 + 0.4 * divides}, half-period error {0.0021 * divides}"]
+    path.write_text("\n".join(lines) + f"\ndivider_sensitivity_dbm = {least:g}\n")
+    return path
 
 
 def make_clone(folder):
@@ -255,6 +385,8 @@ def runs(tmp_path, monkeypatch):
     copy_deck(main / "spec" / "twotone" / "tt", "twotone")
     twotone_record(main / "spec" / "twotone" / "tt" / "twotone_upper.txt", -35.0)
     trim_plant.write_table(main / "spec" / "trim_rtl" / "tt" / "trim_plant.txt", trim_plant.case_offsets())
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        divider_log(main, corner, -4)
     write_run(tmp_path / "signoff" / "nuklo_mixer", "nuklo_mixer", rows["nuklo_mixer"])
     return tmp_path, main, rows["nuklo"]
 
@@ -268,7 +400,43 @@ def test_whole_run_writes_table_and_plots(runs):
     assert line in text
     assert text.endswith("Text after the block.\n")
     assert sorted(path.name for path in (tmp_path / "plots").iterdir()) == [
-        "conversion_gain.png", "lo2_isolation.png", "trim_im2.png", "twotone_spectrum.png"]
+        "conversion_gain.png", "divider_sensitivity.png", "lo2_isolation.png", "trim_im2.png",
+        "twotone_spectrum.png"]
+
+
+def test_whole_run_shows_both_variants_and_the_blocks_in_order(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    datasheet.main([str(main)])
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| divider_startup | ss_hot, kick_node=1 | 59.00 | at most 60 | +1.00 | ns | met | schematic |" in text
+    assert "| divider_startup_seeds | tt, kick_ua=0, worst of 3 seeds (seed 1) | 59.00 |" in text
+    assert "| divider_sensitivity | ff_hot | -4.00 | at most -3 | +1.00 | dBm | met | schematic |" in text
+    assert "| lodrv_rise | ss_cold | 79.00 | at most 80 | +1.00 | ps | met | schematic, drawn core extracted |" \
+        in text
+    assert "| divlo_noise_figure (DSB, estimate from .noise) | tt | 17.00 | at most 18 | +1.00 | dB | met | model |" \
+        in text
+    order = [text.index(f"| {name} |") for name in ("if_offset_stretch", "divlo_conversion_gain",
+                                                     "divlo_if_offset_stretch", "lodrv_rise",
+                                                     "divider_startup_seeds", "trim_logic_bench", "block_gain")]
+    assert order == sorted(order)
+
+
+def test_whole_run_with_a_divider_log_that_disagrees_fails(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    divider_log(main, "ss_hot", -6)
+    with pytest.raises(datasheet.DatasheetError, match="divide down to -6 dBm, the row divider_sensitivity reads -4"):
+        datasheet.main([str(main)])
+    assert not (tmp_path / "plots").exists()
+
+
+def test_whole_run_without_a_divider_log_fails(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    (main / "spec" / "divider_sens" / "ff_hot" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot/run.log: file not found"):
+        datasheet.main([str(main)])
 
 
 def test_whole_run_with_a_missing_value_writes_nothing(runs):
