@@ -2,7 +2,8 @@
 
 NUKLO is a sub-harmonic direct-conversion mixer for the 2.4 GHz body-area
 radio of a wearable health patch, in SKY130 at 1.8 V. It takes a differential
-RF input and a differential LO at half the RF, and delivers a differential IF
+RF input and a differential LO at half the RF (or at the RF frequency in the
+variant nuklo_divlo, which divides it on chip), and delivers a differential IF
 from source followers. Two stacked-LO switching cores commutate the RF current
 at twice the LO frequency, so no signal at the RF frequency is made on chip.
 Its main figure is the isolation between 2LO and the RF port, which the
@@ -51,13 +52,31 @@ and SN, and so the isolation, follows the quadrature error of the filter.
 The bias block (nuklo_bias) takes the reference current at IREF and sets the
 tail, bleed and follower sink currents and the levels VCM, VBB and VBT.
 
+A second top cell, nuklo_divlo in ip/nuklo_divlo.spice, has the same ports and
+the same cells apart from the LO path. The polyphase is replaced by a
+divide-by-two (nuklo_divider), a master-slave pair of current-mode latches
+whose master and slave outputs are in quadrature, and four LO drivers
+(nuklo_lodrv), one for each LO input of the block. Each driver compares its
+phase pair in a differential stage, squares it in an inverter held at its own
+trip point, and drives the LO net through a series MIM capacitor ahead of the
+block's own coupling, so the switch gates see steep edges of reduced swing.
+The bias cell is instantiated with lower switch gate levels (VBB and VBT)
+because a square LO lifts SP, SN and the mid nodes of the stack.
+
 ## Modes of use
 
-### External differential LO
+You choose the LO path at integration by the top cell that you instantiate.
+Neither top cell carries a mode switch or the load of the other LO path.
 
-This is the only LO mode that is built. Drive LOP and LON with a differential
-sine at 1.22 GHz from a 50 ohm differential source at +3 dBm available. The IF
-is the RF frequency minus twice the LO frequency, 12 MHz for RF at 2.452 GHz.
+| top cell | LO at LOP and LON | LO path | supply current at tt |
+|---|---|---|---|
+| nuklo | 1.22 GHz, +3 dBm available from 50 ohm differential | two-section RC polyphase | about 4.2 mA |
+| nuklo_divlo | 2.44 GHz, +3 dBm available from 50 ohm differential | divide-by-two and four LO drivers | about 6.6 mA |
+
+### Polyphase LO (nuklo)
+
+Drive LOP and LON with a differential sine at 1.22 GHz from a 50 ohm
+differential source at +3 dBm available. The IF is the RF frequency minus twice the LO frequency, 12 MHz for RF at 2.452 GHz.
 The polyphase filter has no DC path of its own, so the LO source sets the DC
 level of LOP and LON (0 V in every testbench). If you AC-couple the LO at the
 pins, you must add a DC reference to LOP and LON.
@@ -67,12 +86,29 @@ biased from VCM. IFP and IFN are DC-coupled follower outputs, each with a
 0.3 mA sink, whose DC level moves with the corner. The IF DC offset is not
 trimmed (see the if_offset_stretch row).
 
-### On-chip divide-by-two LO
+### Divide-by-two LO (nuklo_divlo)
 
-This mode is not built. The IP contains no divider, and no testbench covers
-it. Its input would run at exactly 2LO, which neither core cancels, so it
-needs a fully differential, mirrored and guarded layout and the leakage
-testbench in that mode before it can be offered.
+Drive LOP and LON with a differential sine at 2.44 GHz, twice the LO frequency
+of the cores, from a 50 ohm differential source at +3 dBm available. The
+divider makes the four phases at 1.22 GHz, and the IF is the RF frequency
+minus the LO source frequency, 12 MHz for RF at 2.452 GHz. LOP and LON reach
+the divider through on-chip MIM capacitors, so you may AC-couple the LO at the
+pins. The divider divides well below the specified drive. Its sensitivity,
+the least available power at which it still divides, lies between about
+-15 dBm (ff_hot) and -23 dBm (ss_cold) on the schematic. The RF and IF
+ports are used as in nuklo.
+
+The LO source of this variant runs at exactly 2LO, which neither core
+cancels, so its coupling to RFP and RFN sets a floor on the 2LO isolation.
+The divider and drivers are not drawn yet, and nuklo_divlo carries an
+estimate of that coupling from the floor plan as labelled capacitors: 0.3 fF
+from each of LOP and LON, and 0.1 fF from each of the divider's clock nets CKP
+and CKN, to each of RFP and RFN. The floor plan places each pair so that both
+RF nets see its two nets equally, and the antiphase currents of a pair then
+cancel on each RF net. With the extracted core at tt (`make coupling`), a
+near-far difference of 1.5 fF or a P/N skew of about
+1.6 fF brings the isolation down to 56 dB, which is the coupling budget of
+the layout. A case of 5 fF near and 1 fF far reads 47.6 dB.
 
 ## IIP2 trim
 
@@ -130,14 +166,15 @@ defined from the first clock edge with reset asserted.
 
 ## Ports
 
-The top cell is the subcircuit nuklo in ip/nuklo.spice.
+The top cell is the subcircuit nuklo in ip/nuklo.spice, or nuklo_divlo in
+ip/nuklo_divlo.spice with the same ports in the same order.
 
 | port | direction | description |
 |---|---|---|
 | VDD | supply | 1.71 to 1.89 V |
 | VSS | supply | ground |
 | RFP, RFN | input | RF, differential, AC-coupled on chip |
-| LOP, LON | input | LO at half the RF, differential, DC level set by the source |
+| LOP, LON | input | LO at half the RF, differential, DC level set by the source (2.44 GHz and AC-coupled on chip in nuklo_divlo) |
 | IFP, IFN | output | IF, differential, from NMOS source followers |
 | IREF | input | 50 uA reference current delivered into the pin and sunk by the mixer |
 | TRIM4 | input | IIP2 trim sign, CMOS level, tie low for code zero |
@@ -153,7 +190,7 @@ them.
 | supply | 1.71 to 1.89 V |
 | temperature | -20 to 85 C |
 | reference current | 50 uA from a current source fed by VDD into IREF |
-| LO | 1.22 GHz sine, +3 dBm available from 50 ohm differential (25 ohm per side), 0 V DC |
+| LO | 1.22 GHz sine (2.44 GHz for nuklo_divlo), +3 dBm available from 50 ohm differential (25 ohm per side), 0 V DC |
 | RF source | 100 ohm differential (50 ohm per side), 0 V DC |
 | RF frequency | 2.452 GHz, and 2.452 with 2.456 GHz for two-tone figures |
 | IF load | 1 pF from each of IFP and IFN to ground |
@@ -207,9 +244,20 @@ The block below is written by doc/make_datasheet.py (`make datasheet`, with
 `RUN=` naming a sign-off run folder) from the sign-off run that it names in
 each line, together with the plots under doc/plots. Rerun it on the run that
 you want to document rather than editing the block. Rows with mismatch
-samples are summarised by their worst seed at each corner. The view column
-tells whether a figure comes from the whole circuit with the drawn core
-extracted, from the model, or from the logic in Icarus or OpenROAD.
+samples are summarised by their worst seed at each corner, and rows run at
+several conditions (for example `kick_node=1`) get a line for each. The table
+holds the rows of the polyphase variant, then those of the divide-by-two
+variant (divlo_), then the project's own rows of the divider and the drivers,
+then the logic and the drawn block. The view column tells where a figure
+comes from:
+
+| view | source of the figure |
+|---|---|
+| extracted core | whole circuit with the drawn block extracted and every other block on the schematic |
+| schematic | a testbench of the divider and the bias, all on the schematic, because the divider is not drawn |
+| schematic, drawn core extracted | a testbench of the four drivers on the schematic, driving the drawn block extracted |
+| model | the model (noise figure, gain agreement) |
+| Icarus, OpenROAD | the calibration logic in its testbench or through the flow |
 
 The run named in the block is `.ci/run` on a clean clone of commit b4c31ec,
 which took 22 minutes on 8 cores and ended SIGNOFF OPEN for nuklo (only the
@@ -312,9 +360,10 @@ extracted netlist in place of the four schematics.
 
 The picture is made from the drawn GDS by layout/plot_layout.py.
 
-The bias (nuklo_bias), the polyphase filter (nuklo_ppf), the IF followers
-(nuklo_buf) and the trim DAC (nuklo_trim) stay schematic, with junction areas
-and estimated wire capacitances. The calibration logic is synthesised, placed
+The bias (nuklo_bias), the polyphase filter (nuklo_ppf), the divider
+(nuklo_divider), the LO drivers (nuklo_lodrv), the IF followers (nuklo_buf)
+and the trim DAC (nuklo_trim) stay schematic, with junction areas and
+estimated wire capacitances. The calibration logic is synthesised, placed
 and routed on its own by the stock OpenROAD flow on sky130hd in a 70 um square
 die, and its timing is checked at the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) Liberty corners with a 5% derate. No top-level layout joins the
@@ -329,9 +378,20 @@ sinks are mirrored from NTAIL. The replicas that make VCM, VBB and VBT are fed
 from a mirror that takes half its current from a copy of IREF and half from a
 resistor from VDD into a diode-connected NMOS. That resistor branch conducts as
 soon as VDD rises, so VCM, which biases the cascode of the IREF reference,
-cannot rest at zero, and no start-up circuit is needed. No supply ramp has
-been simulated to show this (see below). NUKLO has no enable input and no
-power-down state.
+cannot rest at zero, and no start-up circuit is needed. NUKLO has no enable
+input and no power-down state.
+
+The divider of nuklo_divlo has no reset. It starts from power-up in either of
+two states 180 degrees apart, which change no figure, because 180 degrees of
+the 1.22 GHz phases is a whole period of the 2.44 GHz commutation. The
+start-up testbench ramps VDD and the reference current from zero over 10 ns
+with the LO running, and the divider with nuklo_bias divides within 43 ns of
+the start of the ramp at every corner (schematic). Most of that time is taken
+by the bias cell bringing VCM up. The nominal netlist is exactly symmetric, so a
+noiseless transient could hold the divider at its balance point. The
+testbench therefore breaks the symmetry by a stated kick of 5 uA for 1 ns
+into one master output, into IP for one state and into IN for the other, and
+the mismatch seeds start without it.
 
 ## What was not simulated
 
@@ -339,13 +399,21 @@ power-down state.
   the schematic blocks carry estimated wire capacitances only.
 - Inductance, coupling through the substrate, the package, bond wires, pads
   and ESD protection. The IP contains no pad or ESD device.
-- A supply ramp. Every testbench starts from the DC operating point.
+- A supply ramp of the whole circuit. Only the start-up testbench of the
+  divider with the bias cell ramps the supply, and every other testbench
+  starts from the DC operating point.
+- Coupling through the supply. Every testbench feeds VDD and VSS from an
+  ideal source, so coupling through them, above all of the divider's
+  2.44 GHz current, is not simulated.
+- The layout of the divider and the drivers. They are not drawn, so their
+  coupling to the RF nets is the estimate given with the divide-by-two LO.
 - Noise in transient. The noise figure is the model's estimate from .noise at
   frozen LO phases, which holds for white noise. Flicker noise that the
   switching moves to the IF is not in it.
 - RF and LO frequencies other than those listed above, LO levels other than
   +3 dBm, and the port impedances (no input match or output impedance is
-  characterised). The IF load was only 1 pF per side.
+  characterised). The IF load was only 1 pF per side. Only the divider with
+  the bias cell was run at lower LO levels, down to its sensitivity.
 - Blockers and compression on transistors. Long records with blockers run
   only on the model, and no 1 dB compression point is given.
 - Mismatch beyond ten fixed seeds, and mismatch in the gain, IIP3 and supply
@@ -353,7 +421,6 @@ power-down state.
 - Fast transistors at -20 C, and any crossing of the ranges other than the
   three in the design notes "Crossings", which were run once outside the
   sign-off.
-- The on-chip divide-by-two LO, which is not built.
 - Nonzero trim codes in any sign-off run, and the whole circuit with the
   calibration logic acting. Every sign-off bench ties the code to zero. The
   logic was simulated in Icarus against a Python plant whose step weights and
