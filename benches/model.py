@@ -149,11 +149,11 @@ def model_tones(deck):
     return conversion.tones(deck)
 
 
-def gate_levels(folder):
+def gate_levels(folder, phases):
     columns = tuple(f"v(xdut.xmix.{gate})" for gate in GATES)
     record = read_record(folder / "gates.txt", conversion.SPAN, columns)
     return model.fold_phases(record["time"], [record[column] for column in columns],
-                             model.F_LO, model.PHASES)
+                             model.F_LO, phases)
 
 
 # One deck per block bench, every LO phase frozen in turn
@@ -192,7 +192,9 @@ def load_devices(netlist):
 def main():
     parser = argparse.ArgumentParser(description="Run the model's block decks at one corner.")
     parser.add_argument("--top", default="nuklo", choices=sorted(VARIANTS), help="top cell of the LO path")
-    top = parser.parse_args().top
+    parser.add_argument("--phases", type=int, default=model.PHASES, help="frozen LO phases per period")
+    options = parser.parse_args()
+    top = options.top
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -210,7 +212,7 @@ def main():
     tones = model_tones(folder / "conversion.sp")
     record = read_record(folder / "conversion.txt", conversion.SPAN, conversion.COLUMNS)
     transistor_gain_db = conversion.gain_db(record, tones)
-    levels = gate_levels(folder)
+    levels = gate_levels(folder, options.phases)
     count = len(levels)
 
     # Transconductor with SP and SN held

@@ -378,6 +378,8 @@ def make_clone(folder):
 def runs(tmp_path, monkeypatch):
     make_clone(tmp_path)
     monkeypatch.setattr(datasheet, "DATASHEET", tmp_path / "datasheet.md")
+    monkeypatch.setattr(datasheet, "README", tmp_path / "README.md")
+    (tmp_path / "README.md").write_text(MARKERS)
     monkeypatch.setattr(datasheet, "PLOTS", tmp_path / "plots")
     (tmp_path / "datasheet.md").write_text(MARKERS)
     rows = {config: datasheet.read_rows(config, ROOT / limits) for config, limits in datasheet.CONFIGS}
@@ -492,3 +494,14 @@ def test_run_outside_a_clone_fails(tmp_path):
     write_run(folder, "nuklo", [max_row()])
     with pytest.raises(datasheet.DatasheetError, match="lies in no git clone"):
         datasheet.read_run(folder, "nuklo")
+
+
+def test_whole_run_writes_the_same_table_into_the_readme(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    datasheet.main([str(main)])
+    readme = (tmp_path / "README.md").read_text()
+    line = "| lo2_rf_isolation | ss_hot, worst of 10 seeds (seed 1) | 51.00 | at least 50 | +1.00 | dB |"
+    assert line in readme
+    assert line in (tmp_path / "datasheet.md").read_text()
+    assert readme.endswith("Text after the block.\n")

@@ -118,13 +118,17 @@ The drivers cut the IM2 of seed 4 by 10.6 dB, which would lift its IIP2 from
 +33.0 to about +46.6 dBm, and they raise the gain by 3.2 to 3.8 dB at every
 corner and IIP3 at tt by 0.9 dB, at 1.77 mA more supply current. Isolation
 falls by 9 to 16 dB at the worst seed of each corner, and keeps 18.0 dB of
-margin at the worst (ss_cold, seed 7). The attempt still fails the rule that every row must hold. With
-the committed two-tone deck the iip3 row reads not established at tt, and
+margin at the worst (ss_cold, seed 7). The attempt still fails the rule that
+every row must hold. With the committed two-tone deck the iip3 row reads not established at tt, and
 seed 4 and the nominal run print only floor bounds for IIP2, because the gain
 is still settling when the record starts. Nine of the ten seeds and IIP3
 at the other three corners were not run in the
 time of this attempt (the two-tone run is six times slower with the drivers).
 
 Before the drivers are tried again, the two-tone lead-in must be long enough
-for the gain to settle with the drivers in place (the node that settles slowly
-has not been found), and the run time of the ten seeds must be budgeted.
+for the gain to settle with the drivers in place, and the run time of the ten
+seeds must be budgeted. The divide-by-two variant met the same skirt and
+found its node: the LO nets behind the drivers' series capacitors are biased
+through about 30 kohm and settle with about 60 ns, and VBB, VBT and the gates
+follow. Its two-tone deck settles 300 ns at reltol 1e-4, which clears the
+skirt at about 10 minutes a run (divide-by-two notes, Two-tone deck).
