@@ -43,15 +43,16 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
-* Record 500 ns at each level after 300 ns of settling. The 2 MHz bins leave
+* Record 500 ns at each level after 400 ns of settling. The 2 MHz bins leave
 * every odd bin empty, and the products' floors are read there. The LO nets
 * behind the drivers are biased through about 30 kohm and settle with about
-* 60 ns, and VBB, VBT and the gates follow. After 150 ns that drift still
-* left a skirt of -106 dBV beside the IF tones, 300 ns leave -125 dBV or less.
-* The floor is then set by the drift, not by reltol, so reltol=1e-4 runs in
-* a third of the time of 1e-5 for a floor within 3 to 10 dB of it. Each level
-* runs a second time with both tones inverted in the same ngspice run, and
-* the half-sum of the two 4 MHz products is their even-order part.
+* 60 ns at tt and longer at ss_hot, and VBB, VBT and the gates follow. After
+* 150 ns that drift left a skirt of -106 dBV beside the IF tones at tt, and
+* after 300 ns still -121 dBV at ss_hot, where IM3 then missed its 3:1 slope.
+* The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
+* third of the time of 1e-5. Each level runs a second time with both tones
+* inverted in the same ngspice run, and the half-sum of the two 4 MHz
+* products is their even-order part.
 .options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
@@ -61,14 +62,14 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level, 10 dB above the lower one
-tran 10p 800n 300n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 800n 300n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
@@ -77,14 +78,14 @@ alterparam prf_dbm = -45
 alterparam rf_sign = 1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 800n 300n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 800n 300n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc

@@ -104,4 +104,8 @@ level outside CI (tt, nominal) compared the settings:
 | 300 ns, 1e-5 | 418 | -130 to -135 |
 | 300 ns, 1e-4 | 153 | -125 to -134 |
 
-The deck now settles 300 ns at reltol 1e-4.
+With 300 ns the nominal run at ss_hot still showed a floor of -121.5 dBV at
+4 MHz, and IM3 rose 29.0 dB for 10 dB, so IIP3 was not established there
+(`signoff sim signoff/nuklo.toml twotone_divlo --corner ss_hot --samples 0`).
+The resistors are high at that corner, so the LO nets settle more slowly. The
+deck now settles 400 ns at reltol 1e-4, about 11 minutes of CPU a run.
