@@ -104,9 +104,14 @@ let x = v(ip) - v(in) - 1e-6
 let xa = x[1,last]
 let xb = x[0,last-1]
 let ncross = mean(((xa ge 0) & (xb lt 0)) + ((xa le 0) & (xb gt 0)))*length(xa)
+* A divider that never divides reads the whole record as its start-up time,
+* which is a bound, so the row fails on a value rather than on a crash.
+let tend = time[last]
 if ncross < 2
-  echo "startup: the I output never divides"
-  quit 1
+  echo "startup: the I output never divides, reading the record length as a bound"
+  let divide_ns = tend*1e9
+  echo "divide_ns = $&divide_ns"
+  quit 0
 end
 
 * find the last half-period off the LO period by more than 10%
@@ -130,10 +135,11 @@ while k < ncross
 end
 
 * demand 20 ns of division after the start
-let tend = time[last]
 if tend - divide < 20e-9 | tend - tprev > 2*tlo
-  echo "startup: no steady division by the end of the record"
-  quit 1
+  echo "startup: no steady division by the end of the record, reading the record length as a bound"
+  let divide_ns = tend*1e9
+  echo "divide_ns = $&divide_ns"
+  quit 0
 end
 let divide_ns = divide*1e9
 

@@ -126,3 +126,23 @@ alone, tt without mismatch, extracted core). The run time did not fall.
 
 Fix: the deck keeps 10 ps.
 
+
+## Sweep parameter inside an expression
+
+Cause: the leakage bench of the divide-by-two variant passed its coupling
+estimate to the top cell as `{c_near + c_skew / 2}` and `{c_far + c_skew / 2}`.
+`signoff sim ... --at c_skew=...` refused the sweep, saying the deck never uses
+{c_skew}, because the sign-off looks for the parameter at the start of a brace.
+
+Fix: one of the expressions is written `{c_skew / 2 + c_far}`.
+
+## Planted divider fault read as an error
+
+Cause: under the uninverted-feedback fault the start-up bench quit with exit
+code 1 when the I output never divided, so every run gave no value, and the
+sign-off did not count the row as going from pass to fail (`.ci/run`, commit
+ab6f616).
+
+Fix: where the divider never divides, or does not divide steadily by the end
+of the record, the bench prints the record length (98.4 ns) as divide_ns, a
+bound that fails the 60 ns row.

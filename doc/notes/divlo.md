@@ -109,3 +109,15 @@ With 300 ns the nominal run at ss_hot still showed a floor of -121.5 dBV at
 (`signoff sim signoff/nuklo.toml twotone_divlo --corner ss_hot --samples 0`).
 The resistors are high at that corner, so the LO nets settle more slowly. The
 deck now settles 400 ns at reltol 1e-4, about 11 minutes of CPU a run.
+
+## Model
+
+The model bench runs on this top cell from the same code (`python3
+benches/model.py --top nuklo_divlo`). It first froze the switch gates at 16
+phases of the LO period, as for the polyphase variant. The square LO switches
+within about a tenth of the period, so 16 phases stepped over most of each
+edge, and the model's gain stood 0.54 to 0.58 dB over the transistors at
+ss_cold, ss_hot and ff_hot (0.25 dB at tt), over the 0.5 dB limit. With 32
+phases the differences are 0.25, 0.21, 0.07 and 0.01 dB at tt, ss_cold,
+ss_hot and ff_hot (`signoff sim signoff/nuklo.toml model_divlo --samples 0`,
+extracted core), at twice the run time of the block decks.

@@ -51,3 +51,13 @@ takes about 50 s per corner on one thread, the trim logic bench about 1 s and
 the flow about 75 s on two cores.
 
 The two-tone deck has since become four transients of 650 ns with a 10 ps maximum step, two levels each run plain and with both tones inverted. Its times are in the testbench notes (Two-tone deck).
+
+## Divide-by-two variant
+
+`.ci/run` on a clean clone of commit ab6f616, with both top cells, the
+inverted two-tone runs and the divider and driver rows, took 2840 s (47 min)
+on 8 cores, of which the rows of signoff/nuklo.toml took 2528 s and its faults
+287 s. A two-tone run of the divide-by-two variant takes about 11 minutes of
+CPU (four transients of 900 ns at reltol 1e-4), against about 3.5 minutes for
+the polyphase variant. The model bench of the variant takes about 6 minutes a
+corner with 32 frozen phases.

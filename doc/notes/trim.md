@@ -114,6 +114,21 @@ The IM2 of a mismatch seed comes mostly from the threshold offsets of the bottom
 
 Both IIP2 figures of seed 4 come from the upper pair of levels (-35 and -45 dBm). At seed 1 and code -11 the product at the lower pair sits near the floor of the 4 MHz bin, so the figure is the bound that the floor allows. Seed 4's offset lies beyond the reach of the DAC, and the search ends at full scale as it should. The runs are in `build/trim_run/seed4` and `build/trim_run/seed1` (`make trim-run SEED=4`, `make trim-run SEED=1`), and each takes about 10 minutes on three threads.
 
+### Divide-by-two variant
+
+The trim run on the divide-by-two variant's worst seed, seed 1
+(`make trim-run SEED=1 TOP=nuklo_divlo`, extracted core, tt, two-tone deck
+with 400 ns of settling), read IM2 of -3.474 uV at code 0, +0.161 uV per LSB
+above and +0.214 uV per LSB below. The search found +15, full scale, because
+the offset lies beyond the DAC's reach at that slope. The whole two-tone deck
+read +48.1 dBm at code 0 (measured at the upper level) and +42.1 dBm at code
++15. The second figure is the floor's bound: at +15 the even-order part stands
+only 2.7 dB over the floor of the 4 MHz bin, so the trim has moved IM2 into
+the floor, and the deck's floor (about -122 dBV at the upper level) cannot
+show by how much. From the plant's slope the IM2 at +15 is about -1.1 uV,
+10 dB under code 0. A lower floor needs a longer settling of the variant's
+two-tone deck (divide-by-two notes).
+
 ## Attempts
 
 The first cut added current into one side, as a binary PMOS DAC steered into SP or SN with nothing at code zero. IM2 at -35 dBm per tone, in-phase, in uV (`benches/trim_study.py`, extracted core, tt):
