@@ -20,12 +20,12 @@ conversion: layout
 bench: layout
 	signoff sim signoff/nuklo.toml $(BENCH) --corner $(CORNER)
 
-# Design studies outside CI, recorded in doc/notes
+# Design studies in studies/, outside CI, recorded in doc/notes
 iip2-terms:
-	$(PYTHON) benches/iip2_terms.py $(RUN)
+	$(PYTHON) studies/iip2_terms.py $(RUN)
 
 crossings: layout
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) studies/crossings.py
 
 # Long records of the model with blockers, from a model run at one corner
 blocker: layout
@@ -62,14 +62,14 @@ TOP ?= nuklo
 TOP_BENCH := $(if $(filter nuklo_divlo,$(TOP)),conversion_divlo,conversion)
 trim-run: layout
 	signoff sim signoff/nuklo.toml $(TOP_BENCH) --corner tt --samples 0
-	$(PYTHON) benches/trim_run.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
+	$(PYTHON) studies/trim_run.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
 		--seed $(or $(SEED),4) --top $(TOP)
 
 # Print IM2 against trim code on the extracted core at tt: make trim-study SEED=4
 # Leave SEED empty for the circuit without mismatch. CODES picks the codes.
 trim-study: layout
 	signoff sim signoff/nuklo.toml $(TOP_BENCH) --corner tt --samples 0
-	$(PYTHON) benches/trim_study.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
+	$(PYTHON) studies/trim_study.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
 		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES)) --top $(TOP)
 
 test:
@@ -84,14 +84,16 @@ layout: gds
 	signoff extract layout/nuklo_mixer.base.toml nuklo_mixer
 	$(PYTHON) layout/merge_fingers.py build/extracted/nuklo_mixer.spice build/extracted/nuklo_mixer_merged.spice
 
-# Run every configuration whole, then print the open items
+# Run every configuration, even after one fails, then print the open items
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+		signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: test signoff
 

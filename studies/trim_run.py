@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
 
 from iip2_terms import run_deck
 from nuklo import trim_plant, twotone

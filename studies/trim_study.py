@@ -10,7 +10,7 @@ from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
 
 from iip2_terms import build_deck, run_deck, upper_level
 from nuklo.spectrum import db20

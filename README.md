@@ -209,7 +209,8 @@ table and plots from a sign-off run.
 | tb | the trim search's testbench and reset test |
 | flow | the trim search's OpenROAD flow configuration, constraints, run script and corner timing |
 | layout | the drawing script, the finger merge and the block's extraction settings |
-| benches | ngspice testbenches and the scripts that read their records |
+| benches | the testbenches that feed sign-off rows, the block benches, and the scripts that read their records |
+| studies | design studies outside CI (IIP2 terms, trim search and study, crossings, the drivers behind the polyphase), run by their make targets |
 | nuklo | measurement code (spectra, floors, intercepts), the trim plant and the readers of the logic's logs and flow reports |
 | tests | tests of the measurement code, the finger merge, the trim plant and the report readers, with hand-made cases in `tests/cases`, flow reports copied from a run in `tests/fixtures` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |

@@ -1,6 +1,6 @@
 # Crossings
 
-The specification's ranges allow corners that the sign-off does not run: slow transistors cold with low passives, and fast transistors hot at the low supply with passives at either extreme. `make crossings` (benches/crossings.py) runs the shortest bench of each block at those three points once, outside CI. It starts each run from a sign-off corner with `--at vdd=1.71`, and where the passives must differ from that corner it copies the run deck, swaps the kit's res and cap includes, and reruns it in plain ngspice.
+The specification's ranges allow corners that the sign-off does not run: slow transistors cold with low passives, and fast transistors hot at the low supply with passives at either extreme. `make crossings` (studies/crossings.py) runs the shortest bench of each block at those three points once, outside CI. It starts each run from a sign-off corner with `--at vdd=1.71`, and where the passives must differ from that corner it copies the run deck, swaps the kit's res and cap includes, and reruns it in plain ngspice.
 
 The figures below are from the final design. `ppf`, `buf` and `conversion` ran on the extracted block (fingers merged), and `core_op` and `lo_swing` on its schematic, because they read device currents by name. core_op prints the idle operating point only in this script, because its LO-running figures are measures and not echoed.
 

@@ -4,7 +4,7 @@ The iip2 row asks for at least +35 dBm at every one of the ten mismatch seeds at
 
 ## Finding the dominant term
 
-`benches/iip2_terms.py` is a design study that runs outside CI. It takes the model header of any `signoff sim` run folder, builds the cells from ip/, applies one edit at a time to a copy, runs the upper level of the two-tone deck (-35 dBm per tone) and prints IM2 at 4 MHz as a phasor against the f2-f1 beat, so that terms with opposite signs show up as such. Edits are known offsets (a DC source in series with one gate, one resistor or device 1% off) or the kit's `mismatch_factor` set to 0 on whole instances, which freezes their mismatch and leaves the rest of a seed in place. Its run folders carry the sign-off's `ngbehavior=hsa`. Without that setting the kit draws other mismatch values for the same seed, and the first table below was run that way.
+`studies/iip2_terms.py` is a design study that runs outside CI. It takes the model header of any `signoff sim` run folder, builds the cells from ip/, applies one edit at a time to a copy, runs the upper level of the two-tone deck (-35 dBm per tone) and prints IM2 at 4 MHz as a phasor against the f2-f1 beat, so that terms with opposite signs show up as such. Edits are known offsets (a DC source in series with one gate, one resistor or device 1% off) or the kit's `mismatch_factor` set to 0 on whole instances, which freezes their mismatch and leaves the rest of a seed in place. Its run folders carry the sign-off's `ngbehavior=hsa`. Without that setting the kit draws other mismatch values for the same seed, and the first table below was run that way.
 
 ```
 make iip2-terms RUN=build/signoff/nuklo.sim.conversion/spec/conversion/tt

@@ -81,7 +81,7 @@ The gain falls by 0.08 to 0.09 dB, because the cascode drains and their wiring a
 
 ## IM2 against code
 
-`benches/trim_study.py` runs the upper level of the two-tone deck (-35 dBm per tone) on the whole circuit at tt, with the header and cells (extracted core included) of a `signoff sim` run folder, the sign-off's `ngbehavior=hsa` .spiceinit, a mismatch seed and the code pins driven to each code. It prints the IF tone, IM2 at 4 MHz as a phasor against the f2-f1 beat, and IIP2 from the magnitude of IM2. One code takes about 2 minutes on one thread, and the script runs at most three at a time.
+`studies/trim_study.py` runs the upper level of the two-tone deck (-35 dBm per tone) on the whole circuit at tt, with the header and cells (extracted core included) of a `signoff sim` run folder, the sign-off's `ngbehavior=hsa` .spiceinit, a mismatch seed and the code pins driven to each code. It prints the IF tone, IM2 at 4 MHz as a phasor against the f2-f1 beat, and IIP2 from the magnitude of IM2. One code takes about 2 minutes on one thread, and the script runs at most three at a time.
 
 ```
 make trim-study SEED=4 CODES="0 5 10 15"
@@ -105,7 +105,7 @@ The IM2 of a mismatch seed comes mostly from the threshold offsets of the bottom
 
 ## Trim run
 
-`make trim-run SEED=4` runs the conversion bench at tt for its run folder and then `benches/trim_run.py`: the upper two-tone level at codes 0, +15 and -15 gives the seed's IM2 and its slope on each side, the search (`rtl/nuklo_trim_sar.sv` with its testbench in Icarus) runs on that table, and the whole two-tone deck, both levels with their inverted runs, runs at code zero and at the code found. IIP2 is read as the two-tone bench reads it. The iip2 rows of the specification stay untrimmed.
+`make trim-run SEED=4` runs the conversion bench at tt for its run folder and then `studies/trim_run.py`: the upper two-tone level at codes 0, +15 and -15 gives the seed's IM2 and its slope on each side, the search (`rtl/nuklo_trim_sar.sv` with its testbench in Icarus) runs on that table, and the whole two-tone deck, both levels with their inverted runs, runs at code zero and at the code found. IIP2 is read as the two-tone bench reads it. The iip2 rows of the specification stay untrimmed.
 
 | seed | IM2 at code 0 (uV) | slope above 0 (uV per LSB) | slope below 0 (uV per LSB) | code found | IIP2 at code 0 (dBm) | IIP2 at the code found (dBm) |
 |---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ two-tone deck (divide-by-two notes).
 
 ## Attempts
 
-The first cut added current into one side, as a binary PMOS DAC steered into SP or SN with nothing at code zero. IM2 at -35 dBm per tone, in-phase, in uV (`benches/trim_study.py`, extracted core, tt):
+The first cut added current into one side, as a binary PMOS DAC steered into SP or SN with nothing at code zero. IM2 at -35 dBm per tone, in-phase, in uV (`studies/trim_study.py`, extracted core, tt):
 
 | code | seed 4, 10 uA LSB | seed 4, 5 uA LSB | seed 4, 2.5 uA LSB | seed 1, 10 uA LSB | seed 1, 5 uA LSB | seed 1, 2.5 uA LSB |
 |---|---|---|---|---|---|---|
