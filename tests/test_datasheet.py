@@ -333,7 +333,7 @@ def test_markers_out_of_place_fail(text):
 
 # Whole runs
 
-def write_run(folder, config, rows, drop=(), states=()):
+def write_run(folder, config, rows, drop=(), states=(), verdict="PASS"):
     (folder / "spec").mkdir(parents=True, exist_ok=True)
     (folder / "netlists").mkdir()
     (folder / "netlists" / "nuklo_mixer.spice").write_text("* nuklo_mixer, extracted by the project\n")
@@ -350,7 +350,7 @@ def write_run(folder, config, rows, drop=(), states=()):
     checks = {"spec": {"items": list(states), "notes": []}}
     for name in ("drc", "lvs", "pex"):
         checks[name] = {"items": [{"name": "nuklo_mixer", "status": "pass", "text": "clean"}]}
-    (folder / "report.json").write_text(json.dumps({"name": config, "verdict": "PASS", "checks": checks}))
+    (folder / "report.json").write_text(json.dumps({"name": config, "verdict": verdict, "checks": checks}))
 
 
 def divider_log(folder, corner, least):
@@ -505,3 +505,30 @@ def test_whole_run_writes_the_same_table_into_the_readme(runs):
     assert line in readme
     assert line in (tmp_path / "datasheet.md").read_text()
     assert readme.endswith("Text after the block.\n")
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "ERROR", "PARTIAL", None])
+def test_run_that_did_not_end_open_or_pass_writes_nothing(runs, verdict):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows, verdict=verdict)
+    with pytest.raises(datasheet.DatasheetError, match="written only from a run that ended OPEN or PASS"):
+        datasheet.main([str(main)])
+    assert (tmp_path / "datasheet.md").read_text() == MARKERS
+    assert (tmp_path / "README.md").read_text() == MARKERS
+
+
+def test_open_run_is_named_once_above_the_table(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows, verdict="OPEN")
+    datasheet.main([str(main)])
+    commit = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                            check=True, capture_output=True, text=True).stdout.strip()
+    for path in (tmp_path / "README.md", tmp_path / "datasheet.md"):
+        text = path.read_text()
+        assert text.count(f"at commit {commit}, run in signoff/nuklo and signoff/nuklo_mixer.") == 1
+        assert "The nuklo configuration ended SIGNOFF OPEN" in text
+        assert "The nuklo_mixer configuration ended SIGNOFF PASS" in text
+        header = next(line for line in text.splitlines() if line.startswith("| row |"))
+        assert header == "| row | corner | figure | limit | margin | unit | status | view |"
+        table = [line for line in text.splitlines() if line.startswith("| ") and " | tt" in line]
+        assert table and not any("make check" in line for line in table)
