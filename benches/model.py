@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nuklo import conversion, model
-from nuklo.deck import DeckError, read_params
+from nuklo.deck import DeckError, deck_values, evaluate, instance, read_params, subckt
 from nuklo.rawfile import read_raw
 from nuklo.record import RecordError, read_record
 
@@ -189,6 +189,237 @@ def load_devices(netlist):
     return [f"xdut.xmix.{name}." for name in names]
 
 
+# 2LO leakage
+
+# Force a common-mode AC voltage of one volt onto a node pair
+FORCE_COMMON = """v{name}p {name}p 0 dc 0 ac 1
+c{name}p {name}p xdut.{node}p 1
+v{name}n {name}n 0 dc 0 ac 1
+c{name}n {name}n xdut.{node}n 1
+"""
+
+# Inject an AC current of one ampere into one net
+INJECT_ONE = "i{name} 0 {net} dc 0 ac 1\n"
+
+QUADS = (("top", tuple(index for index, gate in enumerate(GATES) if "_gt" in gate)),
+         ("bottom", tuple(index for index, gate in enumerate(GATES) if "_gb" in gate)))
+RF_PINS = ("rfp", "rfn")
+RF_VECTORS = ("v(rfp)", "v(rfn)")
+NODE_VECTORS = ("v(xdut.sp)", "v(xdut.sn)")
+GROUND = ("0", "vss", "gnd")
+
+# Cases of the coupling sweep (make coupling), in the parameters of the leakage deck
+COUPLING_CASES = {"nuklo_divlo": ("benches/leakage_divlo.sp", {
+    "near_far": {"c_near": 5e-15, "c_far": 1e-15},
+    "skew": {"c_skew": 4e-15},
+})}
+
+
+def coupling_capacitors(top, deck, overrides=None, cell=None):
+    """Capacitors of the top cell from other nets onto RFP and RFN, as (farads, net, pin index)."""
+    cell = Path(cell or ROOT / f"ip/{top}.spice")
+    ports, defaults, body = subckt(cell, top)
+    nets, given = instance(deck, "xdut")
+    if len(nets) != len(ports) + 1 or nets[-1].lower() != top:
+        raise BenchError(f"{deck}: xdut does not instantiate {top} with its {len(ports)} ports")
+    outside = {port.lower(): net.lower() for port, net in zip(ports, nets)}
+
+    # Take the cell's defaults, then the values that the deck passes
+    used = sorted({word for text in given.values() if text[0] in "{'"
+                   for word in re.findall(r"[a-z_]\w*", text, re.I)})
+    deck_params = deck_values(deck, used, overrides)
+    values = {name: evaluate(text, {}) for name, text in defaults.items()}
+    values.update({name: evaluate(text, deck_params) for name, text in given.items()})
+
+    couplings = []
+    for statement in body:
+        words = statement.split()
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) != 4:
+            raise BenchError(f"{cell.name}: capacitor line '{statement}' is not read")
+        ends = [outside.get(word.lower(), f"xdut.{word.lower()}") for word in words[1:3]]
+        pins = [end for end in ends if end in RF_PINS]
+        others = [end for end in ends if end not in RF_PINS]
+        if len(pins) == 1 and others[0] not in GROUND:
+            couplings.append((evaluate(words[3], values), others[0], RF_PINS.index(pins[0])))
+    return couplings
+
+
+# Whole circuit as the model runs it, with the LO source and the coupled nets recorded too
+def leakage_conversion_deck(header, netlist, top, nets):
+    deck = conversion_deck(header, netlist, top)
+    if not re.search(r"^vlop losp 0 .*^vlon losn 0 ", deck, re.M | re.S):
+        raise BenchError(f"{VARIANTS[top]} no longer drives the LO from losp and losn")
+    vectors = " ".join(f"v({net})" for net in dict.fromkeys(("losp", "losn", *nets)))
+    for command in ("save", "linearize"):
+        deck, count = re.subn(rf"^{command} ", lambda match: f"{match.group(0)}{vectors} ", deck, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{VARIANTS[top]} has {count} {command} lines, not one")
+    deck, count = re.subn(r"^wrdata gates\.txt .*$", lambda match: f"{match.group(0)}\nwrdata lo.txt {vectors}",
+                          deck, flags=re.M)
+    if count != 1:
+        raise BenchError("the model's conversion deck does not write gates.txt")
+    return deck
+
+
+def read_frozen(folder, stem, vectors, count, plot="AC Analysis"):
+    """One row per frozen phase of the named vectors."""
+    rows = []
+    for phase in range(count):
+        try:
+            values = read_raw(folder / f"{stem}_{phase}.raw")[plot]
+            rows.append([values[vector][0] for vector in vectors])
+        except KeyError as missing:
+            raise BenchError(f"{stem}_{phase}.raw: no plot or vector {missing}") from None
+    return np.array(rows)
+
+
+def lo_gates(folder):
+    """Level and fundamental of every switch gate over the conversion record."""
+    columns = tuple(f"v(xdut.xmix.{gate})" for gate in GATES)
+    record = read_record(folder / "gates.txt", conversion.SPAN, columns)
+    levels = np.array([np.mean(record[column]) for column in columns])
+    fundamentals = np.array([model.phasor_at(record["time"], record[column], model.F_LO) for column in columns])
+    return levels, fundamentals
+
+
+def lo2_leakage(folder, header, netlist, top, levels, couplings):
+    """The model's 2LO leakage at one corner, nominal."""
+    count = len(levels)
+    lo2 = 2 * model.F_LO
+
+    def frozen(title, extra, analyses, at=levels):
+        return frozen_deck(f"NUKLO model, {title}", header, netlist, top, extra, analyses, at)
+
+    # Measure the LO at the gates and build it again at exact quadrature
+    gate_dc, fundamentals = lo_gates(folder)
+    errors = model.lo_errors(gate_dc, fundamentals, [members for _, members in QUADS])
+    for (quad, members), phase_deg, amplitude_db in zip(QUADS, errors.quadrature_deg, errors.amplitude_db):
+        print(f"model: {quad} gates, quadrature error {abs(phase_deg):.3f} deg, "
+              f"I/Q amplitude error {abs(amplitude_db):.4f} dB")
+        for index in members:
+            print(f"model:   {GATES[index]} {abs(fundamentals[index]):.4f} V peak, "
+                  f"{errors.gate_deg[index]:+.3f} deg from the exact grid")
+
+    # Freeze SP and SN at the measured LO, at exact quadrature, with the phase or the amplitude
+    # errors alone, and at the recorded gate levels. An LO built from fundamentals needs no more
+    # than the model's default phase count, even where the recorded square LO takes more.
+    phase_alone, amplitude_alone = model.phase_and_amplitude_alone(errors, fundamentals)
+    los = {"measured": (gate_dc, fundamentals), "exact": (errors.exact_levels, errors.exact_fundamentals),
+           "phase": phase_alone, "amplitude": amplitude_alone}
+    built = min(count, model.PHASES)
+    cases = {name: model.gate_levels(*lo, built) for name, lo in los.items()} | {"recorded": levels}
+    run(folder, "residue.sp", frozen("SP and SN at frozen LO phases", "",
+                                     "op\nwrite residue_{phase}.raw v(xdut.sp) v(xdut.sn)\n",
+                                     np.vstack(list(cases.values()))))
+    nodes = read_frozen(folder, "residue", NODE_VECTORS, sum(map(len, cases.values())), "Operating Point").real
+    quasi_static = {}
+    start = 0
+    for name, case in cases.items():
+        quasi_static[name] = np.array([model.second_harmonic(nodes[start:start + len(case), side])
+                                       for side in range(2)])
+        start += len(case)
+
+    # Impedance of SP and SN at 2LO and near DC, one node driven at a time
+    impedance = {"lo2": np.zeros((2, 2), dtype=complex), "dc": np.zeros((2, 2), dtype=complex)}
+    for side, node in enumerate(("sp", "sn")):
+        analyses = "".join(f"ac lin 1 {frequency} {frequency}\nwrite node{side}_{band}_{{phase}}.raw "
+                           "v(xdut.sp) v(xdut.sn)\n" for band, frequency in (("lo2", lo2), ("dc", 1)))
+        inject = INJECT_ONE.format(name="nd", net=f"xdut.{node}")
+        run(folder, f"node{side}.sp", frozen("SP and SN impedance", inject, analyses))
+        for band in impedance:
+            impedance[band][:, side] = read_frozen(folder, f"node{side}_{band}", NODE_VECTORS, count).mean(axis=0)
+
+    # Reverse paths to the RF pins, common mode here and differential from the reverse deck
+    analyses = f"ac lin 1 {lo2} {lo2}\nwrite reverse_cm_{{phase}}.raw v(rfp) v(rfn)\n"
+    run(folder, "reverse_cm.sp", frozen("common-mode leakage path", FORCE_COMMON.format(name="fc", node="s"),
+                                        analyses))
+    common_path = read_frozen(folder, "reverse_cm", RF_VECTORS, count).mean(axis=0)
+    differential_path = read_frozen(folder, "reverse", RF_VECTORS, count).mean(axis=0)
+
+    # Carry each residue to the nodes and the pins
+    residues = {name: model.node_residue(value, impedance["lo2"], impedance["dc"])
+                for name, value in quasi_static.items()}
+    common, differential = model.common_and_differential(residues["measured"])
+    parts = {"cm": model.pin_voltages(common, 0, common_path, differential_path),
+             "dm": model.pin_voltages(0, differential, common_path, differential_path)}
+
+    # Available power of the LO source
+    values = read_params(folder / "conversion.sp", ("f_lo", "f_lo2"))
+    nets = list(dict.fromkeys(net for _, net, _ in couplings))
+    columns = tuple(f"v({net})" for net in ("losp", "losn", *nets))
+    record = read_record(folder / "lo.txt", conversion.SPAN, columns)
+    source = model.phasor_at(record["time"], record["v(losp)"] - record["v(losn)"], values["f_lo"])
+    available = model.available_power(source)
+
+    # Direct coupling of the top cell's nets onto the RF pins
+    pin_impedance = None
+    phasors = {}
+    if couplings:
+        pin_impedance = np.zeros((2, 2), dtype=complex)
+        for side, pin in enumerate(RF_PINS):
+            analyses = f"ac lin 1 {lo2} {lo2}\nwrite pins{side}_{{phase}}.raw v(rfp) v(rfn)\n"
+            inject = INJECT_ONE.format(name="pn", net=pin)
+            run(folder, f"pins{side}.sp", frozen("RF pin impedance", inject, analyses))
+            pin_impedance[:, side] = read_frozen(folder, f"pins{side}", RF_VECTORS, count).mean(axis=0)
+        phasors = {net: model.phasor_at(record["time"], record[f"v({net})"], values["f_lo2"]) for net in nets}
+        for net, value in phasors.items():
+            print(f"model: {net} {abs(value):.4f} V peak at {np.degrees(np.angle(value)):+.2f} deg at 2LO")
+        parts["coupling"] = model.coupled_pin_voltages(
+            [(farads, phasors[net], pin) for farads, net, pin in couplings], pin_impedance, lo2)
+
+    # Isolation of the whole and of each part
+    total = sum(parts.values())
+    figures = {
+        "lo_quadrature_error_deg": errors.worst_quadrature_deg,
+        "lo_amplitude_error_db": errors.worst_amplitude_db,
+        "lo_gate_phase_error_deg": errors.worst_gate_deg,
+        "lo2_sp_quasi_static_uv": abs(model.common_and_differential(quasi_static["measured"])[0]) * 1e6,
+        "lo2_sp_cm_uv": abs(common) * 1e6,
+        "lo2_sp_dm_uv": abs(differential) * 1e6,
+    }
+    for name in ("exact", "phase", "amplitude", "recorded"):
+        figures[f"lo2_sp_{name}_uv"] = abs(model.common_and_differential(residues[name])[0]) * 1e6
+    figures |= {
+        "reverse_cm_db": 20 * np.log10(abs(np.mean(common_path))),
+        "lo_available_dbm": 10 * np.log10(available / 1e-3),
+        "lo2_rf_dbm": 10 * np.log10(model.source_power(total) / 1e-3),
+        "lo2_isolation_db": model.isolation_db(available, model.source_power(total)),
+    }
+    for name, voltages in parts.items():
+        figures[f"lo2_isolation_{name}_db"] = model.isolation_db(available, model.source_power(voltages))
+
+    # Exact quadrature must leave almost nothing, or the frozen gates do not hold
+    if figures["lo2_sp_exact_uv"] > max(0.01 * figures["lo2_sp_cm_uv"], 0.01):
+        raise BenchError(f"exact quadrature leaves {figures['lo2_sp_exact_uv']:.3g} uV at SP and SN")
+
+    # Cases of the coupling sweep
+    if couplings and top in COUPLING_CASES:
+        sweep_deck, sweep_cases = COUPLING_CASES[top]
+        for name, overrides in sweep_cases.items():
+            case = coupling_capacitors(top, ROOT / sweep_deck, overrides)
+            missing = [net for _, net, _ in case if net not in phasors]
+            if missing:
+                raise BenchError(f"{sweep_deck} couples {', '.join(missing)}, which the model did not record")
+            pins = model.coupled_pin_voltages([(farads, phasors[net], pin) for farads, net, pin in case],
+                                              pin_impedance, lo2)
+            figures[f"coupling_{name}_isolation_db"] = model.isolation_db(
+                available, model.source_power(parts["cm"] + parts["dm"] + pins))
+
+    details = {
+        "sp_sn_lo2": [[value.real, value.imag] for value in residues["measured"]],
+        "common_path": [[value.real, value.imag] for value in common_path],
+        "differential_path": [[value.real, value.imag] for value in differential_path],
+        "available_lo_w": available,
+        "couplings": [[farads, net, pin] for farads, net, pin in couplings],
+        "net_phasors": {net: [value.real, value.imag] for net, value in phasors.items()},
+        "pin_impedance": None if pin_impedance is None else [[[value.real, value.imag] for value in row]
+                                                             for row in pin_impedance],
+    }
+    return figures, details
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the model's block decks at one corner.")
     parser.add_argument("--top", default="nuklo", choices=sorted(VARIANTS), help="top cell of the LO path")
@@ -208,7 +439,8 @@ def main():
             raise BenchError(f"net {gate} is not in the configured nuklo_mixer netlist")
 
     # Run the whole circuit and fold the switch gates over the LO period
-    run(folder, "conversion.sp", conversion_deck(header, netlist, top))
+    couplings = coupling_capacitors(top, ROOT / VARIANTS[top])
+    run(folder, "conversion.sp", leakage_conversion_deck(header, netlist, top, [net for _, net, _ in couplings]))
     tones = model_tones(folder / "conversion.sp")
     record = read_record(folder / "conversion.txt", conversion.SPAN, conversion.COLUMNS)
     transistor_gain_db = conversion.gain_db(record, tones)
@@ -302,6 +534,12 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
+    # 2LO leakage, nominal because the worst seeds are set by mismatch
+    leakage, leakage_details = lo2_leakage(folder, header, netlist, top, levels, couplings)
+    print("model: the 2LO isolation below is nominal, without mismatch")
+    for name, value in leakage.items():
+        print(f"{name} = {value:.6g}")
+
     # Keep the parameters for the long records
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -310,6 +548,7 @@ def main():
         "pin_per_emf": abs(np.mean([phase.pin_per_emf for phase in phases])),
         "cubic_ratio": (path_a3 / path_a1).real, "gm_a1": gm_terms[0], "gm_a3": gm_terms[2],
         "load_ohm": result["load_ohm"], "follower_gain": result["follower_gain"],
+        "lo2_leakage": {**leakage, **leakage_details},
     }
     (folder / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"gain_error_db = {abs(model_gain_db - transistor_gain_db):.4f}")

@@ -176,3 +176,178 @@ def compose(phases, temp_c=27.0):
         "source_noise_check": source_check,
         "reverse_db": 20 * np.log10(abs(np.mean([phase.reverse for phase in phases]))),
     }
+
+
+# 2LO leakage
+
+LO_SOURCE_OHM = 50.0
+RF_HALF_OHM = 50.0
+
+
+def phasor_at(time, waveform, frequency):
+    """Peak phasor of a waveform at one frequency, against the record's own time axis."""
+    time = np.asarray(time, dtype=float)
+    waveform = np.asarray(waveform, dtype=float)
+    if waveform.shape != time.shape or time.size < 3:
+        raise ModelError("waveform and time differ in length or hold too few samples")
+    periods = frequency * (time[-1] - time[0]) * time.size / (time.size - 1)
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise ModelError(f"the record holds {periods:.4f} periods of {frequency:.6g} Hz, not a whole number")
+    return 2 * np.mean(waveform * np.exp(-2j * np.pi * frequency * time))
+
+
+def quarter_positions(fundamentals):
+    """Quarter periods by which each gate lags the first one, from its fundamental."""
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    if np.any(np.abs(fundamentals) == 0):
+        raise ModelError("a gate has no LO fundamental")
+    lag = -np.angle(fundamentals / fundamentals[0]) / (np.pi / 2)
+    return np.mod(np.round(lag), 4).astype(int)
+
+
+def quadrature_errors(fundamentals, positions):
+    """Quadrature error (degrees) and I/Q amplitude error (dB) of a group with one gate per quarter.
+
+    I is the quarter-0 gate minus the quarter-2 gate, Q the quarter-1 gate minus the quarter-3 gate,
+    and Q lags I by 90 degrees when the LO is exact.
+    """
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    positions = np.asarray(positions)
+    if sorted(positions.tolist()) != [0, 1, 2, 3]:
+        raise ModelError(f"the gates sit at quarters {positions.tolist()}, not one at each")
+    at = {position: fundamentals[index] for index, position in enumerate(positions)}
+    in_phase = at[0] - at[2]
+    quadrature = at[1] - at[3]
+    phase_deg = np.degrees(np.angle(in_phase / quadrature)) - 90
+    return phase_deg, 20 * np.log10(abs(in_phase) / abs(quadrature))
+
+
+def exact_quadrature(levels, fundamentals, positions):
+    """The same gates at their group's mean level and amplitude, on an exact quarter-period grid."""
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    shift = np.exp(1j * np.pi / 2 * np.asarray(positions))
+    common = np.mean(fundamentals * shift)
+    return np.full(fundamentals.size, np.mean(levels)), common / shift
+
+
+@dataclass
+class LoErrors:
+    """Errors of the LO at the switch gates, one quad of four gates at a time."""
+
+    quadrature_deg: list       # per quad
+    amplitude_db: list         # per quad, I over Q
+    gate_deg: np.ndarray       # per gate, from the exact grid
+    exact_levels: np.ndarray
+    exact_fundamentals: np.ndarray
+
+    @property
+    def worst_quadrature_deg(self):
+        return max(abs(value) for value in self.quadrature_deg)
+
+    @property
+    def worst_amplitude_db(self):
+        return max(abs(value) for value in self.amplitude_db)
+
+    @property
+    def worst_gate_deg(self):
+        return float(np.max(np.abs(self.gate_deg)))
+
+
+def lo_errors(levels, fundamentals, quads):
+    """Quadrature and amplitude error of each quad, and every gate again at exact quadrature."""
+    levels = np.asarray(levels, dtype=float)
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    if levels.shape != fundamentals.shape:
+        raise ModelError("levels and fundamentals differ in length")
+    exact_levels = levels.copy()
+    exact_fundamentals = fundamentals.copy()
+    quadrature = []
+    amplitude = []
+    for members in quads:
+        members = list(members)
+        positions = quarter_positions(fundamentals[members])
+        phase_deg, amplitude_db = quadrature_errors(fundamentals[members], positions)
+        quadrature.append(phase_deg)
+        amplitude.append(amplitude_db)
+        exact_levels[members], exact_fundamentals[members] = exact_quadrature(
+            levels[members], fundamentals[members], positions)
+    if sorted(index for members in quads for index in members) != list(range(levels.size)):
+        raise ModelError("the quads do not hold every gate exactly once")
+    gate_deg = np.degrees(np.angle(fundamentals / exact_fundamentals))
+    return LoErrors(quadrature, amplitude, gate_deg, exact_levels, exact_fundamentals)
+
+
+def phase_and_amplitude_alone(errors, fundamentals):
+    """The gates at exact levels with only their phase errors, and with only their amplitude errors."""
+    fundamentals = np.asarray(fundamentals, dtype=complex)
+    exact = errors.exact_fundamentals
+    phase_alone = np.abs(exact) * np.exp(1j * np.angle(fundamentals))
+    amplitude_alone = np.abs(fundamentals) * np.exp(1j * np.angle(exact))
+    return (errors.exact_levels, phase_alone), (errors.exact_levels, amplitude_alone)
+
+
+def gate_levels(levels, fundamentals, count):
+    """Gate voltages at count equally spaced LO phases from each gate's level and fundamental."""
+    phi = 2 * np.pi * np.arange(count) / count
+    return np.asarray(levels, dtype=float) + np.real(np.outer(np.exp(1j * phi), fundamentals))
+
+
+def second_harmonic(values):
+    """Peak 2LO phasor of a quantity sampled at equally spaced LO phases."""
+    return 2 * harmonic(values, 2)
+
+
+def node_residue(quasi_static, impedance_lo2, impedance_dc):
+    """2LO at SP and SN from the quasi-static residue.
+
+    The cores drive the two nodes as a Norton source. The frozen operating points give its
+    response through the DC impedance, so the current is Z(0)^-1 v_qs, and the nodes carry
+    Z(2LO) times that current at 2LO, where their own capacitance shunts it.
+    """
+    current = np.linalg.solve(np.asarray(impedance_dc, dtype=complex), np.asarray(quasi_static, dtype=complex))
+    return np.asarray(impedance_lo2, dtype=complex) @ current
+
+
+def common_and_differential(pair):
+    """Common-mode part (mean) and differential part (P minus N) of a pair."""
+    positive, negative = pair
+    return (positive + negative) / 2, positive - negative
+
+
+def pin_voltages(common, differential, common_path, differential_path):
+    """RF pin voltages from SP/SN parts through the reverse paths.
+
+    common_path holds the two pins' voltages per volt on SP and SN together, differential_path
+    per volt of SP minus SN.
+    """
+    common_path = np.asarray(common_path, dtype=complex)
+    differential_path = np.asarray(differential_path, dtype=complex)
+    return common * common_path + differential * differential_path
+
+
+def coupled_pin_voltages(couplings, pin_impedance, frequency):
+    """RF pin voltages driven through small capacitors from nets of known phasor.
+
+    couplings lists (farads, net phasor, pin index). Each capacitor is far above the pins'
+    impedance, so it injects j w C V, and pin_impedance is the pins' 2x2 impedance matrix.
+    """
+    current = np.zeros(2, dtype=complex)
+    for farads, phasor, pin in couplings:
+        current[pin] += 2j * np.pi * frequency * farads * phasor
+    return np.asarray(pin_impedance, dtype=complex) @ current
+
+
+def source_power(voltages, half_ohm=RF_HALF_OHM):
+    """Power delivered into both halves of the RF source, whose EMF is zero at 2LO."""
+    return float(np.sum(np.abs(np.asarray(voltages, dtype=complex)) ** 2) / (2 * half_ohm))
+
+
+def available_power(open_circuit, source_ohm=LO_SOURCE_OHM):
+    """Available power of a differential source from its open-circuit peak phasor."""
+    return abs(open_circuit) ** 2 / (8 * source_ohm)
+
+
+def isolation_db(available, delivered):
+    if available <= 0 or delivered <= 0:
+        raise ModelError(f"isolation of {available:.3g} W over {delivered:.3g} W is undefined")
+    return 10 * np.log10(available / delivered)

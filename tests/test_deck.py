@@ -3,7 +3,7 @@
 import pytest
 
 from nuklo import conversion, leakage, twotone
-from nuklo.deck import DeckError, read_params
+from nuklo.deck import DeckError, evaluate, instance, read_params, spice_number, subckt
 
 from synthetic import ROOT
 
@@ -90,3 +90,52 @@ def test_twotone_tones_out_of_order_fail(tmp_path):
                     ".param f_lo = 1.22e9\n.param f_lo2 = 2.44e9\n")
     with pytest.raises(DeckError, match="f_rf1 below f_rf2"):
         twotone.tones(path)
+
+
+# Values, expressions, subcircuits and instances
+
+@pytest.mark.parametrize("text, value", [("0.3f", 0.3e-15), ("100a", 100e-18), ("2.5k", 2500.0),
+                                         ("1meg", 1e6), ("1m", 1e-3), ("5fF", 5e-15), ("1e-15", 1e-15),
+                                         ("-2u", -2e-6)])
+def test_spice_number_known_answer(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["f0.3", "", "1..2", "{c_near}"])
+def test_garbled_number_fails(text):
+    with pytest.raises(DeckError):
+        spice_number(text)
+
+
+def test_expression_known_answer():
+    values = {"c_near": 0.3e-15, "C_SKEW": 4e-15}
+    assert evaluate("{c_near + c_skew / 2}", values) == pytest.approx(2.3e-15)
+    assert evaluate("{c_near - c_skew / 2}", values) == pytest.approx(-1.7e-15)
+    assert evaluate("'-(c_near * 2)'", values) == pytest.approx(-0.6e-15)
+    assert evaluate("c_near", values) == pytest.approx(0.3e-15)
+
+
+@pytest.mark.parametrize("text, reason", [("{c_far + 1}", "c_far has no value"),
+                                          ("{sqrt(c_near)}", "only numbers, names"),
+                                          ("{c_near +}", "not an expression"),
+                                          ("{c_near / 0}", "division by zero")])
+def test_garbled_expression_fails(text, reason):
+    with pytest.raises(DeckError, match=reason):
+        evaluate(text, {"c_near": 1.0})
+
+
+def test_subckt_known_answer():
+    ports, defaults, body = subckt(CASES / "coupling_cell.spice", "coupled")
+    assert ports == ["VDD", "VSS", "RFP", "RFN", "LOP", "LON"]
+    assert defaults == {"c_lop_rfp": "0.3f", "c_lon_rfp": "0.3f", "c_ck_rfn": "100a"}
+    assert body[1] == "cclrp LOP RFP {c_lop_rfp}"
+    with pytest.raises(DeckError, match="no complete subcircuit"):
+        subckt(CASES / "coupling_cell.spice", "nuklo")
+
+
+def test_instance_known_answer():
+    nets, values = instance(CASES / "coupling_deck.sp", "xdut")
+    assert nets == ["vdd", "0", "rfp", "rfn", "lop", "lon", "coupled"]
+    assert values == {"c_lop_rfp": "{c_near + c_skew / 2}", "c_lon_rfp": "{c_near - c_skew / 2}"}
+    with pytest.raises(DeckError, match="no instance xmix"):
+        instance(CASES / "coupling_deck.sp", "xmix")
