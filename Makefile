@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet trim-study trim-run coupling
+	trim-rtl trim-flow datasheet trim-study trim-run coupling leakage-probe model-coupling
 
 setup:
 	bash .ci/setup
@@ -43,6 +43,13 @@ coupling: layout
 	signoff sim signoff/nuklo.toml leakage_divlo --corner tt --samples 0 \
 		--at c_near=5e-15 --at c_far=1e-15 --out build/signoff/coupling_case
 
+# Evaluate the same sweep from the model's terms of one model_divlo run:
+# make model-coupling RUN=build/signoff/nuklo.sim.model_divlo/spec/model_divlo/tt/model.json
+model-coupling:
+	$(PYTHON) studies/model_coupling.py $(RUN) --at c_near=0.8e-15,1.3e-15,1.8e-15,2.3e-15,3.3e-15
+	$(PYTHON) studies/model_coupling.py $(RUN) --at c_skew=1e-15,2e-15,4e-15,8e-15
+	$(PYTHON) studies/model_coupling.py $(RUN) --at c_near=5e-15 --at c_far=1e-15
+
 # Run the trim logic's testbenches in Icarus (build/trim_rtl)
 trim-rtl:
 	$(PYTHON) benches/trim_rtl.py
@@ -71,6 +78,14 @@ trim-study: layout
 	signoff sim signoff/nuklo.toml $(TOP_BENCH) --corner tt --samples 0
 	$(PYTHON) studies/trim_study.py build/signoff/nuklo.sim.$(TOP_BENCH)/spec/$(TOP_BENCH)/tt \
 		$(if $(SEED),--seed $(SEED)) $(if $(CODES),--codes $(CODES)) --top $(TOP)
+
+# Rerun the leakage bench nominal with SP and SN recorded, beside the model:
+# make leakage-probe CORNER=ss_hot TOP=nuklo_divlo
+LEAKAGE_BENCH := $(if $(filter nuklo_divlo,$(TOP)),leakage_divlo,leakage)
+leakage-probe: layout
+	signoff sim signoff/nuklo.toml $(LEAKAGE_BENCH) --corner $(CORNER) --samples 0 \
+		--out build/signoff/probe_$(LEAKAGE_BENCH)
+	$(PYTHON) studies/leakage_probe.py build/signoff/probe_$(LEAKAGE_BENCH)/spec/$(LEAKAGE_BENCH)/$(CORNER)
 
 test:
 	$(PYTHON) -m pytest -v tests

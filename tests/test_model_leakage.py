@@ -3,6 +3,8 @@
 import importlib.util
 import math
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -334,3 +336,30 @@ def test_conversion_deck_without_its_lo_source_fails(monkeypatch):
     monkeypatch.setattr(BENCH, "conversion_deck", lambda *arguments: "title\nvlop lop 0 0\nsave v(rfp)\n")
     with pytest.raises(BENCH.BenchError, match="losp and losn"):
         BENCH.leakage_conversion_deck("header.spice", "cells.spice", "nuklo", [])
+
+
+# Coupling sweep from a model run's terms
+
+def sweep(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "studies" / "model_coupling.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_coupling_sweep_known_answer():
+    result = sweep(CASES / "model_leakage.json", "--at", "c_near=5e-15", "--at", "c_far=1e-15")
+    assert result.returncode == 0, result.stderr
+    coupled = 2 * np.pi * LO2 * 4e-15 * 0.45 * 50
+    watts = 2 * ((40e-6) ** 2 + coupled ** 2) / 100
+    expected = 10 * math.log10(1e-3 * 10 ** 0.3 / watts)
+    printed = float(result.stdout.strip().splitlines()[-1].split("=")[-1])
+    assert printed == pytest.approx(expected, abs=0.002)
+
+
+@pytest.mark.parametrize("case, arguments", [("model_leakage_no_pins.json", ["--at", "c_near=5e-15"]),
+                                             ("model_leakage.json", ["--at", "c_neer=5e-15"]),
+                                             ("model_leakage.json", ["--at", "c_near=five"]),
+                                             ("missing.json", ["--at", "c_near=5e-15"])])
+def test_coupling_sweep_garbled_input_fails(case, arguments):
+    result = sweep(CASES / case, *arguments)
+    assert result.returncode != 0
+    assert "model_coupling:" in result.stderr
