@@ -46,7 +46,9 @@ END = re.compile(rf"^{re.escape(END_TEXT)}$", re.M)
 VIEWS = {"model": "model", "model_divlo": "model", "trim_rtl": "Icarus", "trim_flow": "OpenROAD"}
 LOGIC_BENCHES = ("trim_rtl", "trim_flow")
 ROW_LABELS = {"model.nf_dsb_db": "DSB, estimate from .noise",
-              "model_divlo.nf_dsb_db": "DSB, estimate from .noise"}
+              "model_divlo.nf_dsb_db": "DSB, estimate from .noise",
+              "model.lo2_isolation_db": "nominal",
+              "model_divlo.lo2_isolation_db": "nominal"}
 
 # Benches of blocks that are not drawn, and whether each holds the drawn core
 SCHEMATIC_BENCHES = {"divider": False, "divider_sens": False, "startup": False, "lodrv": True}
