@@ -386,3 +386,31 @@ Review of the plan for the divide-by-two variant
      - The two-tone deck dropped its lower level and runs with a 10 ps
        maximum step, which halves its time at the same floor.
      - The CI time on a clean clone (run-time notes).
+
+Review of the plan for the model's 2LO leakage
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - SP and SN both follow the highest phase at their bottom gates, so the
+       quadrature residue is common-mode, while the model's reverse deck
+       drives SP and SN in antiphase and the leakage bench counts power per
+       source half.
+     - high
+     - The model forms the residue at SP and SN from the LO measured at the
+       gates, carries its common-mode and differential parts through their
+       own reverse paths, counts the power in both source halves, adds the
+       top cell's labelled coupling as phasors, and prints its isolation as
+       nominal.
+     - ``model_lo2_isolation`` and ``divlo_model_lo2_isolation`` at every
+       corner, set beside the leakage benches in the model notes (within
+       1.4 dB), the near-far and skew cases of the coupling sweep (within
+       0.1 dB), and the model's leakage tests.

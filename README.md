@@ -190,7 +190,11 @@ never committed.
 `make bench BENCH=leakage CORNER=ss_hot` runs any bench at one corner, for
 example `conversion_divlo` for the divide-by-two top cell. `make coupling`
 sweeps the estimated coupling of the 2.44 GHz LO pins to the RF nets in the
-divide-by-two variant (divide-by-two notes).
+divide-by-two variant (divide-by-two notes), and `make model-coupling
+RUN=.../model.json` evaluates the same sweep from the model's terms. `make
+leakage-probe CORNER=tt TOP=nuklo` reruns the leakage bench with SP, SN and
+the switch gates recorded, to set beside the model's nominal 2LO isolation
+(model notes, 2LO leakage).
 `make trim-rtl` runs the trim logic's testbenches and `make trim-flow` takes it
 through the flow, in `build/trim_rtl` and `build/trim_flow`.
 `make trim-study SEED=4` runs the two-tone deck at tt on the extracted core
@@ -210,7 +214,7 @@ table and plots from a sign-off run.
 | flow | the trim search's OpenROAD flow configuration, constraints, run script and corner timing |
 | layout | the drawing script, the finger merge and the block's extraction settings |
 | benches | the testbenches that feed sign-off rows, the block benches, and the scripts that read their records |
-| studies | design studies outside CI (IIP2 terms, trim search and study, crossings, the drivers behind the polyphase), run by their make targets |
+| studies | design studies outside CI (IIP2 terms, trim search and study, crossings, the drivers behind the polyphase, the leakage bench's SP/SN probe, the coupling sweep from the model), run by their make targets |
 | nuklo | measurement code (spectra, floors, intercepts), the trim plant and the readers of the logic's logs and flow reports |
 | tests | tests of the measurement code, the finger merge, the trim plant and the report readers, with hand-made cases in `tests/cases`, flow reports copied from a run in `tests/fixtures` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |

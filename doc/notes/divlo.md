@@ -82,8 +82,12 @@ about 1.6 fF, which is the budget for the layout of the divider and its input
 wiring. The case of 5 fF near and 1 fF far reads 47.6 dB, so the bench sees a
 coupling of that size. The near-far difference also self-mixes into an IF
 offset of about 2.5 mV per fF, which the skew does not. The sweep ran with
-the first cut of the LO driver. Coupling through the supply is not simulated,
-because every bench feeds VDD from an ideal source.
+the first cut of the LO driver, and a rerun with the present driver read the
+same within 0.1 dB (47.65 dB for 5 fF near with 1 fF far). The model
+reproduces every point of the sweep within 0.1 dB from the capacitances of
+the top cell and the LO pins' phasors (model notes, 2LO leakage). Coupling
+through the supply is not simulated, because every bench feeds VDD from an
+ideal source.
 
 ## Two-tone deck
 

@@ -61,3 +61,15 @@ on 8 cores, of which the rows of signoff/nuklo.toml took 2528 s and its faults
 CPU (four transients of 900 ns at reltol 1e-4), against about 3.5 minutes for
 the polyphase variant. The model bench of the variant takes about 6 minutes a
 corner with 32 frozen phases.
+
+## Model with the 2LO leakage
+
+The model's leakage decks (operating points of SP and SN, their impedance,
+the common-mode reverse path and, in nuklo_divlo, the RF pins' impedance)
+add 28 to 36 s per corner to the model bench and 68 to 78 s to model_divlo,
+from `signoff sim signoff/nuklo.toml model --corner tt,ss_cold,ss_hot,ff_hot
+-j 1` and the same for model_divlo at commit e746ef0, on a machine shared
+with other work. The whole model bench then took 144 to 218 s per corner and
+model_divlo 383 to 534 s. With the planted model fault's rerun at every
+corner, that is about 9 CPU minutes more for CI, or a little over a minute on
+8 cores. The whole `.ci/run` was not repeated with these decks.
