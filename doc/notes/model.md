@@ -160,9 +160,9 @@ the outputs, SP and SN free. The 2LO harmonic of each node is
     v_qs = 2 mean_k v(phi_k) exp(-j 2 phi_k)
 
 The same deck runs the gates at exact quadrature, which leaves under 0.01 uV
-at every corner (the bench fails above 1% of the residue), with the phase
-errors alone, with the amplitude errors alone, and at the recorded gate
-levels that the other decks use.
+at every corner (the bench fails above 1% of the residue or 0.01 uV,
+whichever is larger), with the phase errors alone, with the amplitude errors
+alone, and at the recorded gate levels that the other decks use.
 
 An operating point has no charge at SP and SN. The cores drive both nodes as
 a Norton source, whose current the operating point turns into voltage
