@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet trim-study trim-run coupling
+	trim-rtl trim-flow datasheet trim-study trim-run coupling symmetry
 
 setup:
 	bash .ci/setup
@@ -94,6 +94,10 @@ signoff: layout
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Print the symmetry table of the extracted block (doc/notes/symmetry.md)
+symmetry: layout
+	$(PYTHON) -m nuklo.symmetry
 
 check: test signoff
 

@@ -1,5 +1,6 @@
 # NUKLO mixer layout
 
+import json
 import os
 import shutil
 import subprocess
@@ -14,6 +15,7 @@ except ImportError:
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "layout"
 TARGET = BUILD / "nuklo_mixer.gds"
+PLACEMENT = BUILD / "nuklo_mixer_placement.json"
 SCHEMATIC = [ROOT / "ip" / f"{name}.spice" for name in ("nuklo_mixer", "nuklo_gm", "nuklo_core", "nuklo_load")]
 
 
@@ -240,6 +242,34 @@ class Unit:
 UNITS = {}
 
 
+class Plan:
+    """Positions of the matched units, for the symmetry table."""
+
+    def __init__(self):
+        self.rows, self.units = {}, []
+
+    def row(self, name, centre, switch=False):
+        self.rows[name] = {"name": name, "centre": round(centre, 3), "switch": switch}
+
+    def add(self, row, device, x0, x1, y0, y1, weight):
+        self.units.append({"row": row, "device": device, "x0": round(x0, 3), "x1": round(x1, 3),
+                           "y0": round(y0, 3), "y1": round(y1, 3), "weight": round(weight, 4)})
+
+    def transistor(self, row, device, placed):
+        self.add(row, device, *placed.diffusion(), placed.unit.nf * placed.unit.finger)
+
+    def passive(self, row, device, placed, weight):
+        box = placed.bbox
+        self.add(row, device, box.left, box.right, box.bottom, box.top, weight)
+
+    def write(self, path):
+        text = json.dumps({"cell": "nuklo_mixer", "rows": list(self.rows.values()), "units": self.units}, indent=1)
+        path.write_text(text + "\n")
+
+
+PLAN = Plan()
+
+
 def matched(devices, *names):
     """The size shared by devices that are drawn as mirror images of each other."""
     if len({tuple(devices[name].get(key) for key in ("w", "l", "nf")) for name in names}) > 1:
@@ -261,8 +291,8 @@ def unit(layout, kind, device, split=1):
 class Placed:
     """A unit placed so that its box has its lower left corner at x, y, mirrored left to right and/or upside down."""
 
-    def __init__(self, sheet, unit, x, y, flip_x=False, flip_y=False, nets=None):
-        self.unit, self.flip_x, self.flip_y, self.nets = unit, flip_x, flip_y, nets or {}
+    def __init__(self, sheet, unit, x, y, flip_x=False, flip_y=False, nets=None, name=None):
+        self.unit, self.flip_x, self.flip_y, self.nets, self.name = unit, flip_x, flip_y, nets or {}, name
         bx0, by0, bx1, by1 = unit.box
         x, y = snap(x), snap(y)
         self.x0, self.y0 = x, y
@@ -281,6 +311,11 @@ class Placed:
     def py(self, y):
         _, by0, _, by1 = self.unit.box
         return self.y0 + (by1 - y if self.flip_y else y - by0)
+
+    def diffusion(self):
+        xs = sorted((self.px(0), self.px(self.unit.width)))
+        ys = sorted((self.py(0), self.py(self.unit.finger)))
+        return xs + ys
 
     def terminal(self, which):
         unit = self.unit
@@ -532,6 +567,10 @@ def main():
     rail = Pair("VSS", "", y_vss, y_vss)
     ntail = Pair("NTAIL", "", y_ntail, y_ntail)
     tail_nets = {-1: Pair("TAILP", "", y_tail, y_tail), 1: Pair("TAILN", "", y_tail, y_tail)}
+    for k in range(rows):
+        PLAN.row(f"tail row {k + 1}", 0.0)
+        for device, stack in zip(("xgm.xmtailp", "xgm.xmtailn"), tails):
+            PLAN.transistor(f"tail row {k + 1}", device, stack[k])
     for stack in tails:
         first, last = stack[0], stack[-1]
         sheet.ring(first.x0 - RING_GAP, first.y0 - RING_GAP, first.x1 + RING_GAP, last.y1 + RING_GAP, "p")
@@ -576,6 +615,9 @@ def main():
     box_height = pair_unit.box[3] - pair_unit.box[1]
     y0 = y_tail + 0.25 + 0.6 + RING + RING_GAP
     inputs = [Placed(sheet, pair_unit, -x_inner - box_width, y0), Placed(sheet, pair_unit, x_inner, y0, flip_x=True)]
+    PLAN.row("input pair", 0.0)
+    for device, this in zip(("xgm.xminp", "xgm.xminn"), inputs):
+        PLAN.transistor("input pair", device, this)
     for this in inputs:
         sheet.ring(this.x0 - RING_GAP, this.y0 - RING_GAP, this.x1 + RING_GAP, this.y1 + RING_GAP, "p")
     y_gp = y0 + box_height + RING_GAP + RING + 0.85
@@ -650,11 +692,16 @@ def main():
                 for mirrored in (False, True):
                     x = centre - edge if mirrored else centre + edge - width
                     device = core[f"{prefix}{number}"]
-                    units.append(Placed(sheet, this, x, y0, flip_x=mirrored, nets=dict(zip("dgs", device["nodes"]))))
+                    units.append(Placed(sheet, this, x, y0, flip_x=mirrored, nets=dict(zip("dgs", device["nodes"])),
+                                        name=f"{prefix}{number}"))
                 edge -= width + UNIT_GAP
             x0, x1 = min(u.x0 for u in units), max(u.x1 for u in units)
             sheet.ring(x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y0 + height(quad_units[prefix]) + RING_GAP, "p")
             quads[prefix] = sorted(units, key=lambda u: u.x0)
+            row = f"{instance} {'bottom' if prefix == 'xmb' else 'top'} quad"
+            PLAN.row(row, centre, switch=True)
+            for this in quads[prefix]:
+                PLAN.transistor(row, f"{instance}.{this.name}", this)
 
         cores[instance] = {"pairs": pairs, "centre": centre, "quads": quads, "ports": netmap}
 
@@ -756,6 +803,9 @@ def main():
     y0 = y_collector + 0.85
     sources = [Placed(sheet, bleed_unit, -x_bleed - box_width, y0, flip_y=True),
                Placed(sheet, bleed_unit, x_bleed, y0, flip_x=True, flip_y=True)]
+    PLAN.row("bleed sources", 0.0)
+    for device, this in zip(("xload.xmbp", "xload.xmbn"), sources):
+        PLAN.transistor("bleed sources", device, this)
     pbleed = Pair("PBLEED", "", y_pbleed, y_pbleed)
     y_bleed = y0 + box_height + 0.85
     collectors = {-1: Pair("SP", "", y_collector, y_collector), 1: Pair("SN", "", y_collector, y_collector)}
@@ -771,6 +821,8 @@ def main():
         for k, name in enumerate(names):
             x = centre + (k - (len(names) - 1) / 2) * spacing
             resistor = passive(load[name], x, y_bleed + 0.85 - offset)
+            PLAN.row("bleed resistors", 0.0)
+            PLAN.passive("bleed resistors", f"xload.{name}", resistor, load[name]["w"])
             low, high = resistor_pads(resistor)
             net = degenerated[side].nets[0]
             sheet.stub(low.center().x, low.center().y, degenerated[side].connect(net, low.center().x), net)
@@ -789,6 +841,8 @@ def main():
         cell = kit[kit_cell(load[name])[0]]
         offset = min(box.bottom for box in shapes_of(cell, "met1")) - cell.dbbox().center().y
         resistor = passive(load[name], side * x_output, y_bleed + 0.85 - offset)
+        PLAN.row("load resistors", 0.0)
+        PLAN.passive("load resistors", f"xload.{name}", resistor, load[name]["w"])
         low, high = resistor_pads(resistor)
         x = side * x_output
         sheet.via(x, low.center().y, 1, 4)
@@ -848,7 +902,9 @@ def main():
         os.replace(partial, TARGET)
     finally:
         partial.unlink(missing_ok=True)
+    PLAN.write(PLACEMENT)
     box = top.dbbox()
+    print(f"nuklo_mixer: wrote {PLACEMENT.relative_to(ROOT)}")
     print(f"nuklo_mixer: wrote {TARGET.relative_to(ROOT)}, {box.width():.1f} x {box.height():.1f} um")
 
 
