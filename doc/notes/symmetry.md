@@ -133,4 +133,4 @@ Centroids of the matched groups (um)
 | bleed resistors | 11 / 11 | -31.13, 139.55 | 31.13, 139.55 | 62.27 |
 | load resistors | 1 / 1 | -3.70, 141.18 | 3.70, 141.18 | 7.40 |
 
-The design review's figures are reproduced. Its net 2LO coupling of +0.33 fF on SP and -0.68 fF on SN counts the gate nets with their phases; the LO nets alone read -0.27 and -0.08 fF. LOIP couples 0.85 fF to OUTP and 0.25 fF to OUTN, as the review states. The review set 4.6 fF from LOIN to LOQN against 0.62 fF from LOQN to LOQP, which is the antiphase pair. LOIN's other quadrature neighbour, LOQP, takes 1.07 fF, so LOIN's imbalance is 3.5 fF from the LO nets alone and 5.9 fF with the gate nets. Every switch at a row end and every switch beside the 3 um centre gap faces a discontinuity that its partner half does not, and the centroids of the input pair, the tail halves and the bleed sources lie 40.4, 61.4 and 62.3 um apart.
+The design review's figures are reproduced. Its net 2LO coupling of +0.33 fF on SP and -0.68 fF on SN counts the gate nets with their phases; the LO nets alone read -0.27 and -0.08 fF. LOIP couples 0.85 fF to OUTP and 0.25 fF to OUTN, as the review states. The review set 4.6 fF from LOIN to LOQN against 0.62 fF from LOQN to LOQP, which is the antiphase pair. LOIN's other quadrature neighbour, LOQP, takes 1.07 fF, so LOIN's imbalance is 3.5 fF from the LO nets alone and 5.9 fF with the gate nets. Device 1 of every quad sits at the row ends and device 4 beside the 3 um centre gap, so each faces a discontinuity that the other switches of its quad do not. The centroids of the input pair, the tail halves and the bleed sources lie 40.4, 61.4 and 62.3 um apart.
