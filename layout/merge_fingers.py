@@ -7,11 +7,21 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\w+) (.*)$")
-PARAMETER = re.compile(r"(\w+)=([-+0-9.eE]+)")
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(Exception):
     pass
+
+
+def spice_value(text, name):
+    """A SPICE number with its scale suffix; Magic writes large junction perimeters as 1.23k."""
+    match = VALUE.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise MergeError(f"{name}: '{text}' is no number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def merge(text):
@@ -23,7 +33,7 @@ def merge(text):
             lines.append(line)
             continue
         name, drain, gate, source, body, model, rest = match.groups()
-        values = {key: float(value) for key, value in PARAMETER.findall(rest)}
+        values = {key: spice_value(value, name) for key, value in PARAMETER.findall(rest)}
         for key in ("w", "l", "ad", "as", "pd", "ps"):
             if key not in values:
                 raise MergeError(f"{name}: no {key} in '{line}'")

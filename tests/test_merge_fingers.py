@@ -67,3 +67,19 @@ def test_missing_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_dummies_merge_and_keep_scaled_perimeters():
+    merged, count = merge((CASES / "fingers_dummies.spice").read_text())
+    assert count == 2
+    dummy = transistors(merged)[("VSS", "VSS", "VSS")]
+    assert dummy["w"] == pytest.approx(5.0)
+    assert dummy["nf"] == 2
+    assert dummy["ps"] == pytest.approx(1230.72)
+    assert dummy["as"] == pytest.approx(182.16)
+    assert dummy["pd"] == pytest.approx(8.49)
+
+
+def test_unknown_suffix_fails():
+    with pytest.raises(MergeError, match="no number"):
+        merge((CASES / "fingers_bad_suffix.spice").read_text())
