@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from itertools import product
 from pathlib import Path
 
 try:
@@ -66,21 +67,33 @@ TRACK = 0.5          # met3 track width
 CORE_TRACK = 0.3     # met3 track width for the cores' gate, mid and output nets
 PITCH = 1.0          # met3 track pitch
 PAIR_SPACE = 2.0     # between the two tracks of a differential pair
+SUPPLY_SPACE = 3.0   # between the SP and SN tracks
+COLLECTOR_SPACE = 4.0
+COLLECTOR_TRACK = 0.3
 STUB = 0.3           # met2 stub width
 DRAIN_STRAP = 0.32   # met2 strap across a unit's drains, via1 plus end enclosure
 DRAIN_PAD = 0.3      # half height of a drain stripe's met1
 TWIST = 0.8          # half length of a pair's crossover
 TRUNK = 0.5          # met4 trunk width
-UNIT_GAP = 0.6       # between switch halves
+UNIT_GAP = 0.6       # between transistor units in a row
 ROW_GAP = 0.5        # between rows of one transistor
-MAX_ROW = 55.0       # widest transistor row
-CENTRE_GAP = 3.0     # between the two mirrored halves of a quad
-CAP_GAP = 1.5        # between LO capacitors
-QUAD_ORDER = [1, 2, 3, 4, 4, 3, 2, 1]
+CENTRE_GAP = 0.6     # between the two mirrored halves of a quad, as between any two units
+SPLIT = 4            # units per matched transistor outside the quads
+TAIL_ROWS = 3
+X_INNER = 5.9        # axis to the inner units of the transconductor rows
+X_SUPPLY = 1.8       # SP and SN trunks
+X_OUTPUT = 3.7       # OUTP and OUTN trunks
+X_CORE = 4.6         # axis to the cores' rings
+CAP_GAP = 3.0        # between LO capacitors, room for a wall at 1.34 um from each plate
+CAP_RING = 0.5       # capacitor or resistor to its tap ring
+HALF_QUAD = ["dummy", 4, 3, 2, 1, "dummy"]        # switch units from a quad's centre outwards
 CAP_ORDER = ["xcbp", "xcbn", "xctn", "xctp"]     # LO caps of one core, outer to inner
-LO_ORDER = ["LOIN", "LOQN", "LOIP", "LOQP"]      # met5 lines, nearest the capacitors first, antiphases apart
-LO_PITCH = 4.8       # between LO lines, three times met5 spacing
+LO_ORDER = ["shield", "LOIN", "LOIP", "shield", "LOQP", "LOQN", "shield"]  # met5, nearest the capacitors first
+LO_PITCH = 4.8       # between met5 lines
+LO_WIDTH = 1.6
 LO_SPUR = 0.8        # met4 drop from an LO line to its capacitor
+LO_GAP = 1.5         # capacitor ladder to the lowest shield line
+WALL = 0.3           # metal width of a capacitor wall
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
           "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
@@ -159,6 +172,10 @@ class Sheet:
                         return False
         return True
 
+    def reserve(self, x0, y0, x1, y1):
+        """Keep stubs out of an area of met2."""
+        self.stubs.append((None, None, [(x0, y0, x1, y1)]))
+
     def stub(self, x, y_from, y_to, net, via1=True):
         x = snap(x)
         low, high = sorted((y_from, y_to))
@@ -170,6 +187,17 @@ class Sheet:
 
     def label(self, metal, text, x, y):
         self.cell.shapes(self.layout.layer(68 + metal - 1, 5)).insert(db.DText(text, snap(x), snap(y)))
+
+    def tie(self, x0, y0, x1, y1, kind="p", metal=True):
+        """A tap strip with li, and met1 unless asked otherwise, on it."""
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.box("tap", x0, y0, x1, y1)
+        self.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.box("li", x0, y0, x1, y1)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        if metal:
+            self.box("met1", x0, y0, x1, y1)
+            self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
 
     def ring(self, x0, y0, x1, y1, kind):
         implant = "psdm" if kind == "p" else "nsdm"
@@ -185,15 +213,24 @@ class Sheet:
             self.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.17)
             self.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1, 0.17, 0.19)
 
+    def ring_around(self, box, gap, kind="p"):
+        """A tap ring at a gap around a DBox; returns the ring's outer box."""
+        x0, y0, x1, y1 = box.left - gap, box.bottom - gap, box.right + gap, box.top + gap
+        self.ring(x0, y0, x1, y1, kind)
+        return db.DBox(x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+
 
 # Transistor units
 
 class Unit:
-    """A multi-finger transistor: sources on a met1 strap below, gates on a met1 bar above, drains on met2."""
+    """A multi-finger transistor: sources on a met1 strap below, gates on a met1 bar above, drains on met2.
 
-    def __init__(self, layout, kind, nf, finger, length):
-        name = f"nuklo_{kind}fet_{nf}x{finger:g}_{length:g}".replace(".", "p")
-        self.kind, self.nf, self.finger, self.length = kind, nf, finger, length
+    A dummy takes every stripe to the met1 strap and ties its gate bar to the strap at both ends.
+    """
+
+    def __init__(self, layout, kind, nf, finger, length, dummy=False):
+        name = f"nuklo_{kind}fet_{nf}x{finger:g}_{length:g}{'_dummy' if dummy else ''}".replace(".", "p")
+        self.kind, self.nf, self.finger, self.length, self.dummy = kind, nf, finger, length, dummy
         self.width = nf * length + (nf + 1) * SD
         self.box = (-GATE_END, -0.5, self.width + GATE_END, finger + 0.495)
         stripes = [SD / 2 + k * (length + SD) for k in range(nf + 1)]
@@ -228,13 +265,18 @@ class Unit:
             # Take each source stripe to met1 at its strap end only, and each drain stripe at its middle only,
             # so that no met1 runs alongside the opposite terminal's stripes. The li left carrying the current
             # adds about 2 ohm to an input device's source.
-            if k % 2 == 0:
+            if k % 2 == 0 or dummy:
                 tops = sheet.cuts("mcon", x - 0.085, rows[0], x + 0.085, rows[0] + 2 * 0.17 + 0.19, 0.17, 0.19)
                 sheet.box("met1", x - 0.13, -0.5, x + 0.13, tops[-1] + 0.23)
                 continue
             sheet.cuts("mcon", x - 0.085, self.drain_y - DRAIN_PAD, x + 0.085, self.drain_y + DRAIN_PAD, 0.17, 0.19)
             sheet.box("met1", x - 0.13, self.drain_y - DRAIN_PAD - 0.06, x + 0.13, self.drain_y + DRAIN_PAD + 0.06)
             sheet.box("via1", x - 0.075, self.drain_y - 0.075, x + 0.075, self.drain_y + 0.075)
+        if dummy:
+            sheet.box("met1", -GATE_END, -0.5, self.width + GATE_END, -0.2)
+            for x in (-GATE_END, self.width + GATE_END - 0.26):
+                sheet.box("met1", x, -0.5, x + 0.26, finger + 0.495)
+            return
         sheet.box("met1", self.source_x[0] - 0.13, -0.5, self.source_x[-1] + 0.13, -0.2)
         sheet.hwire(2, self.drain_x[0] - 0.13, self.drain_x[-1] + 0.13, self.drain_y, DRAIN_STRAP)
 
@@ -277,15 +319,43 @@ def matched(devices, *names):
     return devices[names[0]]
 
 
-def unit(layout, kind, device, split=1):
+def unit(layout, kind, device, split=1, dummy=False):
     """The unit cell for one of `split` equal parts of a schematic transistor."""
     nf = int(device["nf"])
     if nf % split:
         fail(f"{nf} fingers of a {device['w']:g} um transistor do not split into {split} equal parts")
-    key = (kind, nf // split, round(device["w"] / nf, 3), device["l"])
+    key = (kind, nf // split, round(device["w"] / nf, 3), device["l"], dummy)
     if key not in UNITS:
         UNITS[key] = Unit(layout, *key)
     return UNITS[key]
+
+
+def interleave(count, least=0.0):
+    """Sides of `count` equal units outwards from the axis on the left ("P" or "N"), and the first unit's
+    centre in pitches from the axis, such that both centroids lie on the axis.
+
+    The right side mirrors the left with P and N swapped. With an even count the centroids coincide at any
+    spacing; with an odd count the first centre must lie at a set distance, at least `least` pitches.
+    """
+    best = None
+    for signs in product((1, -1), repeat=count):
+        total, moment = sum(signs), sum(sign * k for k, sign in enumerate(signs))
+        if total == 0:
+            if moment:
+                continue
+            first = least
+        else:
+            first = -moment / total
+            if first < least - 1e-9:
+                continue
+        runs = sum(1 for k in range(count - 1) if signs[k] == signs[k + 1])
+        score = (runs, first, signs)
+        if best is None or score < best:
+            best = score
+    if best is None:
+        fail(f"no interleaving of {count} units puts both centroids on the axis")
+    _, first, signs = best
+    return ["N" if sign > 0 else "P" for sign in signs], first
 
 
 class Placed:
@@ -352,52 +422,57 @@ def hook(sheet, which, count, *ends):
 # Differential tracks
 
 class Pair:
-    """Two met3 tracks that swap places at x_centre, so each net sees the same crossings."""
+    """Two met3 tracks that swap places at each twist, so each net sees the same crossings."""
 
-    def __init__(self, left_low, left_high, y_low, y_high, x_centre=None, metals=(2, 4), width=TRACK):
-        self.nets, self.y_low, self.y_high, self.x_centre = (left_low, left_high), y_low, y_high, x_centre
+    def __init__(self, left_low, left_high, y_low, y_high, twists=(), metals=(2, 4), width=TRACK):
+        self.nets, self.y_low, self.y_high, self.twists = (left_low, left_high), y_low, y_high, sorted(twists)
         self.metals, self.width = metals, width
-        self.reach = {(net, side): [] for net in self.nets for side in (-1, 1)}
+        self.reach = {net: [] for net in self.nets}
 
     def y(self, net, x):
-        low_here = self.nets[0] if self.x_centre is None or x < self.x_centre else self.nets[1]
+        swaps = sum(1 for twist in self.twists if x > twist)
+        low_here = self.nets[swaps % 2]
         return self.y_low if net == low_here else self.y_high
-
-    def side(self, x):
-        return -1 if self.x_centre is None or x < self.x_centre else 1
 
     def connect(self, net, x):
         x = snap(x)
-        self.reach[(net, self.side(x))].append(x)
+        self.reach[net].append(x)
         return self.y(net, x)
 
+    def reserve(self, sheet):
+        for xc in self.twists:
+            sheet.reserve(xc - TWIST - 0.35, self.y_low - 0.35, xc + TWIST + 0.35, self.y_high + 0.35)
+
     def draw(self, sheet):
-        if self.x_centre is None:
-            for (net, side), xs in self.reach.items():
-                if xs:
-                    sheet.hwire(3, min(xs) - 0.25, max(xs) + 0.25, self.y_low, self.width)
+        xs = [x for net in self.nets for x in self.reach[net]]
+        if not xs:
+            return
+        if not self.twists:
+            for net in self.nets:
+                if self.reach[net]:
+                    sheet.hwire(3, min(self.reach[net]) - 0.25, max(self.reach[net]) + 0.25, self.y(net, 0),
+                                self.width)
             return
 
         # match the track lengths
-        for side in (-1, 1):
-            xs = [x for net in self.nets for x in self.reach[(net, side)]]
-            outer = min(xs) - 0.25 if side < 0 else max(xs) + 0.25
+        left, right = min(xs + [self.twists[0] - TWIST]) - 0.25, max(xs + [self.twists[-1] + TWIST]) + 0.25
+        edges = [left] + [x for twist in self.twists for x in (twist - TWIST, twist + TWIST)] + [right]
+        for start, end in zip(edges[0::2], edges[1::2]):
             for net in self.nets:
-                sheet.hwire(3, self.x_centre + side * TWIST, outer, self.y(net, self.x_centre + side), self.width)
-        xc, ends = self.x_centre, (self.x_centre - TWIST, self.x_centre + TWIST)
-        low, high = self.y_low, self.y_high
-        for net, metal in zip(self.nets, self.metals):
-            start = low if net == self.nets[0] else high
-            finish = high if start == low else low
-            sheet.hwire(metal, ends[0], xc + 0.15, start, 0.3)
-            sheet.vwire(metal, xc, start, finish, 0.3)
-            sheet.hwire(metal, xc - 0.15, ends[1], finish, 0.3)
-            sheet.via(ends[0], start, *((2, 3) if metal == 2 else (3, 4)))
-            sheet.via(ends[1], finish, *((2, 3) if metal == 2 else (3, 4)))
+                sheet.hwire(3, start, end, self.y(net, (start + end) / 2), self.width)
+        for xc in self.twists:
+            ends = (xc - TWIST, xc + TWIST)
+            for net, metal in zip(self.nets, self.metals):
+                start, finish = self.y(net, xc - 0.01), self.y(net, xc + 0.01)
+                sheet.hwire(metal, ends[0], xc + 0.15, start, 0.3)
+                sheet.vwire(metal, xc, start, finish, 0.3)
+                sheet.hwire(metal, xc - 0.15, ends[1], finish, 0.3)
+                sheet.via(ends[0], start, *((2, 3) if metal == 2 else (3, 4)))
+                sheet.via(ends[1], finish, *((2, 3) if metal == 2 else (3, 4)))
 
-    def label(self, sheet, net, side):
-        xs = self.reach[(net, side)]
-        x = (min(xs) if side < 0 else max(xs)) if xs else self.x_centre
+    def label(self, sheet, net):
+        xs = self.reach[net]
+        x = min(xs) if xs else self.twists[0]
         sheet.label(3, net, x, self.y(net, x))
 
 
@@ -481,9 +556,37 @@ def kit_cell(device):
             fail(f"res_high_po has no width class of {device['w']} um")
         name = f"nuklo_res_{width}_{device['l']:g}".replace(".", "p")
 
-        # Draw the resistors without guard rings; the tap rings nearby and the n-well ring tie their bodies.
+        # Draw the resistors without guard rings; the tap rings around them and the n-well ring tie their bodies.
         return name, (f"sky130_fd_pr__res_high_po_{width}", {"w": device["w"], "l": device["l"], "guard": 0})
     fail(f"no kit cell draws {device['model']}")
+
+
+def union(boxes):
+    box = db.DBox()
+    for this in boxes:
+        box += this
+    return box
+
+
+
+def lo_lines(sheet, y_first, drops, reach):
+    """Run each LO line on met5 between its own drops only, in the order of LO_ORDER, and the VSS shields
+    across the whole row. Returns the heights of the shields and of the lines.
+
+    Each line has one shield and its antiphase line as neighbours, so the four lines see the same
+    surroundings, and no quadrature pair lies side by side.
+    """
+    heights = {k: y_first + k * LO_PITCH for k in range(len(LO_ORDER))}
+    shields = [heights[k] for k, name in enumerate(LO_ORDER) if name == "shield"]
+    lines = {name: heights[k] for k, name in enumerate(LO_ORDER) if name != "shield"}
+    for net, y in lines.items():
+        if not drops.get(net):
+            fail(f"no capacitor hangs on {net}")
+        sheet.hwire(5, min(drops[net]) - 1.3, max(drops[net]) + 1.3, y, LO_WIDTH)
+        sheet.label(5, net, min(drops[net]), y)
+    for y in shields:
+        sheet.hwire(5, -reach, reach, y, LO_WIDTH)
+    return shields, lines
 
 
 def main():
@@ -500,8 +603,14 @@ def main():
         return dict(zip(DEVICES[device["model"]]["ports"], device["nodes"]))
 
     main_ports, comp_ports = ports("xmain"), ports("xcomp")
-    bleed = {side: [name for name, device in load.items() if device["nodes"][1] == node and "res" in device["model"]]
-             for side, node in ((-1, "BSP"), (1, "BSN"))}
+    bleed = {label: [name for name, device in load.items() if device["nodes"][1] == node and "res" in device["model"]]
+             for label, node in (("P", "BSP"), ("N", "BSN"))}
+    dummies = {prefix: [name for name, device in core.items()
+                        if name.startswith(prefix) and "fet" in device["model"] and set(device["nodes"]) == {"VSS"}]
+               for prefix in ("xmdb", "xmdt")}
+    for prefix, names in dummies.items():
+        if len(names) != 2 * HALF_QUAD.count("dummy"):
+            fail(f"the core has {len(names)} {prefix} dummies, and each quad row takes {2 * HALF_QUAD.count('dummy')}")
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -518,6 +627,27 @@ def main():
     def passive(device, x, y, angle=0, flip_x=False):
         return Passive(sheet, kit[kit_cell(device)[0]], x, y, angle, flip_x)
 
+    def mirrored_row(this, y0, labels, names, x_inner, flip_y=False):
+        """Units outwards from the axis, the left side labelled as given and the right side swapped."""
+        width = this.box[2] - this.box[0]
+        row = []
+        for k, label in enumerate(labels):
+            edge = x_inner + k * (width + UNIT_GAP)
+            other = "N" if label == "P" else "P"
+            left = Placed(sheet, this, -edge - width, y0, flip_y=flip_y, name=names[label])
+            right = Placed(sheet, this, edge, y0, flip_x=True, flip_y=flip_y, name=names[other])
+            row.append((left, right))
+        return row
+
+    def nets(devices, placed):
+        return dict(zip("dgs", devices[placed.name]["nodes"]))
+
+    def ring_of(units, kind="p"):
+        x0, x1 = min(u.x0 for u in units) - RING_GAP, max(u.x1 for u in units) + RING_GAP
+        y0, y1 = min(u.y0 for u in units) - RING_GAP, max(u.y1 for u in units) + RING_GAP
+        sheet.ring(x0, y0, x1, y1, kind)
+        return db.DBox(x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+
     print("nuklo_mixer: placing the transconductor")
 
     # place the input capacitors
@@ -528,7 +658,7 @@ def main():
     y_cap = y_vcm + 0.25 + 1.5 + height / 2
     placed = {}
     for name, side, outer in caps:
-        x = side * (1.0 + width / 2 + (width + 1.0 if outer else 0))
+        x = side * (1.5 + width / 2 + (width + 1.0 if outer else 0))
         placed[name] = passive(gm[name], x, y_cap, flip_x=(side < 0) == outer)
     for inner, outer in (("xcinp2", "xcinp1"), ("xcinn2", "xcinn1")):
         a, b = sorted((placed[inner], placed[outer]), key=lambda cap: cap.bbox.left)
@@ -547,171 +677,235 @@ def main():
         cell = kit[kit_cell(gm[name])[0]]
         x = (placed[cap].bbox.left if side < 0 else placed[cap].bbox.right) + side * (1.5 + cell.dbbox().width() / 2)
         gate_bias[name] = passive(gm[name], x, y_cap)
-    y = y_cap + height / 2
 
-    # draw the tail halves in rows
-    y_vss = y + 1.5 + 0.25
-    rows = 1
+    # ring each side's capacitors with their gate bias resistor
+    input_rings = []
+    for names in (("xcinp1", "xcinp2", "xrgp"), ("xcinn1", "xcinn2", "xrgn")):
+        box = union([placed.get(name, gate_bias.get(name)).bbox for name in names])
+        input_rings.append(sheet.ring_around(box, CAP_RING))
+    y = max(ring.top for ring in input_rings)
+
+    # draw the tail halves in rows, interleaved about the axis
+    y_vss = y + 0.6 + 0.25
+    rail = Pair("VSS", "", y_vss, y_vss)
     tail = matched(gm, "xmtailp", "xmtailn")
-    while (tail["nf"] / rows) * (tail["l"] + SD) > MAX_ROW:
-        rows += 1
-    tail_unit = unit(layout, "n", tail, rows)
-    x_inner = 5.2
+    tail_unit = unit(layout, "n", tail, SPLIT * TAIL_ROWS)
     box_width = tail_unit.box[2] - tail_unit.box[0]
     box_height = tail_unit.box[3] - tail_unit.box[1]
+    labels, _ = interleave(SPLIT)
     y0 = y_vss + 0.25 + 0.6 + RING + RING_GAP
-    tails = [[Placed(sheet, tail_unit, -x_inner - box_width, y0 + k * (box_height + ROW_GAP)) for k in range(rows)],
-             [Placed(sheet, tail_unit, x_inner, y0 + k * (box_height + ROW_GAP), flip_x=True) for k in range(rows)]]
-    y_ntail = tails[0][-1].y1 + RING_GAP + RING + 0.85
-    y_tail = y_ntail + PITCH
-    rail = Pair("VSS", "", y_vss, y_vss)
+    rows = [mirrored_row(tail_unit, y0 + r * (box_height + ROW_GAP), labels,
+                         {"P": "xmtailp", "N": "xmtailn"}, X_INNER) for r in range(TAIL_ROWS)]
+    for r, row in enumerate(rows):
+        PLAN.row(f"tail row {r + 1}", 0.0)
+        for pair in row:
+            for this in pair:
+                PLAN.transistor(f"tail row {r + 1}", f"xgm.{this.name}", this)
+    y_ntail = rows[-1][0][0].y1 + RING_GAP + RING + 0.85
     ntail = Pair("NTAIL", "", y_ntail, y_ntail)
-    tail_nets = {-1: Pair("TAILP", "", y_tail, y_tail), 1: Pair("TAILN", "", y_tail, y_tail)}
-    for k in range(rows):
-        PLAN.row(f"tail row {k + 1}", 0.0)
-        for device, stack in zip(("xgm.xmtailp", "xgm.xmtailn"), tails):
-            PLAN.transistor(f"tail row {k + 1}", device, stack[k])
-    for stack in tails:
-        first, last = stack[0], stack[-1]
-        sheet.ring(first.x0 - RING_GAP, first.y0 - RING_GAP, first.x1 + RING_GAP, last.y1 + RING_GAP, "p")
-    left, right = tails
-    hook(sheet, "s", round(box_width / 3), (left[0], rail, "VSS"), (right[0], rail, "VSS"))
-    drains = hook(sheet, "d", round(box_width / 3),
-                  (left[-1], tail_nets[-1], "TAILP"), (right[-1], tail_nets[1], "TAILN"))
-    hook(sheet, "g", None, (left[-1], ntail, "NTAIL"), (right[-1], ntail, "NTAIL"))
-    for side, stack in zip((-1, 1), tails):
-        first = stack[0]
-        x0, x1 = first.x0 - RING_GAP, first.x1 + RING_GAP
+    tail_pair = Pair("TAILP", "TAILN", y_ntail + PITCH, y_ntail + PITCH + PAIR_SPACE, twists=[0.0])
+    tail_pair.reserve(sheet)
+    tail_rings = [ring_of([row[k][side] for row in rows for k in range(SPLIT)]) for side in (0, 1)]
 
-        # Join the rows drain to drain and gate to gate, and tie the upper rows' sources to the ring.
-        for lower, upper in zip(stack, stack[1:]):
-            for x in drains:
-                sheet.vwire(2, side * abs(x), lower.terminal("d")[1], upper.terminal("d")[1], STUB)
-            for x in lower.terminal("g")[0]:
-                sheet.via(x, lower.terminal("g")[1], 1, 2)
-                sheet.vwire(2, x, lower.terminal("g")[1], upper.terminal("g")[1], STUB)
-            xs, y_s = upper.terminal("s")
-            sheet.box("met1", x0, y_s - 0.15, xs[0], y_s + 0.15)
-            sheet.box("met1", xs[-1], y_s - 0.15, x1, y_s + 0.15)
-        for x in (x0 - RING / 2, x1 + RING / 2):
-            sheet.stub(x, first.y0 - RING_GAP - RING / 2, rail.connect("VSS", x), "VSS")
-    tails = [stack[-1] for stack in tails]
+    # wire the tail units, each with its mirror twin
+    for k in range(SPLIT):
+        first, last = rows[0][k], rows[-1][k]
+        hook(sheet, "s", round(box_width / 3), (first[0], rail, "VSS"), (first[1], rail, "VSS"))
+        drains = hook(sheet, "d", 2, *((this, tail_pair, nets(gm, this)["d"]) for this in last))
+        hook(sheet, "g", None, (last[0], ntail, "NTAIL"), (last[1], ntail, "NTAIL"))
 
-    # place the degeneration resistors
+        # Join the rows drain to drain and gate to gate.
+        for lower, upper in zip(rows, rows[1:]):
+            for side in (0, 1):
+                below, above = lower[k][side], upper[k][side]
+                for x in drains:
+                    x = x if side == 0 else -x
+                    sheet.vwire(2, x, below.terminal("d")[1], above.terminal("d")[1], STUB)
+                for x in below.terminal("g")[0]:
+                    sheet.via(x, below.terminal("g")[1], 1, 2)
+                    sheet.vwire(2, x, below.terminal("g")[1], above.terminal("g")[1], STUB)
+
+    # tie every row's sources to the rings
+    for row in rows:
+        for side, ring in zip((0, 1), tail_rings):
+            y_s = row[0][side].y0
+            sheet.box("met1", ring.left + RING, y_s, ring.right - RING, y_s + 0.3)
+    for ring in tail_rings:
+        for x in (ring.left + RING / 2, ring.right - RING / 2):
+            sheet.stub(x, ring.bottom + RING / 2, rail.connect("VSS", x), "VSS")
+    for ring in input_rings:
+        for x in (ring.left + RING / 2, ring.right - RING / 2):
+            sheet.stub(x, ring.top - RING / 2, rail.connect("VSS", x), "VSS")
+
+    # place the degeneration resistors on the axis, in a ring of their own tied to the tail rings
     names = [name for name, device in gm.items() if set(device["nodes"][:2]) == {"TAILP", "TAILN"}]
     pitch = kit[kit_cell(gm[names[0]])[0]].dbbox().width() + 1.0
-    degeneration = [passive(gm[name], 0, y_tail + (k - (len(names) - 1) / 2) * pitch, angle=90)
+    y_degeneration = (tail_pair.y_low + tail_pair.y_high) / 2
+    degeneration = [passive(gm[name], 0, y_degeneration + (k - (len(names) - 1) / 2) * pitch, angle=90)
                     for k, name in enumerate(names)]
-    for side in (-1, 1):
+    ring = sheet.ring_around(union([resistor.bbox for resistor in degeneration]), CAP_RING)
+    sheet.box("met1", tail_rings[0].right - RING, ring.bottom, tail_rings[1].left + RING, ring.bottom + RING)
+    for side, net in ((-1, "TAILP"), (1, "TAILN")):
         pads = [max(resistor.boxes("met1"), key=lambda box: side * box.center().x) for resistor in degeneration]
         sheet.box("met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top)
         x = pads[0].center().x
-        sheet.via(x, y_tail, 1, 3)
-        tail_nets[side].connect(tail_nets[side].nets[0], x)
+        sheet.via(x, tail_pair.connect(net, x), 1, 3)
+    y_rings = ring.top
 
-    # draw the input pair
-    pair_unit = unit(layout, "n", matched(gm, "xminp", "xminn"))
+    # draw the input pair, interleaved about the axis
+    pair_unit = unit(layout, "n", matched(gm, "xminp", "xminn"), SPLIT)
     box_width = pair_unit.box[2] - pair_unit.box[0]
     box_height = pair_unit.box[3] - pair_unit.box[1]
-    y0 = y_tail + 0.25 + 0.6 + RING + RING_GAP
-    inputs = [Placed(sheet, pair_unit, -x_inner - box_width, y0), Placed(sheet, pair_unit, x_inner, y0, flip_x=True)]
+    y0 = max(tail_pair.y_high + 0.25 + 0.6 + RING + RING_GAP, y_rings + 0.6 + RING_GAP)
+    inputs = mirrored_row(pair_unit, y0, labels, {"P": "xminp", "N": "xminn"}, X_INNER)
     PLAN.row("input pair", 0.0)
-    for device, this in zip(("xgm.xminp", "xgm.xminn"), inputs):
-        PLAN.transistor("input pair", device, this)
-    for this in inputs:
-        sheet.ring(this.x0 - RING_GAP, this.y0 - RING_GAP, this.x1 + RING_GAP, this.y1 + RING_GAP, "p")
-    y_gp = y0 + box_height + RING_GAP + RING + 0.85
-    y_vbb, y_vbt = y_gp + PITCH, y_gp + 2 * PITCH
-    supply = Pair("SP", "SN", y_gp + 4 * PITCH, y_gp + 4 * PITCH + PAIR_SPACE, 0.0)
-    gates = {-1: Pair("GP", "", y_gp, y_gp), 1: Pair("GN", "", y_gp, y_gp)}
-    hook(sheet, "s", round(box_width / 2.5), (inputs[0], tail_nets[-1], "TAILP"), (inputs[1], tail_nets[1], "TAILN"))
+    for pair in inputs:
+        for this in pair:
+            PLAN.transistor("input pair", f"xgm.{this.name}", this)
+    pair_rings = [ring_of([pair[side] for pair in inputs]) for side in (0, 1)]
+    y_gp = pair_rings[0].top + 0.85
+    gates = Pair("GP", "GN", y_gp, y_gp + PAIR_SPACE, twists=[0.0])
+    y_vbb = gates.y_high + PITCH
+    y_vbt = y_vbb + PITCH
+    gates.reserve(sheet)
 
-    # Tap each input gate bar at its outer end only, so that no drain stub passes under the gate track.
-    hook(sheet, "g", 1, (inputs[0], gates[-1], "GP"), (inputs[1], gates[1], "GN"))
-    hook(sheet, "d", round(box_width / 5), (inputs[0], supply, "SP"), (inputs[1], supply, "SN"))
-    for side, this in zip((-1, 1), inputs):
-        corner = this.x0 - RING_GAP - RING / 2 if side < 0 else this.x1 + RING_GAP + RING / 2
-        sheet.vwire(1, corner, this.y0 - RING_GAP - RING, tails[0].y1 + RING_GAP, RING)
+    # the supply pair twists at each core's centre, so that both cores see it alike
+    quad_units = {prefix: {number: unit(layout, "n", core[f"{prefix}{number}"], 2) for number in (1, 2, 3, 4)}
+                  for prefix in ("xmb", "xmt")}
+    dummy_units = {prefix: unit(layout, "n", core[dummies[code][0]], 1, dummy=True)
+                   for prefix, code in (("xmb", "xmdb"), ("xmt", "xmdt"))}
+
+    def unit_width(this):
+        return this.box[2] - this.box[0]
+
+    def half_width(prefix):
+        widths = [unit_width(dummy_units[prefix] if entry == "dummy" else quad_units[prefix][entry])
+                  for entry in HALF_QUAD]
+        return CENTRE_GAP / 2 + sum(widths) + (len(widths) - 1) * UNIT_GAP
+
+    half = max(half_width(prefix) for prefix in quad_units)
+    core_centre = X_CORE + RING + RING_GAP + half
+    core_edge = X_CORE + 2 * (RING + RING_GAP + half)
+    supply = Pair("SP", "SN", y_vbt + 2 * PITCH, y_vbt + 2 * PITCH + SUPPLY_SPACE, twists=[-core_centre, core_centre])
+    supply.reserve(sheet)
+
+    for k, (left, right) in enumerate(inputs):
+        hook(sheet, "s", 2, *((this, tail_pair, nets(gm, this)["s"]) for this in (left, right)))
+        hook(sheet, "g", 1, *((this, gates, nets(gm, this)["g"]) for this in (left, right)))
+        hook(sheet, "d", 1, *((this, supply, nets(gm, this)["d"]) for this in (left, right)))
+    for ring, below in zip(pair_rings, tail_rings):
+        x = ring.left + RING / 2 if ring.left < 0 else ring.right - RING / 2
+        sheet.vwire(1, x, ring.bottom, below.top, RING)
 
     # drop the gate lines
     for side, cap, resistor in ((-1, "xcinp1", "xrgp"), (1, "xcinn1", "xrgn")):
         strip = strips[cap]
         x = strip.center().x
-        sheet.vwire(4, x, strip.top - 0.5, y_gp, 0.5)
-        sheet.via(x, y_gp, 3, 4)
-        gates[side].connect(gates[side].nets[0], x)
+        net = "GP" if side < 0 else "GN"
+        y_to = gates.connect(net, x)
+        sheet.vwire(4, x, strip.top - 0.5, y_to, 0.5)
+        sheet.via(x, y_to, 3, 4)
         low, high = resistor_pads(gate_bias[resistor])
         sheet.via(high.center().x, high.center().y, 1, 4)
         sheet.hwire(4, high.center().x, x, high.center().y, 0.5)
         sheet.stub(low.center().x, low.center().y, y_vcm, "VCM")
     sheet.hwire(3, gate_bias["xrgp"].bbox.center().x - 0.25, gate_bias["xrgn"].bbox.center().x + 0.25, y_vcm, TRACK)
     sheet.label(3, "VCM", 0, y_vcm)
-    y_core = supply.y_high + 0.25 + 0.6
+
+    # run a guard row between the input pair and the cores
+    y_guard = supply.y_high + 0.25 + 0.6
+    y_core = y_guard + RING + 0.7
+    guard_ties = []
 
     print("nuklo_mixer: placing the switching cores")
 
-    # size the switch halves
-    quad_units = {prefix: {number: unit(layout, "n", core[f"{prefix}{number}"], 2) for number in set(QUAD_ORDER)}
-                  for prefix in ("xmb", "xmt")}
-    x_core = 4.6
-
-    def half_width(units):
-        return CENTRE_GAP / 2 + sum(units[n].box[2] - units[n].box[0] + UNIT_GAP for n in QUAD_ORDER[:4]) - UNIT_GAP
-
-    def height(units):
-        return max(this.box[3] - this.box[1] for this in units.values())
-
-    half = max(half_width(units) for units in quad_units.values())
     y_bottom = y_core + RING + RING_GAP
-    y_gb = y_bottom + height(quad_units["xmb"]) + RING_GAP + RING + 0.85
+
+    def height_of(prefix):
+        return max(this.box[3] - this.box[1] for this in [*quad_units[prefix].values(), dummy_units[prefix]])
+
+    y_gb = y_bottom + height_of("xmb") + RING_GAP + RING + 0.85
     y_mid = y_gb + PAIR_SPACE + 2 * PITCH
     y_top = y_mid + PAIR_SPACE + 0.25 + 0.6 + RING + RING_GAP
-    y_out = y_top + height(quad_units["xmt"]) + RING_GAP + RING + 0.85
+    y_out = y_top + height_of("xmt") + RING_GAP + RING + 0.85
     y_gt = y_out + PAIR_SPACE + 2 * PITCH
-    outputs = Pair("OUTN", "OUTP", y_out, y_out + PAIR_SPACE, 0.0, width=CORE_TRACK)
+    outputs = Pair("OUTN", "OUTP", y_out, y_out + PAIR_SPACE, twists=[-core_centre, core_centre], width=CORE_TRACK)
+    outputs.reserve(sheet)
 
-    # stack the core rows
+    # Place the GT capacitors astride the core's centre and the GB ones beyond its edge, each pair one pitch
+    # apart, so that the two capacitors of every LO phase lie at the same summed distance from the axis.
     cap_cell = kit[kit_cell(core["xcbp"])[0]]
     cap_width, cap_height = cap_cell.dbbox().width(), cap_cell.dbbox().height()
-    y_caps = y_gt + PAIR_SPACE + 0.25 + 1.5 + cap_height / 2
-    lo_caps = {}
-    cores = {}
-    for side, instance, netmap in ((-1, "xmain", main_ports), (1, "xcomp", comp_ports)):
-        centre = side * (x_core + RING + RING_GAP + half)
-        pairs = {name: Pair(*nets[::side], y_low, y_low + PAIR_SPACE, centre, (2, 4)[::side], CORE_TRACK)
-                 for name, nets, y_low in
-                 (("gb", ("GBP", "GBN"), y_gb), ("mid", ("MIDP", "MIDN"), y_mid), ("gt", ("GTP", "GTN"), y_gt))}
+    pitch = cap_width + CAP_GAP
+    strip = cap_width / 2 - 0.26
+    # Keep the inner GT drop 1.5 um off the core centre, where the GT pair crosses over.
+    gt = max(X_CORE + cap_width / 2, core_centre - strip - pitch / 2) + 1.5
+    gb = max(gt + 2 * pitch, core_edge + 1.5 - strip)
+    distance = dict(zip(CAP_ORDER, (gb + pitch, gb, gt + pitch, gt)))
 
-        # place the quads common-centroid
+    # The GT pair runs out past the core to the GB drops and the bias resistors, under the GB capacitors.
+    # Twist it once more half-way along that stretch, clear of the drops and resistor stubs, so that each
+    # GT net lies next to the capacitor row for the same length.
+    gb_drops = [distance[name] + strip for name in CAP_ORDER if core[name]["nodes"][1].startswith("GB")]
+    resistor = kit[kit_cell(next(core[name] for name in core if core[name]["model"].endswith("res_high_po")))[0]]
+    bias_span = (max(gb_drops) - 1.5 - resistor.dbbox().width() * 4.5 - 3.0 - 2.0, max(gb_drops) + 2.0)
+    middle = (core_edge + max(gb_drops) + 0.6) / 2
+    candidates = [middle + k * 0.5 * sign for k in range(200) for sign in (1, -1)]
+    extension = next((x for x in candidates if all(abs(x - drop) >= 3.0 for drop in gb_drops)
+                      and not bias_span[0] <= x <= bias_span[1] and x > core_edge + 2.0), None)
+    if extension is None:
+        fail("no room for the GT pair's second twist")
+
+    # place the quads common-centroid, with dummies at the row ends and beside the centre gap
+    cores = {}
+    quad_rings = {}
+    for side, instance, netmap in ((-1, "xmain", main_ports), (1, "xcomp", comp_ports)):
+        centre = side * core_centre
+        pairs = {}
+        for name, nets_, y_low, twists in (("gb", ("GBN", "GBP"), y_gb, [core_centre]),
+                                           ("mid", ("MIDN", "MIDP"), y_mid, [core_centre]),
+                                           ("gt", ("GTN", "GTP"), y_gt, [core_centre, extension])):
+            # Draw the compensation core's pairs as the mirror image of the main core's, net by net.
+            metal = {nets_[0]: 4, nets_[1]: 2}
+            order = nets_ if side < 0 else (nets_[len(twists) % 2], nets_[1 - len(twists) % 2])
+            pairs[name] = Pair(*order, y_low, y_low + PAIR_SPACE, [side * x for x in twists],
+                               tuple(metal[net] for net in order), CORE_TRACK)
         quads = {}
         for prefix, y0 in (("xmb", y_bottom), ("xmt", y_top)):
-            units, edge = [], -CENTRE_GAP / 2
-            for slot, number in enumerate(QUAD_ORDER[:4][::-1]):
-                this = quad_units[prefix][number]
-                width = this.box[2] - this.box[0]
+            units, edge = [], CENTRE_GAP / 2
+            for entry in HALF_QUAD:
+                if entry == "dummy":
+                    this, name, terminals = dummy_units[prefix], "dummy", {}
+                else:
+                    this, name = quad_units[prefix][entry], f"{prefix}{entry}"
+                    terminals = dict(zip("dgs", core[name]["nodes"]))
                 for mirrored in (False, True):
-                    x = centre - edge if mirrored else centre + edge - width
-                    device = core[f"{prefix}{number}"]
-                    units.append(Placed(sheet, this, x, y0, flip_x=mirrored, nets=dict(zip("dgs", device["nodes"])),
-                                        name=f"{prefix}{number}"))
-                edge -= width + UNIT_GAP
-            x0, x1 = min(u.x0 for u in units), max(u.x1 for u in units)
-            sheet.ring(x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y0 + height(quad_units[prefix]) + RING_GAP, "p")
+                    x = centre + edge if mirrored else centre - edge - unit_width(this)
+                    units.append(Placed(sheet, this, x, y0, flip_x=mirrored, nets=terminals, name=name))
+                edge += unit_width(this) + UNIT_GAP
             quads[prefix] = sorted(units, key=lambda u: u.x0)
+            quad_rings[(instance, prefix)] = ring_of(units)
+
+            # tie the dummies to the ring
+            for this in units:
+                if this.name == "dummy":
+                    sheet.box("met1", this.x0 + 0.1, this.y0 - RING_GAP, this.x1 - 0.1, this.y0 + 0.3)
             row = f"{instance} {'bottom' if prefix == 'xmb' else 'top'} quad"
             PLAN.row(row, centre, switch=True)
             for this in quads[prefix]:
-                PLAN.transistor(row, f"{instance}.{this.name}", this)
-
+                PLAN.transistor(row, "dummy" if this.name == "dummy" else f"{instance}.{this.name}", this)
         cores[instance] = {"pairs": pairs, "centre": centre, "quads": quads, "ports": netmap}
 
-        # tie the quad rings together
-        narrow = min(quads.values(), key=lambda units: units[-1].x1 - units[0].x0)
-        for x in (narrow[0].x0 - RING_GAP - RING / 2, narrow[-1].x1 + RING_GAP + RING / 2):
-            sheet.vwire(1, x, y_gb - 0.85 - RING, y_top - RING_GAP, RING)
-        pair_ring = inputs[0 if side < 0 else 1]
-        x = pair_ring.x0 - RING_GAP - RING / 2 if side < 0 else pair_ring.x1 + RING_GAP + RING / 2
-        sheet.vwire(1, x, pair_ring.y1 + RING_GAP, y_core + RING, RING)
+        # tie the quad rings together and to the guard row
+        bottom, upper = quad_rings[(instance, "xmb")], quad_rings[(instance, "xmt")]
+        for x in (max(bottom.left, upper.left) + RING / 2, min(bottom.right, upper.right) - RING / 2):
+            sheet.vwire(1, x, bottom.top - RING, upper.bottom + RING, RING)
+            sheet.vwire(1, x, y_guard, bottom.bottom + RING, RING)
+            guard_ties.append(x)
+    for ring in pair_rings:
+        x = ring.left + RING / 2 if ring.left < 0 else ring.right - RING / 2
+        sheet.vwire(1, x, ring.top - RING, y_guard + RING, RING)
+        guard_ties.append(x)
 
     # wire the quads in mirrored twins
     def track(instance, net):
@@ -725,38 +919,67 @@ def main():
     for prefix in ("xmb", "xmt"):
         twins = {round(this.x1, 3): this for this in cores["xcomp"]["quads"][prefix]}
         for this in cores["xmain"]["quads"][prefix]:
+            if this.name == "dummy":
+                continue
             twin = twins[round(-this.x0, 3)]
-            for which, count in (("d", round((this.x1 - this.x0) / 3)), ("g", None), ("s", 2)):
+            for which, count in (("d", round((this.x1 - this.x0) / 3)), ("g", None), ("s", 1)):
                 hook(sheet, which, count, (this, *track("xmain", this.nets[which])),
                      (twin, *track("xcomp", twin.nets[which])))
 
     print("nuklo_mixer: wiring gate bias and LO")
 
-    # Place the GT capacitors astride the core's centre and the GB ones beyond its edge, each pair one pitch
-    # apart, so that the two capacitors of every LO phase lie at the same summed distance from the axis.
-    pitch = cap_width + CAP_GAP
-    strip = cap_width / 2 - 0.26
-    edge = x_core + 2 * (RING + RING_GAP + half)
-    # Keep the inner GT drop 1.5 um off the core centre, where the GT pair crosses over.
-    gt = max(x_core + cap_width / 2, abs(cores["xmain"]["centre"]) - strip - pitch / 2) + 1.5
-    gb = max(gt + 2 * pitch, edge + 1.5 - strip)
-    distance = dict(zip(CAP_ORDER, (gb + pitch, gb, gt + pitch, gt)))
+    y_caps = y_gt + PAIR_SPACE + 0.25 + 1.5 + CAP_RING + RING + cap_height / 2
+    lo_caps = {}
     for side, instance in ((-1, "xmain"), (1, "xcomp")):
         for name in CAP_ORDER:
             lo_caps[(instance, name)] = passive(core[name], side * distance[name], y_caps, flip_x=side < 0)
 
+    # Enclose each capacitor in a tap ladder with a wall of met1 to met4 between neighbours, so that no plate
+    # sees another. A met3 shield under the GB capacitors keeps the GT track beneath them, which is the same
+    # net along that whole stretch, from coupling to the GB gates.
+    y_low = y_caps - cap_height / 2 - CAP_RING
+    y_high = y_caps + cap_height / 2 + CAP_RING
+    y_shield = y_low - RING - 0.7
+    walls = {}
+    for side, instance in ((-1, "xmain"), (1, "xcomp")):
+        edges = sorted(x for name in CAP_ORDER for x in (lo_caps[(instance, name)].bbox.left,
+                                                        lo_caps[(instance, name)].bbox.right))
+        xs = [edges[0] - CAP_GAP / 2] + [(a + b) / 2 for a, b in zip(edges[1:-1:2], edges[2::2])]
+        xs.append(edges[-1] + CAP_GAP / 2)
+        walls[instance] = xs
+        sheet.tie(xs[0] - RING / 2, y_low - RING, xs[-1] + RING / 2, y_low)
+        sheet.tie(xs[0] - RING / 2, y_high, xs[-1] + RING / 2, y_high + RING)
+        gb_caps = [lo_caps[(instance, name)].bbox for name in CAP_ORDER if core[name]["nodes"][1].startswith("GB")]
+        covered = [x for x in xs if min(box.left for box in gb_caps) - CAP_GAP <= x <= max(box.right for box in gb_caps)
+                   + CAP_GAP]
+        sheet.hwire(3, min(covered) - WALL / 2, max(covered) + WALL / 2, y_shield, 0.4)
+        for x in xs:
+            sheet.tie(x - RING / 2, y_low, x + RING / 2, y_high)
+            for metal in (3, 4):
+                sheet.vwire(metal, x, y_shield if metal == 3 and x in covered else y_low, y_high, WALL)
+            for k in range(int((y_high - y_low) / 2.5) + 1):
+                sheet.via(x, y_low + 0.3 + k * (y_high - y_low - 0.6) / int((y_high - y_low) / 2.5), 1, 4)
+            if x in covered:
+                sheet.via(x, y_shield, 1, 3)
+                sheet.vwire(1, x, y_shield, y_low, RING)
+
+        # tie the ladder to the top quads' ring at the wall inside the core
+        inner = min(xs, key=lambda x: abs(x - side * core_centre))
+        sheet.vwire(1, inner, quad_rings[(instance, "xmt")].top - RING, y_shield, RING)
+
     # drop and bias the gate nets
     bias = Pair("VBB", "", y_vbb, y_vbb), Pair("VBT", "", y_vbt, y_vbt)
+    bias_rings = []
     for side, instance in ((-1, "xmain"), (1, "xcomp")):
         this = cores[instance]
         drops = {}
         for name in CAP_ORDER:
             gate = core[name]["nodes"][1]
-            strip = min(lo_caps[(instance, name)].boxes("met4"), key=lambda box: box.width())
+            strip_box = min(lo_caps[(instance, name)].boxes("met4"), key=lambda box: box.width())
             pair = this["pairs"]["gb" if gate.startswith("GB") else "gt"]
-            x = strip.center().x
+            x = strip_box.center().x
             y_to = pair.connect(gate, x)
-            sheet.vwire(4, x, y_to, strip.bottom + 0.5, 0.5)
+            sheet.vwire(4, x, y_to, strip_box.bottom + 0.5, 0.5)
             sheet.via(x, y_to, 3, 4)
             drops[gate] = x
         outer = max(drops.values(), key=lambda x: side * x)
@@ -768,85 +991,133 @@ def main():
         names = [name for name in core if core[name]["model"].endswith("res_high_po")]
         cell = kit[kit_cell(core[names[0]])[0]]
         offset = min(box.center().y for box in shapes_of(cell, "met1")) - cell.dbbox().center().y
+        resistors = []
         for k, name in enumerate(names):
             x = outer - side * (1.5 + cell.dbbox().width() / 2 + k * (cell.dbbox().width() + 1.0))
             resistor = passive(core[name], x, (y_vbb + y_vbt) / 2 - offset)
+            resistors.append(resistor)
             low, high = resistor_pads(resistor)
             gate, level = core[name]["nodes"][:2]
             line = bias[0] if level == "VBB" else bias[1]
             sheet.via(low.center().x, line.connect(level, low.center().x), 1, 3)
             pair = this["pairs"]["gb" if gate.startswith("GB") else "gt"]
             sheet.stub(high.center().x, high.center().y, pair.connect(gate, high.center().x), gate)
+        bias_rings.append(sheet.ring_around(union([resistor.bbox for resistor in resistors]), CAP_RING))
+
+    # draw the guard row from one bias resistor ring to the other
+    left = min(bias_rings, key=lambda ring: ring.left)
+    right = max(bias_rings, key=lambda ring: ring.left)
+    # Leave met1 off the guard row, which every bottom-quad source stub crosses, so that SP and SN gain
+    # less capacitance; li carries the tie to the rings at its ends.
+    sheet.tie(left.right, y_guard, right.left, y_guard + RING, metal=False)
+    for x in guard_ties + [left.right + 1.0, right.left - 1.0]:
+        sheet.box("met1", x - RING / 2, y_guard, x + RING / 2, y_guard + RING)
+        sheet.cuts("mcon", x - 0.085, y_guard + 0.12, x + 0.085, y_guard + RING - 0.12, 0.17, 0.19)
+    if not (left.bottom < y_guard and y_guard + RING < left.top):
+        fail("the guard row misses the bias resistors' rings")
 
     # run the axis trunks
-    x_supply, x_output = 1.8, 3.7
-    y_lo = y_caps + cap_height / 2 + 2.0
-    y_load = y_lo + (len(LO_ORDER) - 1) * LO_PITCH + 2.0
+    y_lo = y_high + RING + LO_GAP
+    y_load = y_lo + (len(LO_ORDER) - 1) * LO_PITCH + LO_WIDTH / 2 + 1.2
     y_pbleed = y_load + RING + 0.85
-    y_collector = y_pbleed + PITCH
     for side, net in ((-1, "SP"), (1, "SN")):
-        x = side * x_supply
+        x = side * X_SUPPLY
         sheet.via(x, supply.connect(net, x), 3, 4)
-        sheet.vwire(4, x, supply.y(net, x), y_collector, TRUNK)
-        sheet.via(x, y_collector, 3, 4)
     for side, net in ((-1, "OUTP"), (1, "OUTN")):
-        x = side * x_output
+        x = side * X_OUTPUT
         sheet.via(x, outputs.connect(net, x), 3, 4)
+
+    # Run each LO line above the capacitor row between its own capacitors' drops, with shields between the
+    # lines. Every drop reaches the top line, so that all phases see the same drops and the same crossings.
+    drops = {net: [] for net in LO_ORDER if net != "shield"}
+    for (instance, name), cap in lo_caps.items():
+        net = cores[instance]["ports"][core[name]["nodes"][0]]
+        if net not in drops:
+            fail(f"{instance}.{name} hangs on {net}, which is no LO line")
+        plate = max(cap.boxes("met4"), key=lambda box: box.width())
+        drops[net].append((plate.center().x, plate.top))
+    outer = max(abs(x) for xs in walls.values() for x in xs)
+    shields, lines = lo_lines(sheet, y_lo, {net: [x for x, _ in spots] for net, spots in drops.items()},
+                              outer + 1.3)
+    for net, spots in drops.items():
+        for x, plate_top in spots:
+            sheet.vwire(4, x, plate_top - 0.5, max(lines.values()) + 0.6, LO_SPUR)
+            sheet.via(x, lines[net], 4, 5)
+
+    # tie the shields to the ladders at both ends
+    for x in (-outer, outer):
+        sheet.vwire(1, x, y_high, shields[-1], RING)
+        for y in shields:
+            sheet.via(x, y, 1, 5)
 
     print("nuklo_mixer: placing the loads and bleed sources")
 
-    # draw the bleed sources upside down
-    bleed_unit = unit(layout, "p", matched(load, "xmbp", "xmbn"))
+    # draw the bleed sources upside down, interleaved about the axis
+    bleed_unit = unit(layout, "p", matched(load, "xmbp", "xmbn"), SPLIT)
     box_width = bleed_unit.box[2] - bleed_unit.box[0]
     box_height = bleed_unit.box[3] - bleed_unit.box[1]
-    x_bleed = 5.0
-    y0 = y_collector + 0.85
-    sources = [Placed(sheet, bleed_unit, -x_bleed - box_width, y0, flip_y=True),
-               Placed(sheet, bleed_unit, x_bleed, y0, flip_x=True, flip_y=True)]
+    x_bleed = X_OUTPUT + 1.5
+    y_collector = y_pbleed + PITCH
+    y0 = y_collector + COLLECTOR_SPACE + 0.85
+    sources = mirrored_row(bleed_unit, y0, labels, {"P": "xmbp", "N": "xmbn"}, x_bleed, flip_y=True)
     PLAN.row("bleed sources", 0.0)
-    for device, this in zip(("xload.xmbp", "xload.xmbn"), sources):
-        PLAN.transistor("bleed sources", device, this)
+    for pair in sources:
+        for this in pair:
+            PLAN.transistor("bleed sources", f"xload.{this.name}", this)
+    middle = x_bleed + (SPLIT * box_width + (SPLIT - 1) * UNIT_GAP) / 2
+    collectors = Pair("SP", "SN", y_collector, y_collector + COLLECTOR_SPACE, twists=[-middle, middle],
+                      width=COLLECTOR_TRACK)
+    collectors.reserve(sheet)
     pbleed = Pair("PBLEED", "", y_pbleed, y_pbleed)
     y_bleed = y0 + box_height + 0.85
-    collectors = {-1: Pair("SP", "", y_collector, y_collector), 1: Pair("SN", "", y_collector, y_collector)}
-    degenerated = {-1: Pair("BSP", "", y_bleed, y_bleed), 1: Pair("BSN", "", y_bleed, y_bleed)}
-    # place the bleed resistors
+    degenerated = Pair("BSP", "BSN", y_bleed, y_bleed + PAIR_SPACE, twists=[0.0])
+    degenerated.reserve(sheet)
+    for side, net in ((-1, "SP"), (1, "SN")):
+        x = side * X_SUPPLY
+        y_to = collectors.connect(net, x)
+        sheet.vwire(4, x, supply.y(net, x), y_to, TRUNK)
+        sheet.via(x, y_to, 3, 4)
+    # Place the bleed resistors in one row, interleaved so that both groups have their centroid on the axis.
     vdd_pads = []
-    for side, this in zip((-1, 1), sources):
-        names = bleed[side]
-        cell = kit[kit_cell(load[names[0]])[0]]
-        spacing = cell.dbbox().width() + 1.0
-        offset = min(box.bottom for box in shapes_of(cell, "met1")) - cell.dbbox().center().y
-        centre = (this.x0 + this.x1) / 2
-        for k, name in enumerate(names):
-            x = centre + (k - (len(names) - 1) / 2) * spacing
-            resistor = passive(load[name], x, y_bleed + 0.85 - offset)
-            PLAN.row("bleed resistors", 0.0)
+    cell = kit[kit_cell(load[bleed["P"][0]])[0]]
+    offset = min(box.bottom for box in shapes_of(cell, "met1")) - cell.dbbox().center().y
+    spacing = 5.0
+    load_cell = kit[kit_cell(load["xrlp"])[0]]
+    least = (X_OUTPUT + load_cell.dbbox().width() / 2 + 1.0 + cell.dbbox().width() / 2) / spacing
+    if len(bleed["P"]) != len(bleed["N"]):
+        fail("the two bleed sides have different resistor counts")
+    order, first = interleave(len(bleed["P"]), least)
+    PLAN.row("bleed resistors", 0.0)
+    taken = {"P": list(bleed["P"]), "N": list(bleed["N"])}
+    y_resistor = y_bleed + PAIR_SPACE + 0.85 - offset
+    for k, label in enumerate(order):
+        other = "N" if label == "P" else "P"
+        for side, this in ((-1, label), (1, other)):
+            name = taken[this].pop(0)
+            resistor = passive(load[name], side * (first + k) * spacing, y_resistor)
             PLAN.passive("bleed resistors", f"xload.{name}", resistor, load[name]["w"])
             low, high = resistor_pads(resistor)
-            net = degenerated[side].nets[0]
-            sheet.stub(low.center().x, low.center().y, degenerated[side].connect(net, low.center().x), net)
+            net = load[name]["nodes"][1]
+            sheet.stub(low.center().x, low.center().y, degenerated.connect(net, low.center().x), net)
             vdd_pads.append(high)
 
-    # wire the bleed sources
-    for side in (-1, 1):
-        collectors[side].connect(collectors[side].nets[0], side * x_supply)
-    left, right = sources
-    hook(sheet, "d", round(box_width / 5), (left, collectors[-1], "SP"), (right, collectors[1], "SN"))
-    hook(sheet, "g", None, (left, pbleed, "PBLEED"), (right, pbleed, "PBLEED"))
-    hook(sheet, "s", round(box_width / 2.5), (left, degenerated[-1], "BSP"), (right, degenerated[1], "BSN"))
+    # wire the bleed sources clear of the resistors' stubs
+    for left, right in sources:
+        hook(sheet, "d", 1, *((this, collectors, nets(load, this)["d"]) for this in (left, right)))
+        hook(sheet, "g", None, (left, pbleed, "PBLEED"), (right, pbleed, "PBLEED"))
+        hook(sheet, "s", round(box_width / 2.5), *((this, degenerated, nets(load, this)["s"]) for this in (left, right)))
 
     # place the load resistors
+    PLAN.row("load resistors", 0.0)
     for side, name in ((-1, "xrlp"), (1, "xrln")):
-        cell = kit[kit_cell(load[name])[0]]
-        offset = min(box.bottom for box in shapes_of(cell, "met1")) - cell.dbbox().center().y
-        resistor = passive(load[name], side * x_output, y_bleed + 0.85 - offset)
-        PLAN.row("load resistors", 0.0)
+        offset = min(box.bottom for box in shapes_of(load_cell, "met1")) - load_cell.dbbox().center().y
+        resistor = passive(load[name], side * X_OUTPUT, y_resistor - offset + min(
+            box.bottom for box in shapes_of(cell, "met1")) - cell.dbbox().center().y)
         PLAN.passive("load resistors", f"xload.{name}", resistor, load[name]["w"])
         low, high = resistor_pads(resistor)
-        x = side * x_output
+        x = side * X_OUTPUT
         sheet.via(x, low.center().y, 1, 4)
-        sheet.vwire(4, x, outputs.y_high, low.center().y, TRUNK)
+        sheet.vwire(4, x, outputs.y(load[name]["nodes"][1], x), low.center().y, TRUNK)
         vdd_pads.append(high)
 
     # tie the loads to VDD
@@ -854,45 +1125,23 @@ def main():
     vdd = Pair("VDD", "", y_vdd, y_vdd)
     for pad in vdd_pads:
         sheet.stub(pad.center().x, pad.center().y, vdd.connect("VDD", pad.center().x), "VDD")
-    x0 = min(sources[0].x0, min(pad.left for pad in vdd_pads)) - 1.0
-    x1 = max(sources[1].x1, max(pad.right for pad in vdd_pads)) + 1.0
+    x0 = min(sources[-1][0].x0, min(pad.left for pad in vdd_pads)) - 1.0
+    x1 = max(sources[-1][1].x1, max(pad.right for pad in vdd_pads)) + 1.0
     y1 = y_vdd + 0.25 + 0.6
     sheet.ring(x0, y_load + RING, x1, y1, "n")
     sheet.box("nwell", x0 - RING - 0.18, y_load - 0.18, x1 + RING + 0.18, y1 + RING + 0.18)
     for x in (x0 - RING / 2, x1 + RING / 2):
         sheet.stub(x, y1 + RING / 2, vdd.connect("VDD", x), "VDD")
 
-    # Run each LO line above the capacitor row, from its own capacitors' drops only, so that no line passes
-    # over another phase's plate. Every drop reaches the top line, so that all phases see the same drops
-    # and the same six crossings.
-    lines = {net: y_lo + k * LO_PITCH for k, net in enumerate(LO_ORDER)}
-    drops = {net: [] for net in LO_ORDER}
-    for (instance, name), cap in lo_caps.items():
-        net = cores[instance]["ports"][core[name]["nodes"][0]]
-        if net not in lines:
-            fail(f"{instance}.{name} hangs on {net}, which is no LO line")
-        plate = max(cap.boxes("met4"), key=lambda box: box.width())
-        x = plate.center().x
-        sheet.vwire(4, x, plate.top - 0.5, lines[LO_ORDER[-1]] + 0.6, LO_SPUR)
-        sheet.via(x, lines[net], 4, 5)
-        drops[net].append(x)
-
-    # draw the LO lines
-    for net, y in lines.items():
-        sheet.hwire(5, min(drops[net]), max(drops[net]), y, 1.6)
-        sheet.label(5, net, 0, y)
-
     # draw the tracks and labels
-    tracks = [rail, ntail, *tail_nets.values(), *gates.values(), *bias, supply, outputs, pbleed,
-              *collectors.values(), *degenerated.values(), vdd]
+    tracks = [rail, ntail, tail_pair, gates, *bias, supply, outputs, pbleed, collectors, degenerated, vdd]
     for this in cores.values():
         tracks += this["pairs"].values()
     for pair in tracks:
         pair.draw(sheet)
-    for pair, net, side in ((rail, "VSS", -1), (ntail, "NTAIL", -1), (bias[0], "VBB", -1), (bias[1], "VBT", -1),
-                            (supply, "SP", -1), (supply, "SN", 1), (outputs, "OUTP", -1), (outputs, "OUTN", 1),
-                            (pbleed, "PBLEED", -1), (vdd, "VDD", -1)):
-        pair.label(sheet, net, side)
+    for pair, net in ((rail, "VSS"), (ntail, "NTAIL"), (bias[0], "VBB"), (bias[1], "VBT"), (supply, "SP"),
+                      (supply, "SN"), (outputs, "OUTP"), (outputs, "OUTN"), (pbleed, "PBLEED"), (vdd, "VDD")):
+        pair.label(sheet, net)
 
     # write through a temporary file
     BUILD.mkdir(parents=True, exist_ok=True)
