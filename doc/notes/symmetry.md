@@ -134,3 +134,128 @@ Centroids of the matched groups (um)
 | load resistors | 1 / 1 | -3.70, 141.18 | 3.70, 141.18 | 7.40 |
 
 The design review's figures are reproduced. Its net 2LO coupling of +0.33 fF on SP and -0.68 fF on SN counts the gate nets with their phases; the LO nets alone read -0.27 and -0.08 fF. LOIP couples 0.85 fF to OUTP and 0.25 fF to OUTN, as the review states. The review set 4.6 fF from LOIN to LOQN against 0.62 fF from LOQN to LOQP, which is the antiphase pair. LOIN's other quadrature neighbour, LOQP, takes 1.07 fF, so LOIN's imbalance is 3.5 fF from the LO nets alone and 5.9 fF with the gate nets. Device 1 of every quad sits at the row ends and device 4 beside the 3 um centre gap, so each faces a discontinuity that the other switches of its quad do not. The centroids of the input pair, the tail halves and the bleed sources lie 40.4, 61.4 and 62.3 um apart.
+
+## After the redraw
+
+`make symmetry` at commit fdc9e49 (the redrawn block, 210.7 by 191.1 um):
+
+Total capacitance of each pair (fF)
+
+| pair | P | N | P - N | P - N (%) |
+|---|---|---|---|---|
+| SP / SN | 115.46 | 115.52 | -0.06 | -0.05 |
+| OUTP / OUTN | 40.79 | 40.76 | +0.03 | +0.07 |
+| xmain_midp / xmain_midn | 24.74 | 24.67 | +0.07 | +0.27 |
+| xcomp_midp / xcomp_midn | 24.74 | 24.67 | +0.07 | +0.27 |
+| xmain_gbp / xmain_gbn | 74.33 | 74.17 | +0.16 | +0.22 |
+| xmain_gtp / xmain_gtn | 76.43 | 75.32 | +1.11 | +1.46 |
+| xcomp_gbp / xcomp_gbn | 74.33 | 74.18 | +0.15 | +0.20 |
+| xcomp_gtp / xcomp_gtn | 76.42 | 75.33 | +1.09 | +1.44 |
+| xgm_gp / xgm_gn | 205.76 | 205.71 | +0.05 | +0.03 |
+| xgm_tailp / xgm_tailn | 81.39 | 81.43 | -0.03 | -0.04 |
+| xload_bsp / xload_bsn | 71.23 | 71.20 | +0.02 | +0.03 |
+| RFP / RFN | 135.45 | 135.45 | +0.00 | +0.00 |
+
+Coupling onto SP, SN, OUTP and OUTN, LO nets alone (fF)
+
+| from | SP | SN | OUTP | OUTN |
+|---|---|---|---|---|
+| LOIP | 0.195 | 0.195 | 0.201 | 0.205 |
+| LOQP | 0.195 | 0.195 | 0.201 | 0.205 |
+| LOIN | 0.195 | 0.195 | 0.204 | 0.201 |
+| LOQN | 0.195 | 0.195 | 0.204 | 0.201 |
+| 2LO-weighted | +0.000 | +0.000 | +0.000 | +0.000 |
+
+2LO-weighted, P - N: SP - SN +0.000 fF, OUTP - OUTN +0.000 fF
+
+Coupling onto SP, SN, OUTP and OUTN, LO nets and their gate nets (fF)
+
+| from | SP | SN | OUTP | OUTN |
+|---|---|---|---|---|
+| LOIP | 1.157 | 0.949 | 2.488 | 1.909 |
+| LOQP | 1.157 | 0.951 | 2.481 | 1.915 |
+| LOIN | 0.951 | 1.149 | 1.901 | 2.587 |
+| LOQN | 0.951 | 1.146 | 1.900 | 2.588 |
+| 2LO-weighted | +0.001 | +0.001 | +0.009 | -0.007 |
+
+2LO-weighted, P - N: SP - SN -0.000 fF, OUTP - OUTN +0.015 fF
+
+Coupling between the LO phases, LO nets alone (fF)
+
+| phase | to previous | to next | next - previous | to antiphase |
+|---|---|---|---|---|
+| LOIP | 0.606 (LOQN) | 0.685 (LOQP) | +0.079 | 4.253 (LOIN) |
+| LOQP | 0.685 (LOIP) | 0.694 (LOIN) | +0.009 | 4.165 (LOQN) |
+| LOIN | 0.694 (LOQP) | 0.615 (LOQN) | -0.079 | 4.253 (LOIP) |
+| LOQN | 0.615 (LOIN) | 0.606 (LOIP) | -0.009 | 4.165 (LOQP) |
+
+Largest quadrature imbalance: +0.079 fF at LOIP
+
+Coupling between the LO phases, LO nets and their gate nets (fF)
+
+| phase | to previous | to next | next - previous | to antiphase |
+|---|---|---|---|---|
+| LOIP | 0.936 (LOQN) | 0.910 (LOQP) | -0.026 | 15.271 (LOIN) |
+| LOQP | 0.910 (LOIP) | 1.050 (LOIN) | +0.141 | 15.157 (LOQN) |
+| LOIN | 1.050 (LOQP) | 0.980 (LOQN) | -0.070 | 15.271 (LOIP) |
+| LOQN | 0.980 (LOIN) | 0.936 (LOIP) | -0.044 | 15.157 (LOQP) |
+
+Largest quadrature imbalance: +0.141 fF at LOQP
+
+Total load of each LO net (fF)
+
+| net | total | from mean (%) |
+|---|---|---|
+| LOIP | 97.91 | -0.10 |
+| LOQP | 97.91 | -0.09 |
+| LOIN | 98.17 | +0.17 |
+| LOQN | 98.02 | +0.02 |
+
+Neighbours of each switch unit (um, diffusion edge to diffusion edge)
+
+| row | unit | x | left | right |
+|---|---|---|---|---|
+| xmain bottom quad | xmain.xmb1 | -50.41 | 1.50 to dummy | 1.50 to xmb2 |
+| xmain bottom quad | xmain.xmb2 | -45.70 | 1.50 to xmb1 | 1.50 to xmb3 |
+| xmain bottom quad | xmain.xmb3 | -40.99 | 1.50 to xmb2 | 1.50 to xmb4 |
+| xmain bottom quad | xmain.xmb4 | -36.28 | 1.50 to xmb3 | 1.50 to dummy |
+| xmain bottom quad | xmain.xmb4 | -25.99 | 1.50 to dummy | 1.50 to xmb3 |
+| xmain bottom quad | xmain.xmb3 | -21.28 | 1.50 to xmb4 | 1.50 to xmb2 |
+| xmain bottom quad | xmain.xmb2 | -16.57 | 1.50 to xmb3 | 1.50 to xmb1 |
+| xmain bottom quad | xmain.xmb1 | -11.86 | 1.50 to xmb2 | 1.50 to dummy |
+| xmain top quad | xmain.xmt1 | -50.41 | 1.50 to dummy | 1.50 to xmt2 |
+| xmain top quad | xmain.xmt2 | -45.70 | 1.50 to xmt1 | 1.50 to xmt3 |
+| xmain top quad | xmain.xmt3 | -40.99 | 1.50 to xmt2 | 1.50 to xmt4 |
+| xmain top quad | xmain.xmt4 | -36.28 | 1.50 to xmt3 | 1.50 to dummy |
+| xmain top quad | xmain.xmt4 | -25.99 | 1.50 to dummy | 1.50 to xmt3 |
+| xmain top quad | xmain.xmt3 | -21.28 | 1.50 to xmt4 | 1.50 to xmt2 |
+| xmain top quad | xmain.xmt2 | -16.57 | 1.50 to xmt3 | 1.50 to xmt1 |
+| xmain top quad | xmain.xmt1 | -11.86 | 1.50 to xmt2 | 1.50 to dummy |
+| xcomp bottom quad | xcomp.xmb1 | 8.65 | 1.50 to dummy | 1.50 to xmb2 |
+| xcomp bottom quad | xcomp.xmb2 | 13.36 | 1.50 to xmb1 | 1.50 to xmb3 |
+| xcomp bottom quad | xcomp.xmb3 | 18.07 | 1.50 to xmb2 | 1.50 to xmb4 |
+| xcomp bottom quad | xcomp.xmb4 | 22.78 | 1.50 to xmb3 | 1.50 to dummy |
+| xcomp bottom quad | xcomp.xmb4 | 33.07 | 1.50 to dummy | 1.50 to xmb3 |
+| xcomp bottom quad | xcomp.xmb3 | 37.78 | 1.50 to xmb4 | 1.50 to xmb2 |
+| xcomp bottom quad | xcomp.xmb2 | 42.49 | 1.50 to xmb3 | 1.50 to xmb1 |
+| xcomp bottom quad | xcomp.xmb1 | 47.20 | 1.50 to xmb2 | 1.50 to dummy |
+| xcomp top quad | xcomp.xmt1 | 8.65 | 1.50 to dummy | 1.50 to xmt2 |
+| xcomp top quad | xcomp.xmt2 | 13.36 | 1.50 to xmt1 | 1.50 to xmt3 |
+| xcomp top quad | xcomp.xmt3 | 18.07 | 1.50 to xmt2 | 1.50 to xmt4 |
+| xcomp top quad | xcomp.xmt4 | 22.78 | 1.50 to xmt3 | 1.50 to dummy |
+| xcomp top quad | xcomp.xmt4 | 33.07 | 1.50 to dummy | 1.50 to xmt3 |
+| xcomp top quad | xcomp.xmt3 | 37.78 | 1.50 to xmt4 | 1.50 to xmt2 |
+| xcomp top quad | xcomp.xmt2 | 42.49 | 1.50 to xmt3 | 1.50 to xmt1 |
+| xcomp top quad | xcomp.xmt1 | 47.20 | 1.50 to xmt2 | 1.50 to dummy |
+
+Centroids of the matched groups (um)
+
+| group | units P / N | P centroid | N centroid | distance |
+|---|---|---|---|---|
+| input pair | 4 / 4 | 0.00, 59.76 | 0.00, 59.76 | 0.00 |
+| tail halves | 12 / 12 | 0.00, 39.31 | 0.00, 39.31 | 0.00 |
+| bleed sources | 4 / 4 | -0.00, 167.28 | 0.00, 167.28 | 0.00 |
+| bleed resistors | 11 / 11 | -0.00, 179.76 | 0.00, 179.76 | 0.00 |
+| load resistors | 1 / 1 | -3.70, 181.39 | 3.70, 181.39 | 7.40 |
+
+Every P/N pair now carries the same capacitance within 0.3%, except the GT gate nets of each core, where GTP carries 1.1 fF (1.5%) more than GTN. GTP drives the innermost capacitor, which faces the axis and the output trunks, and the GT pair's second twist (layout notes) can only be placed near, not at, the middle of its run outside the core. The 2LO-weighted coupling onto SP, SN, OUTP and OUTN is zero to the last printed digit from the LO nets alone, and within 0.015 fF with the gate nets, because every LO line crosses each trunk once at the same width, the shield lines and capacitor walls hide the lines and plates from everything else, and the cores and their capacitors are mirror images of each other with I and Q swapped. The largest quadrature imbalance is 0.08 fF from the LO nets alone and 0.14 fF with the gate nets, against 3.5 and 5.9 fF before. The four LO loads lie within 0.2% of their mean. Every switch unit has a neighbour 1.50 um away on both sides, a dummy at the row ends and at the centre gap, and the centroids of the input pair, the tail halves, the bleed sources and the bleed resistor groups coincide on the axis. The two load resistors are a mirror pair 7.4 um apart and were not split.
