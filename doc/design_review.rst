@@ -310,17 +310,25 @@ stage of work, which redraws the mixer block and extends the model.
      - The input pair, tail halves and bleed sources are not matched in the
        drawing, and the quad rows have no dummies.
      - medium
-     - Left to the redraw of the mixer block.
-     - Not covered yet.
+     - The redraw interleaves the input pair, the tail halves, the bleed
+       sources and the bleed resistors about the axis, and puts a dummy at
+       both ends of every quad row and on both sides of its centre.
+     - The symmetry table (``make symmetry``, symmetry notes): every matched
+       group has its centroid on the axis, and every switch unit has a
+       neighbour 1.5 um away on both sides. DRC, LVS and ``block_gain`` at
+       tt, ss_cold and ff_hot.
    * - G7
      - The LO nets couple unequally onto SP, SN, OUTP and OUTN, and onto each
        other. The LO drivers show the same coupling: 4.6 fF from LOIN to
        LOQN against 0.62 fF from LOQN to LOQP add 1.8 degrees of quadrature
        error at the high-impedance LO nets.
      - medium
-     - Left to the redraw of the mixer block. The drivers' quadrature row
-       stays pending until then.
-     - ``lodrv_quadrature`` (pending).
+     - The redraw runs each LO line between its own drops with VSS shield
+       lines, so that no quadrature pair lies side by side, walls the LO
+       capacitors, and mirrors everything near the LO with I and Q swapped.
+     - The symmetry table: 2LO-weighted coupling within 0.015 fF between P
+       and N, quadrature imbalance at most 0.14 fF. ``lodrv_quadrature``
+       reads 0.061 to 0.067 degrees.
    * - G8
      - The post scripts fixed the tone frequencies in code.
      - medium

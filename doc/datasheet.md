@@ -412,9 +412,11 @@ Peak differential I output of the divider at 1.22 GHz against the available powe
 The transconductor, both switching cores and the loads (nuklo_gm, the two
 nuklo_core instances and nuklo_load) are drawn as one block, nuklo_mixer, by a
 klayout.db script with the kit's resistors and MIM capacitors from Magic's
-device generators. Each switch quad is common-centroid, the two cores are
-mirror images about the axis of the input pair, and the four LO phases have
-equal wire lengths and crossings. The block is 197.3 by 150.9 um. Magic
+device generators. Each switch quad is common-centroid with dummies at its
+row ends and centre, the input pair, tail halves, bleed sources and bleed
+resistors are interleaved about the axis, the two cores are mirror images,
+and the four LO lines run between VSS shield lines so that each phase couples
+alike to its two quadrature neighbours. The block is 210.7 by 191.1 um. Magic
 extracts its capacitance, and every whole-circuit testbench simulates that
 extracted netlist in place of the four schematics.
 

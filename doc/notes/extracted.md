@@ -1,5 +1,7 @@
 # Schematic against extracted core
 
+The tables below were taken on the first drawing of the block. The redrawn block's figures are in the drawn block notes (Results on the redrawn block).
+
 Every figure below is from the final design, run with `signoff sim signoff/nuklo.toml BENCH` over all corners, once with `--schematic` (the drawn block as its schematic, which has no wire loads of its own) and once on the extracted block (Magic, capacitance only, fingers merged). The polyphase, the bias and the followers are schematic with estimated wire loads in both. Isolation and IIP2 are the worst of ten seeds, IIP2 at tt only.
 
 | figure | limit | view | tt | ss_cold | ss_hot | ff_hot |
@@ -41,4 +43,4 @@ Gain and IIP3 are the binding pair at ff_hot: 0.67 dB and 0.93 dB of margin on t
 
 ## Block row
 
-The drawn block's own configuration, signoff/nuklo_mixer.toml, runs benches/mixer_block.sp: the block with its real bias and followers, driven by four exact quadrature phases of 0.55 V behind 300 ohm and the RF tone at -40 dBm. Its block_gain row asks for 7.5 dB, because the polyphase costs 1.1 to 1.5 dB against exact quadrature and the whole circuit needs 6 dB. It reads 9.86, 10.93 and 8.16 dB at tt, ss_cold and ff_hot on the extracted block.
+The drawn block's own configuration, signoff/nuklo_mixer.toml, runs benches/mixer_block.sp: the block with its real bias and followers, driven by four exact quadrature phases of 0.55 V behind 300 ohm and the RF tone at -40 dBm. Its block_gain row asks for 7.5 dB, because the polyphase costs 1.1 to 1.5 dB against exact quadrature and the whole circuit needs 6 dB. It read 9.86, 10.93 and 8.16 dB at tt, ss_cold and ff_hot on the extracted block when it was added. On the present bench the first drawing reads 10.81, 8.69 and 9.62 dB, and the redrawn block 10.70, 8.58 and 9.49 dB (drawn block notes, Results on the redrawn block).

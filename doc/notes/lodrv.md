@@ -74,6 +74,22 @@ Testbench lodrv_stage, AC run of the first stage at its operating point with the
 
 The lodrv and lodrv_ppf benches take about 37 s a corner on one thread (60 LO periods, the last 10 measured), and lodrv_stage about 2 s. No mismatch seed was run.
 
+## Results on the redrawn block
+
+The redrawn block balances the coupling between the four LO nets (symmetry notes), and the drivers' added quadrature error falls to 0.06 degrees. Figures from `signoff sim signoff/nuklo.toml lodrv --corner CORNER --samples 0 -j 1` at commit fdc9e49, extracted block. The column "old drawing" is the same command at tt on the drawing of ab6f616 (a copy of the configuration pointing at its merged netlist), run on the same day, so that both use the present bench. The stack levels of the earlier table were taken before the bench took the divide-by-two top cell's bias (fc56731), which is why they differ from both columns.
+
+| figure | budget | old drawing, tt | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| lodrv_rise_ps | at most 80 | 58.5 | 59.4 | 76.9 | 72.6 | 50.5 |
+| lodrv_fall_ps | at most 80 | 57.6 | 57.4 | 68.5 | 75.2 | 51.0 |
+| lodrv_phase_error_deg | at most 0.5 | 1.83 | 0.061 | 0.062 | 0.063 | 0.067 |
+| lodrv_idd_ma | at most 1.6 at tt | 1.581 | 1.587 | 1.469 | 1.557 | 1.821 |
+| lodrv_gate_swing_v | | 0.227 | 0.221 | 0.222 | 0.216 | 0.210 |
+| lodrv_sp_v | | 0.408 | 0.402 | 0.383 | 0.409 | 0.413 |
+| lodrv_top_vds_min_v | | 0.653 | 0.667 | 0.507 | 0.470 | 0.834 |
+
+Every row holds at every corner where it applies. The current row is set at tt, and its 1.82 mA at ff_hot is printed as a miss only because the command forces that corner. The shields and walls of the redraw add about 5 fF to each LO net, which costs 3% of gate swing and 0.9 ps of rise at tt. lodrv_ppf and lodrv_stage were not rerun. Each lodrv run took 47 to 53 s on one thread with two runs side by side.
+
 ## Where the current goes
 
 A copy of the first cut with one supply source per stage (plain ngspice on the lodrv deck at tt, extracted block, outside the project) read, per driver: 100.7 uA in the first stage, 47.9 uA in the self-biased inverter, 99.3 uA in the predriver and 190.1 uA in the output inverter, 438 uA in all. The self-biased inverter is overdriven by the first stage's 1 V swing, so most of its current charges the predriver's gates rather than flowing at the trip point. Every inverter of the chain spends about its load capacitance times VDD times the LO frequency, so the chain's current follows the size of the output inverter. The charge into the LO net itself is the block's load times the net's swing, about 0.14 mA per phase, whatever the series capacitor, because the divider delivers the same charge to the block that it takes from the driver.
@@ -95,13 +111,13 @@ The added error scales with the coupling capacitance between the LO nets over th
 | series capacitor of 260 fF from a 1 V rail | error 1.84 x 0.3 / 0.47, about 1.2 degrees | short of 0.5 degrees, not simulated |
 | NMOS pull-up and pull-down to an ideal 0.45 V rail (first cut, outside the project) | | 0.09 degrees at tt, 0.12 at ss_cold, but the rail is ideal |
 
-No lower-impedance output fits the current budget with the present block, so the cell keeps the series capacitor. The estimates above are hand calculations from the measured current breakdown and the extracted capacitances. None of the first three was simulated in this pass. The fix belongs to the block's redraw, which must balance the coupling between the four LO nets (4.6 fF from LOIN to LOQN against 0.62 fF from LOQN to LOQP today).
+No lower-impedance output fits the current budget with the present block, so the cell keeps the series capacitor. The estimates above are hand calculations from the measured current breakdown and the extracted capacitances. None of the first three was simulated in this pass. The block's redraw balanced the coupling between the four LO nets instead (results on the redrawn block), so the cell keeps its output.
 
 ## Open points
 
-- The added quadrature error is 1.8 to 1.9 degrees at every corner, against 0.5 degrees (see above). With the block on the schematic (`--schematic`, first sizes of the driver) the same bench read 0.004 degrees at tt.
+- The added quadrature error was 1.8 to 1.9 degrees on the first drawing of the block and is 0.061 to 0.067 degrees on the redrawn block. With the block on the schematic (`--schematic`, first sizes of the driver) the same bench read 0.004 degrees at tt.
 - The gate swing is 0.215 to 0.231 V, against 0.24 to 0.25 V in the first cut, because the skewed predriver moves the duty cycle of the LO a little. A larger series capacitor would restore it at about 12 uA per driver.
-- The rise at ss_cold is 76.6 ps against 80 ps, and the current at tt 1.581 mA against 1.6 mA, so both margins are small.
+- The rise at ss_cold is 76.9 ps against 80 ps, and the current at tt 1.587 mA against 1.6 mA (redrawn block), so both margins are small.
 - The top switches' Vds falls below 0.44 V at ss_hot and ss_cold (stack levels above), so VBB and VBT still need a setting for this LO path.
 - No mismatch run has been made. An offset of the pair moves the crossings on the input slope.
 
@@ -115,4 +131,4 @@ No lower-impedance output fits the current budget with the present block, so the
 
 **Edges slowed by a shrunk chain.** Narrowing the self-biased inverter (n 0.5, p 1.5 um) and the predriver (n 2, p 6 um) saved only 25 uA a driver and slowed the rise at ss_cold to 87.3 ps, because the chain's current is mostly charge into the next stage's gates, not class-A current at the trip point. Shrinking every stage by a fifth gave 88.3 ps. The fix kept the chain and took the current from the first stage and the output inverter, with the predriver's NMOS made stronger for the rising edge.
 
-**Quadrature error from the LO net coupling.** See the section on a lower LO net impedance. A hard output tried outside the project (an NMOS pull-down and an NMOS pull-up to an ideal 0.45 V rail, extracted block) cut the added error to 0.09 degrees at tt and 0.12 degrees at ss_cold, at 65 and 75 ps of rise. The ideal rail was not replaced by a transistor rail that works. A follower from VBT left the rail too low and the driver too slow at ss_cold, so that variant is not in the cell.
+**Quadrature error from the LO net coupling.** The first drawing of the block coupled LOIN to LOQN by 4.6 fF and to LOQP by 1.07 fF. The redraw of the block fixed it (0.061 to 0.067 degrees). See also the section on a lower LO net impedance. A hard output tried outside the project (an NMOS pull-down and an NMOS pull-up to an ideal 0.45 V rail, extracted block) cut the added error to 0.09 degrees at tt and 0.12 degrees at ss_cold, at 65 and 75 ps of rise. The ideal rail was not replaced by a transistor rail that works. A follower from VBT left the rail too low and the driver too slow at ss_cold, so that variant is not in the cell.
