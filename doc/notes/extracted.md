@@ -2,7 +2,7 @@
 
 The tables below were taken on the first drawing of the block. The redrawn block's figures are in the drawn block notes (Results on the redrawn block).
 
-Every figure below is from the final design, run with `signoff sim signoff/nuklo.toml BENCH` over all corners, once with `--schematic` (the drawn block as its schematic, which has no wire loads of its own) and once on the extracted block (Magic, capacitance only, fingers merged). The polyphase, the bias and the followers are schematic with estimated wire loads in both. Isolation and IIP2 are the worst of ten seeds, IIP2 at tt only.
+Every figure below is from the first drawing at its final sizes, run with `signoff sim signoff/nuklo.toml BENCH` over all corners, once with `--schematic` (the drawn block as its schematic, which has no wire loads of its own) and once on the extracted block (Magic, capacitance only, fingers merged). The polyphase, the bias and the followers are schematic with estimated wire loads in both. Isolation and IIP2 are the worst of ten seeds, IIP2 at tt only.
 
 | figure | limit | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
