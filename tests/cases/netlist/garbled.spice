@@ -1,0 +1,4 @@
+* A device line that lost its model
+.subckt blk VDD VSS
+XM3
+.ends blk
