@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: setup conversion bench test gds layout signoff check clean iip2-terms crossings blocker \
-	trim-rtl trim-flow datasheet trim-study trim-run coupling
+	trim-rtl trim-flow datasheet trim-study trim-run coupling model-iip2-seeds
 
 setup:
 	bash .ci/setup
@@ -23,6 +23,14 @@ bench: layout
 # Design studies in studies/, outside CI, recorded in doc/notes
 iip2-terms:
 	$(PYTHON) studies/iip2_terms.py $(RUN)
+
+# Seeds with every group frozen but the model's dominant one, against the
+# model's spread: make model-iip2-seeds TOP=nuklo_divlo (GROUP=comp_bottom)
+IIP2_BENCH = $(if $(filter nuklo_divlo,$(TOP)),model_iip2_divlo,model_iip2)
+model-iip2-seeds: layout
+	signoff sim signoff/nuklo.toml $(IIP2_BENCH) --corner tt --samples 0
+	$(PYTHON) studies/model_iip2_seeds.py build/signoff/nuklo.sim.$(IIP2_BENCH)/spec/$(IIP2_BENCH)/tt \
+		$(if $(GROUP),--group $(GROUP)) --jobs 2
 
 crossings: layout
 	$(PYTHON) studies/crossings.py

@@ -197,7 +197,9 @@ through the flow, in `build/trim_rtl` and `build/trim_flow`.
 at several IIP2 trim codes and prints IM2 against code, and `make trim-run
 SEED=4` searches the code for one seed and runs the whole two-tone deck before
 and after. `make blocker` runs the model at one corner and its long records
-with blockers. `make datasheet RUN=build/signoff/nuklo` writes the datasheet's
+with blockers. `make model-iip2-seeds` (with `TOP=nuklo_divlo` for the other
+top cell) runs the model's IIP2 terms at tt and then ten seeds in which only
+the model's dominant group keeps its mismatch (model IIP2 notes). `make datasheet RUN=build/signoff/nuklo` writes the datasheet's
 table and plots from a sign-off run.
 
 ## Layout of the repository
@@ -210,7 +212,7 @@ table and plots from a sign-off run.
 | flow | the trim search's OpenROAD flow configuration, constraints, run script and corner timing |
 | layout | the drawing script, the finger merge and the block's extraction settings |
 | benches | the testbenches that feed sign-off rows, the block benches, and the scripts that read their records |
-| studies | design studies outside CI (IIP2 terms, trim search and study, crossings, the drivers behind the polyphase), run by their make targets |
+| studies | design studies outside CI (IIP2 terms, trim search and study, crossings, the drivers behind the polyphase, the model's IIP2 spread against seeds), run by their make targets |
 | nuklo | measurement code (spectra, floors, intercepts), the trim plant and the readers of the logic's logs and flow reports |
 | tests | tests of the measurement code, the finger merge, the trim plant and the report readers, with hand-made cases in `tests/cases`, flow reports copied from a run in `tests/fixtures` and the planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |
