@@ -174,6 +174,53 @@ def running_check(run, summary, key):
           f"{summary['measurements'][key]['dc'] * unit * 1e3:+.4f} mV frozen")
 
 
+def spread(summary, measurements):
+    """The model's figures from every group's terms."""
+    terms, variances = [], {}
+    for name, members in summary["groups"].items():
+        group = []
+        for member in members:
+            unit = complex(*measurements[member["key"]]["im2"]) * member["sign"]
+            group += [unit * sigma for sigma in member["sigmas"].values()]
+        terms += group
+        variances[name] = float(np.trace(im2.covariance(group)))
+    nominal = complex(*summary["nominal_im2"])
+    p90 = im2.magnitude_quantile(nominal, im2.covariance(terms))
+    parts, dominant = im2.shares(variances)
+    return im2.iip2_dbm(summary["input_dbm"], summary["fundamental"], p90), p90, parts, dominant
+
+
+def corrected(run, summary):
+    """Replace frozen IM2 terms by the running checks beside the run, each with its P/N mirror."""
+    import model_iip2 as bench
+
+    measurements = {key: dict(value) for key, value in summary["measurements"].items()}
+    nominal = bench.read_running(run / "im2_nominal", "twotone.sp")
+    for folder in sorted(run.parent.glob("running_*")):
+        key = folder.name[len("running_"):]
+        result = bench.read_running(folder / f"im2_{key}", "twotone.sp")
+        value = measurements[key]["value"]
+        running = (result.level.even - nominal.level.even) / value
+        frozen = complex(*measurements[key]["im2"])
+
+        # The mirror on the other side reads the same terms with the IF inverted
+        group = next(members for members in summary["groups"].values() if any(m["key"] == key for m in members))
+        keys = {member["key"] for member in group} - {key}
+        mirror = [other for other in keys
+                  if abs(complex(*measurements[other]["im2"]) + frozen) < 0.01 * abs(frozen)
+                  and abs(measurements[other]["dc"] + measurements[key]["dc"]) < 0.01 * abs(measurements[key]["dc"])]
+        if len(mirror) != 1:
+            raise SystemExit(f"{key}: found {len(mirror)} mirrored measurements")
+        measurements[key]["im2"] = [running.real, running.imag]
+        measurements[mirror[0]]["im2"] = [-running.real, -running.imag]
+        print(f"{key} and {mirror[0]}: IM2 per unit {running * 1e6:.4g} uV running in place of {frozen * 1e6:.4g} uV")
+    for label, values in (("as the bench reads it", summary["measurements"]), ("with the running checks", measurements)):
+        iip2, p90, parts, dominant = spread(summary, values)
+        print(f"{label}: IIP2 that 90% of seeds exceed {iip2:.2f} dBm, IM2 {p90 * 1e6:.3f} uV, dominant group "
+              f"{dominant} ({parts[dominant]:.2f}); shares " + ", ".join(f"{name} {share:.3f}"
+                                                                   for name, share in parts.items()))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="run folder of the model_iip2 or model_iip2_divlo bench at tt")
@@ -181,12 +228,17 @@ def main():
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--running", metavar="KEY", help="run one frozen group's offset with the LO running instead")
+    parser.add_argument("--corrected", action="store_true",
+                        help="print the model's figures with the running checks in place of their frozen terms")
     arguments = parser.parse_args()
     run = Path(arguments.run).resolve()
     summary = json.loads((run / "model_iip2.json").read_text())
     measurements = summary["measurements"]
     if arguments.running:
         running_check(run, summary, arguments.running)
+        return
+    if arguments.corrected:
+        corrected(run, summary)
         return
 
     # Model terms of the group

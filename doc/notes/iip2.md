@@ -117,3 +117,5 @@ The ten seeds on the extracted core at tt (`signoff sim signoff/nuklo.toml twoto
 Every seed now prints a figure. Seeds 5, 7 and 10, which gave none with the three-level deck, read +48.6 to +53.4 dBm, and the odd-order part lies 25.7 dB or more under the even-order part at every seed and at most 8.3 dB over its floor. The misses of the old deck came from the floor at the lower levels, not from a fifth-order product. The nominal run (no mismatch) reads +60.2 dBm, measured at the upper level, with the even-order part at -122.97 dBV. The extracted layout is not exactly symmetric, so IM2 no longer vanishes without mismatch. Where both levels qualify, the even-order part rises 19.64 to 20.28 dB for the 10.00 dB step.
 
 The row is still missed at seed 4 (+33.0 dBm, untrimmed), which is unchanged from the three-level deck.
+
+The model's IIP2 terms, their spread over seeds and a check of that spread against seeds of one group are in the model IIP2 notes.

@@ -61,3 +61,23 @@ on 8 cores, of which the rows of signoff/nuklo.toml took 2528 s and its faults
 CPU (four transients of 900 ns at reltol 1e-4), against about 3.5 minutes for
 the polyphase variant. The model bench of the variant takes about 6 minutes a
 corner with 32 frozen phases.
+
+## Model IIP2 terms
+
+The IIP2 term benches run at tt only, once per sign-off, on two threads here
+(`signoff sim signoff/nuklo.toml BENCH --corner tt --samples 0`, bench of
+commit b53bbef, machine shared with other jobs):
+
+| bench | ngspice runs | wall time | CPU time |
+|---|---|---|---|
+| model_iip2 | conversion, one frozen deck of 16 phases with 19 sweeps each, five two-tone pairs of 650 ns | 7 min 50 s | 14.1 min |
+| model_iip2_divlo, 32 frozen phases | conversion, one frozen deck, seven two-tone pairs of 900 ns | 29 min 14 s | 53.0 min |
+
+A two-tone pair (plain and inverted, upper level) takes about 2.1 minutes of
+CPU in nuklo and 5.2 in nuklo_divlo, and the two variants' twelve pairs take
+about 47 minutes of CPU together. The frozen deck took 7 minutes of the
+divide-by-two bench at 32 phases. The configuration now runs it at 16 phases,
+which was not timed and should save about half of that. The two benches add
+about 63 minutes of CPU to CI, over the 45 minutes that were set aside for
+them. A first frozen deck with 25 sweep points took 12.5 minutes in nuklo
+against under 4 with the 7 points kept.
