@@ -35,7 +35,7 @@ DC sweep of ±30 mV in 10 mV steps, with the outputs free and the IF read at
 IFP and IFN. A fourth-order fit gives the second-order coefficient a2 and the
 IF at zero input, and their means over the phases are the group's IM2
 coefficient and IF offset. Each offset is altered in turn at every phase in
-one ngspice run. The sweep needs reltol 1e-6.
+one ngspice run, at reltol 1e-6.
 
 Running LO: the upper level of the variant's two-tone deck (-35 dBm per tone,
 plain and with both tones inverted in one ngspice run), with its lead-in,
@@ -189,7 +189,7 @@ in uV at -35.02 dBm per tone and offset in mV:
 | offset, seed | 0.18 | -0.15 | 0.51 | 0.57 | 0.33 | 0.14 | -0.43 | -0.23 | -0.50 | -0.07 |
 | offset, model | 0.18 | -0.14 | 0.47 | 0.54 | 0.34 | 0.13 | -0.40 | -0.20 | -0.46 | -0.09 |
 
-The model follows every seed, within 0.8 uV of IM2 and 0.04 mV of offset. The
+The model follows every seed, within 0.8 uV of IM2 and 0.05 mV of offset. The
 rms over these seeds is 3.96 uV against the model's standard deviation of
 5.74 uV for the group, because these ten seeds drew small shifts: the model's
 own sum over the drawn shifts has an rms of 4.11 uV. The imaginary parts stay
