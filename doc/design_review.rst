@@ -302,10 +302,11 @@ stage of work, which redraws the mixer block and extends the model.
    * - G5
      - The model has no IIP2 terms and no 2LO leakage figure.
      - high
-     - Left to the next stage: IM2 per unit offset of each matched group with
-       the kit's mismatch coefficients, and the 2LO at SP and SN times the
-       reverse path.
-     - Not covered yet.
+     - IM2 and IF offset per unit offset of each matched group with the
+       PDK's mismatch deviations, and the 2LO at SP and SN through common-mode
+       and differential reverse paths (H1 to H4).
+     - The rows ``model_iip2_p90``, ``model_if_offset_p90``,
+       ``model_lo2_isolation`` and their divlo_ twins, and the model tests.
    * - G6
      - The input pair, tail halves and bleed sources are not matched in the
        drawing, and the quad rows have no dummies.
@@ -395,8 +396,13 @@ Review of the plan for the divide-by-two variant
        maximum step, which halves its time at the same floor.
      - The CI time on a clean clone (run-time notes).
 
-Review of the plan for the model's 2LO leakage
-----------------------------------------------
+Review of the divide-by-two variant and of the plan for the model terms and the redraw
+----------------------------------------------------------------------------------------
+
+The divide-by-two variant was read at its netlists, notes and CI records, and
+the plan's model and layout paragraphs were read against the code and notes.
+H1 to H5 are faults of the plan, found before the work, with the fix that the
+plan then carried.
 
 .. list-table::
    :header-rows: 1
@@ -407,11 +413,63 @@ Review of the plan for the model's 2LO leakage
      - Severity
      - Fix
      - Covered by
+   * - H0a
+     - ``lodrv_quadrature`` reads 1.76 to 1.89 degrees against 0.5, from
+       4.6 fF between LOIN and LOQN against much less between other
+       quadrature neighbours, into drivers whose outputs are capacitive
+       dividers of high impedance.
+     - medium
+     - The redraw runs each LO line between its own drops with VSS shield
+       lines, so that no quadrature pair lies side by side, and walls the LO
+       capacitors. Each phase couples to its two quadrature neighbours within
+       0.14 fF.
+     - ``lodrv_quadrature`` on the new extraction (0.061 to 0.067 degrees in
+       the layout notes' runs), and the symmetry table.
+   * - H0b
+     - The README's table named a run that ended SIGNOFF FAIL, and repeated
+       the run's name in every row.
+     - low
+     - The generator refuses a run that did not end SIGNOFF OPEN or PASS, and
+       names the run once above the table.
+     - ``test_run_that_did_not_end_open_or_pass_writes_nothing`` and
+       ``test_open_run_is_named_once_above_the_table``.
+   * - H1
+     - A frozen-phase DC sweep has no charge at SP and SN, which moves the
+       dominant bottom-switch term by 9 dB, and an offset ahead of a gate held
+       through 1 H changes nothing, so the drivers and the divider read zero.
+     - high
+     - The switch, driver and divider terms come from one two-tone transient
+       per group at tt, plain and inverted, in the benches ``model_iip2`` and
+       ``model_iip2_divlo`` that run at tt alone.
+     - ``model_iip2_p90`` and ``divlo_model_iip2_p90``, and the per-group
+       terms beside the transistor seeds (model IIP2 notes).
+   * - H2
+     - The path deck clamped OUTP and OUTN, so the loads, the followers and
+       every IF offset read zero.
+     - high
+     - The IF-side groups are read at IFP and IFN with the outputs free, from
+       a DC sweep at each frozen phase, and their offsets from the operating
+       point with and without the offset. Checks with the LO running show
+       that this reading gets the offsets right and the IM2 of the loads and
+       followers wrong in size or sign, which stays open in the pending list.
+     - ``model_if_offset_p90`` and ``divlo_model_if_offset_p90`` beside the
+       ten seeds' offsets, the IM2 model tests, and the running checks in the
+       model IIP2 notes.
+   * - H3
+     - One PDK parameter and one device per group understate the spread.
+     - high
+     - The spread sums every merged device and every parameter that the
+       PDK's statistical model draws. In the library that the sign-off
+       includes, the MOS devices draw delvto alone and res_high_po its head
+       and body, and the geometry factors on the delvto line put a switch at
+       2.21 mV.
+     - ``make model-iip2-seeds`` with every group but one frozen, ten seeds,
+       for the dominant group of each variant (model IIP2 notes).
    * - H4
      - SP and SN both follow the highest phase at their bottom gates, so the
-       quadrature residue is common-mode, while the model's reverse deck
-       drives SP and SN in antiphase and the leakage bench counts power per
-       source half.
+       quadrature residue is common-mode, while the model's reverse deck drove
+       SP and SN in antiphase and the leakage bench counts power per source
+       half.
      - high
      - The model forms the residue at SP and SN from the LO measured at the
        gates, carries its common-mode and differential parts through their
@@ -419,6 +477,14 @@ Review of the plan for the model's 2LO leakage
        top cell's labelled coupling as phasors, and prints its isolation as
        nominal.
      - ``model_lo2_isolation`` and ``divlo_model_lo2_isolation`` at every
-       corner, set beside the leakage benches in the model notes (within
-       1.4 dB), the near-far and skew cases of the coupling sweep (within
-       0.1 dB), and the model's leakage tests.
+       corner beside the leakage benches (model notes), the near-far and skew
+       cases of the coupling sweep, and the model's leakage tests.
+   * - H5
+     - With dummies at the row ends only, device 4 of each quad alone faces
+       the centre gap, a systematic shift on one switch, which is the pattern
+       of the dominant IM2 term.
+     - medium
+     - Each quad row is drawn D 1 2 3 4 D D 4 3 2 1 D, so every switch unit has
+       a neighbour 1.5 um away on both sides.
+     - The symmetry table's neighbour distances, and the drawn block's DRC,
+       LVS and ``block_gain``.

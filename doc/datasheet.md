@@ -238,11 +238,24 @@ frozen at 16 phases of its period, at the gate levels that the transient
 shows, and averages them. The noise figure in this datasheet is that
 estimate, not a noise simulation with the LO running.
 
+The model's 2LO isolation is nominal, without mismatch. It is the 2LO that
+the cores leave at SP and SN for the LO measured at the switch gates, carried
+through a common-mode and a differential reverse path into both halves of the
+RF source, and in nuklo_divlo the direct coupling of the 2.44 GHz nets
+through the top cell's labelled capacitances. The model's IIP2 and IF offset
+over mismatch come from the IM2 and offset per unit offset of each matched
+group at tt and the PDK's mismatch deviations at the drawn sizes, and are
+given as the figures that 90% of seeds meet. The loads and followers are read
+with the LO frozen, which overstates their IM2 against the same offset with
+the LO running (model notes "IIP2 terms of the model"), so the model's IIP2
+of the divide-by-two variant is pessimistic.
+
 ## Results
 
 The block below is written by doc/make_datasheet.py (`make datasheet`, with
-`RUN=` naming a sign-off run folder) from the sign-off run that it names in
-each line, together with the plots under doc/plots. Rerun it on the run that
+`RUN=` naming a sign-off run folder) from the sign-off run that it names
+above the table, together with the plots under doc/plots. It refuses a run
+that did not end SIGNOFF OPEN or SIGNOFF PASS. Rerun it on the run that
 you want to document rather than editing the block. Rows with mismatch
 samples are summarised by their worst seed at each corner, and rows run at
 several conditions (for example `kick_node=1`) get a line for each. The table
@@ -256,7 +269,7 @@ comes from:
 | extracted core | whole circuit with the drawn block extracted and every other block on the schematic |
 | schematic | a testbench of the divider and the bias, all on the schematic, because the divider is not drawn |
 | schematic, drawn core extracted | a testbench of the four drivers on the schematic, driving the drawn block extracted |
-| model | the model (noise figure, gain agreement) |
+| model | the model (noise figure, gain agreement, nominal 2LO isolation, and the IIP2 and IF offset that 90% of mismatch seeds meet) |
 | Icarus, OpenROAD | the calibration logic in its testbench or through the flow |
 
 The run named in the block is `.ci/run` on a clean clone of commit b4c31ec,
