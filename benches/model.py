@@ -420,12 +420,8 @@ def lo2_leakage(folder, header, netlist, top, levels, couplings):
     return figures, details
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Run the model's block decks at one corner.")
-    parser.add_argument("--top", default="nuklo", choices=sorted(VARIANTS), help="top cell of the LO path")
-    parser.add_argument("--phases", type=int, default=model.PHASES, help="frozen LO phases per period")
-    options = parser.parse_args()
-    top = options.top
+# Take the sign-off's header, netlist and run folder, and set up ngspice there
+def signoff_run():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -433,6 +429,16 @@ def main():
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    return header, netlist, folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the model's block decks at one corner.")
+    parser.add_argument("--top", default="nuklo", choices=sorted(VARIANTS), help="top cell of the LO path")
+    parser.add_argument("--phases", type=int, default=model.PHASES, help="frozen LO phases per period")
+    options = parser.parse_args()
+    top = options.top
+    header, netlist, folder = signoff_run()
     netlist_text = Path(netlist).read_text()
     for gate in GATES + INPUT_GATES:
         if not re.search(rf"\b{gate}\b", netlist_text):

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[0]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import (GATES, INPUT_GATES, SPICEINIT, BenchError, conversion_deck, frozen_deck,
-                   gate_levels, run, top_instance)
+                   gate_levels, run, signoff_run, top_instance)
 from nuklo import im2, twotone
 from nuklo import model as behaviour
 from nuklo.deck import DeckError
@@ -364,13 +363,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     options = parser.parse_args()
     top = options.top
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    header, netlist, folder = signoff_run()
 
     # Find every group in the configured netlists
     kit = im2.Kit(header)
