@@ -203,8 +203,11 @@ SEED=4` searches the code for one seed and runs the whole two-tone deck before
 and after. `make blocker` runs the model at one corner and its long records
 with blockers. `make model-iip2-seeds` (with `TOP=nuklo_divlo` for the other
 top cell) runs the model's IIP2 terms at tt and then ten seeds in which only
-the model's dominant group keeps its mismatch (model IIP2 notes). `make datasheet RUN=build/signoff/nuklo` writes the datasheet's
-table and plots from a sign-off run.
+the model's dominant group keeps its mismatch (model IIP2 notes). `make
+symmetry` prints the drawn block's symmetry table from its extraction
+(symmetry notes). `make datasheet RUN=build/signoff/nuklo` writes the
+datasheet's table and plots from a sign-off run that ended SIGNOFF OPEN or
+PASS.
 
 ## Layout of the repository
 
