@@ -212,7 +212,8 @@ evaluates the whole sweep from a run's parameters.
 
 The model figures come from `signoff sim signoff/nuklo.toml model --corner
 tt,ss_cold,ss_hot,ff_hot -j 1` and the same for `model_divlo`, at commit
-e746ef0, extracted core, nominal. The bench figures come from `signoff sim
+e746ef0, extracted core of the drawing before the redraw (layout notes),
+nominal. The bench figures come from `signoff sim
 signoff/nuklo.toml leakage --corner X --samples 0` (and `leakage_divlo`) at
 the same commit, and the SP/SN 2LO of the bench from `python3
 studies/leakage_probe.py` on each of those runs, which reruns the bench's own
@@ -270,6 +271,32 @@ tt run above:
 
 The bench figures repeat those of the first LO driver (divide-by-two notes,
 Estimated coupling of the 2.44 GHz nets) within 0.1 dB.
+
+### On the redrawn block
+
+The redrawn block balances the LO coupling onto SP and SN (symmetry notes),
+which moves both variants. The model figures below come from the sign-off run
+of `.ci/run` on a clean clone of commit 4a76ed4, and the bench figures from
+`signoff sim signoff/nuklo.toml leakage --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 -j 4` (and `leakage_divlo`) on the same tree, extracted core,
+nominal.
+
+| corner | nuklo, model (dB) | nuklo, bench (dB) | nuklo_divlo, model (dB) | nuklo_divlo, bench (dB) |
+|---|---|---|---|---|
+| tt | 81.43 | 82.42 | 113.82 | 115.15 |
+| ss_cold | 94.12 | 94.38 | 115.03 | 114.11 |
+| ss_hot | 85.69 | 86.15 | 116.58 | 114.22 |
+| ff_hot | 90.96 | 91.92 | 112.43 | 115.32 |
+
+In nuklo the model stays within 1 dB under the bench. In nuklo_divlo the
+isolation rose by about 38 dB with the redraw, and both sides now read
+2.44 GHz powers near -111 dBm. The model parts from the bench there by up
+to 2.9 dB either way. The split of that difference between the terms that
+the model leaves out (the gates' own 2LO and the differential residue, see
+below) was not traced on the new drawing.
+The worst seeds of the sign-off run (70.2 dB for nuklo_divlo at ss_cold,
+81.4 dB for nuklo at tt) are set by mismatch, which the nominal model does
+not hold.
 
 ### Where the model and the bench part
 
