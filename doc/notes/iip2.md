@@ -119,3 +119,19 @@ Every seed now prints a figure. Seeds 5, 7 and 10, which gave none with the thre
 The row is still missed at seed 4 (+33.0 dBm, untrimmed), which is unchanged from the three-level deck.
 
 The model's IIP2 terms, their spread over seeds and a check of that spread against seeds of one group are in the model IIP2 notes.
+
+## Redrawn block
+
+The redrawn block (layout notes) changes the mismatch draws of every seed,
+because its merged netlist holds the dummies and other device numbers. The
+sign-off run of `.ci/run` on a clean clone of commit 4a76ed4 reads, untrimmed,
+at tt:
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| IIP2, nuklo (dBm) | 35.65 | 47.87 | 48.48 | 45.72 | 64.77 | 34.22 | 42.10 | 40.06 | 40.26 | 40.23 |
+| IIP2, nuklo_divlo (dBm) | 44.68 | 72.66 | 65.86 | 56.84 | 56.64 | 72.02 | 56.46 | 58.99 | 49.16 | 55.80 |
+
+The row is still missed, at seed 6 (+34.2 dBm), and stays out of reach. The
+model's IIP2 that 90% of seeds exceed reads +34.1 dBm for nuklo and +47.3 dBm
+for nuklo_divlo in the same run (model IIP2 notes).

@@ -93,3 +93,15 @@ which was not timed and should save about half of that. The two benches add
 about 63 minutes of CPU to CI, over the 45 minutes that were set aside for
 them. A first frozen deck with 25 sweep points took 12.5 minutes in nuklo
 against under 4 with the 7 points kept.
+
+## Redrawn block and the model's IIP2 terms
+
+`.ci/run` on a clean clone of commit 4a76ed4, with the specification's folder
+beside it, an empty HOME and 8 cores, passed in 3684 s (61.4 minutes), over
+the project's 60 minutes. The rows of signoff/nuklo.toml took 3250 s and its
+four faults 370 s. The sign-off starts runs in the order of the rows, so
+model_iip2_divlo, whose rows stood after the drivers' among the project's
+own, started at 2396 s and ended the rows at 3250 s, with four of its nine
+decks at a time and the machine otherwise idle for its last ten minutes.
+Its rows now stand first among the project's own, and each model IIP2 bench
+runs every deck at once (`--jobs 6` and `--jobs 9`).
