@@ -144,29 +144,38 @@ class Offset:
         return f"{self.device.nets[self.terminal]}__{self.tag}"
 
 
+def edit_device(lines, cell, device, edit):
+    """Replace the one line of a device inside its cell by edit(line, words)."""
+    inside = False
+    found = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == device:
+            lines[index] = edit(line, words)
+            found += 1
+    if found != 1:
+        raise NetlistError(f"{cell}.{device} is found {found} times, not once")
+
+
 def insert_offsets(text, offsets):
     """Reroute each offset terminal through a net of its own in the cell's text."""
     lines = text.splitlines()
     for offset in offsets:
         cell, device = offset.device.cell, offset.device.name
-        inside = False
-        found = 0
-        for index, line in enumerate(lines):
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = len(words) > 1 and words[1].lower() == cell
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0].lower() == device:
-                if words[1 + offset.terminal].lower() != offset.device.nets[offset.terminal]:
-                    raise NetlistError(f"{cell}.{device}: terminal {offset.terminal} is {words[1 + offset.terminal]}")
-                words[1 + offset.terminal] = offset.inner
-                lines[index] = " ".join(words)
-                found += 1
-        if found != 1:
-            raise NetlistError(f"{cell}.{device} is found {found} times, not once")
+
+        def reroute(line, words):
+            if words[1 + offset.terminal].lower() != offset.device.nets[offset.terminal]:
+                raise NetlistError(f"{cell}.{device}: terminal {offset.terminal} is {words[1 + offset.terminal]}")
+            words[1 + offset.terminal] = offset.inner
+            return " ".join(words)
+
+        edit_device(lines, cell, device, reroute)
     return "\n".join(lines) + "\n"
 
 

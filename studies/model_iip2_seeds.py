@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from nuklo import im2, twotone
-from nuklo.netlist import parse
+from nuklo.netlist import NetlistError, edit_device, parse
 from nuklo.record import read_record
 from nuklo.spectrum import db20
 
@@ -40,24 +40,18 @@ def drawn_netlist(text, members):
     lines = text.splitlines()
     models = {}
     for member in members:
-        inside = False
-        found = 0
-        for index, line in enumerate(lines):
-            words = line.split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                inside = words[1].lower() == member["cell"]
-            elif words[0].lower() == ".ends":
-                inside = False
-            elif inside and words[0].lower() == member["device"]:
-                lines[index] = re.sub(rf"\b{member['model']}\b", f"{member['model']}_drawn", line, flags=re.I)
-                params = [word.split("=", 1)[0].lower() for word in words if "=" in word]
-                if models.setdefault(member["model"], params) != params:
-                    raise SystemExit(f"{member['device']} gives {member['model']} other parameters than its group")
-                found += 1
-        if found != 1:
-            raise SystemExit(f"{member['cell']}.{member['device']} is found {found} times")
+        model = member["model"]
+
+        def redirect(line, words):
+            params = [word.split("=", 1)[0].lower() for word in words if "=" in word]
+            if models.setdefault(model, params) != params:
+                raise SystemExit(f"{member['device']} gives {model} other parameters than its group")
+            return re.sub(rf"\b{model}\b", f"{model}_drawn", line, flags=re.I)
+
+        try:
+            edit_device(lines, member["cell"], member["device"], redirect)
+        except NetlistError as error:
+            raise SystemExit(str(error)) from None
     return "\n".join(lines) + "\n" + "".join(wrapper(model, params) for model, params in sorted(models.items()))
 
 
