@@ -398,7 +398,7 @@ def main():
     for measurement in running_measurements:
         result = running_results[measurement.key]
         difference = result.level.even - level.even
-        floor = np.hypot(result.level.part_floor, level.part_floor)
+        floor = np.hypot(result.level.even_floor, level.even_floor)
         measurement.im2 = difference / measurement.value
         measurement.dc = (result.dc - nominal.dc) / measurement.value
         measurement.margin_db = db20(abs(difference) / floor)
@@ -440,8 +440,8 @@ def main():
         if group.note:
             log(f"{group.name}: {group.note}")
     nominal_iip2 = im2.iip2_dbm(level.input_dbm, nominal.fundamental, level.even)
-    if level.even_db - level.part_floor_db < 20:
-        nominal_iip2 = im2.iip2_dbm(level.input_dbm, nominal.fundamental, level.part_floor * 10)
+    if level.even_db - level.even_floor_db < 20:
+        nominal_iip2 = im2.iip2_dbm(level.input_dbm, nominal.fundamental, level.even_floor * 10)
         log("nominal IIP2 is the floor bound: its even-order part lies within 20 dB of its floor")
     log(f"dominant group for IM2: {dominant}, for the IF offset: {offset_dominant}")
     figures = {

@@ -52,7 +52,9 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 * The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
 * third of the time of 1e-5. Each level runs a second time with both tones
 * inverted in the same ngspice run, and the half-sum of the two 4 MHz
-* products is their even-order part.
+* products is their even-order part. The skirt rides on the IF tones and
+* inverts with them, so it drops out of the half-sum that the even-order
+* part's floor is read from, and stays in the IM3 floor.
 .options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from nuklo.deck import DeckError, check_commutation, read_params
 from nuklo.record import RecordError, read_record
 from nuklo.spectrum import (BOUND_MARGIN_DB, SLOPE_TOLERANCE_DB, Figure, NotEstablished,
@@ -53,6 +51,11 @@ def tones(deck):
     return result
 
 
+# Every product is on an even bin, so the odd bins beside it are empty
+def floor(baseband, k):
+    return rms_amplitude(baseband, (k - 1, k + 1))
+
+
 def megahertz(k):
     return k / SPAN / 1e6
 
@@ -89,9 +92,8 @@ class Record:
     def db(self, k):
         return db20(abs(phasor(self.baseband, k)))
 
-    # Every product is on an even bin, so the odd bins beside it are empty
     def floor(self, k):
-        return rms_amplitude(self.baseband, (k - 1, k + 1))
+        return floor(self.baseband, k)
 
     def floor_db(self, k):
         return db20(self.floor(k))
@@ -108,11 +110,14 @@ class Level:
         self.even = (plain.im2 + inverted.im2) / 2
         self.odd = (plain.im2 - inverted.im2) / 2
 
-        # Give both parts the rms of the two records' floors. The half-sum or
-        # half-difference of the floor bins can never exceed it, whatever the
-        # correlation of the two runs' numerical error.
+        # Read each part's floor beside 4 MHz in the half-sum or half-difference
+        # of the two basebands, the same combination that made the part. An IF
+        # tone still drifting in amplitude leaves a skirt that is first order in
+        # the RF, so it inverts with the tones and cancels from the even-order
+        # part's floor as it does from its bin, and stays in the odd-order one.
         k = self.tones.im2
-        self.part_floor = np.sqrt((plain.floor(k) ** 2 + inverted.floor(k) ** 2) / 2)
+        self.even_floor = floor((plain.baseband + inverted.baseband) / 2, k)
+        self.odd_floor = floor((plain.baseband - inverted.baseband) / 2, k)
 
     def db(self, k):
         return self.plain.db(k)
@@ -129,8 +134,12 @@ class Level:
         return db20(abs(self.odd))
 
     @property
-    def part_floor_db(self):
-        return db20(self.part_floor)
+    def even_floor_db(self):
+        return db20(self.even_floor)
+
+    @property
+    def odd_floor_db(self):
+        return db20(self.odd_floor)
 
     def iip2_at(self, im2_db):
         fund = min(self.db(self.tones.fund_low), self.db(self.tones.fund_high))
@@ -138,13 +147,17 @@ class Level:
 
     def describe(self):
         return (f"{self.input_dbm:.2f} dBm: 4 MHz even-order part {self.even_db:.2f} dBV "
-                f"({self.even.real * 1e6:+.4f} uV in phase with the beat), odd-order part "
-                f"{self.odd_db:.2f} dBV, floor {self.part_floor_db:.2f} dBV")
+                f"({self.even.real * 1e6:+.4f} uV in phase with the beat) over a floor of "
+                f"{self.even_floor_db:.2f} dBV, odd-order part {self.odd_db:.2f} dBV over a floor of "
+                f"{self.odd_floor_db:.2f} dBV")
 
 
 def check_inverted(plain, inverted):
     if plain.tones != inverted.tones:
         raise RecordError("the two records of a level were read with different tones")
+    if len(plain.baseband) != len(inverted.baseband):
+        raise RecordError(f"the inverted record holds {len(inverted.baseband)} samples, "
+                          f"the plain one {len(plain.baseband)}")
     if abs(plain.start - inverted.start) > 1e-15:
         raise RecordError(f"the inverted record starts at {inverted.start:.6g} s, "
                           f"not at {plain.start:.6g} s as the plain one")
@@ -197,14 +210,14 @@ def iip3_dbm(upper, lower):
 
 def iip2_dbm(upper, lower):
     levels = (upper, lower)
-    margins = [level.even_db - level.part_floor_db for level in levels]
+    margins = [level.even_db - level.even_floor_db for level in levels]
     measured = [level.iip2_at(level.even_db) for level in levels]
     where = f"at {upper.input_dbm:.1f} dBm"
 
     # Bound from the floor only where the upper level's part is buried, never
     # better than a part that stands clear at the lower level
     if margins[0] < BOUND_MARGIN_DB:
-        bound = upper.iip2_at(upper.part_floor_db + BOUND_MARGIN_DB)
+        bound = upper.iip2_at(upper.even_floor_db + BOUND_MARGIN_DB)
         detail = f"even-order part {margins[0]:.2f} dB over its floor {where}"
         if margins[1] >= BOUND_MARGIN_DB and measured[1] < bound:
             return Figure(measured[1], "measured at the lower level",

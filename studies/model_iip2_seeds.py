@@ -160,7 +160,7 @@ def running_check(run, summary, key):
     unit = 1e-3 if measurement.offset.kind == "gate" else 1.0
     running = (result.level.even - nominal.level.even) / measurement.value * unit
     frozen = complex(*summary["measurements"][key]["im2"]) * unit
-    floor = np.hypot(result.level.part_floor, nominal.level.part_floor)
+    floor = np.hypot(result.level.even_floor, nominal.level.even_floor)
     print(f"{key}: IM2 per {'mV' if unit < 1 else 'ohm'} {running.real * 1e6:+.4f} {running.imag * 1e6:+.4f}j uV "
           f"with the LO running ({db20(abs(result.level.even - nominal.level.even) / floor):.1f} dB over the floor), "
           f"{frozen.real * 1e6:+.4f} {frozen.imag * 1e6:+.4f}j uV from the frozen phases")

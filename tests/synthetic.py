@@ -96,7 +96,7 @@ def dbv(level):
 
 def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7), im3_order=3,
                    iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000, im2_phase=0.8,
-                   im2_order=2, fifth_phase=0.8 + np.pi, inverted=False):
+                   im2_order=2, fifth_phase=0.8 + np.pi, drift_volts=0.0, drift_inverts=True, inverted=False):
     time = time_axis(twotone.SPAN, samples)
     megahertz = 1e6
     source = np.sqrt(8 * 100 * 1e-3 * 10 ** (input_dbm / 10))
@@ -117,6 +117,11 @@ def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7
         baseband += tone(time, 4 * megahertz, amplitude, im2_phase)
     if iip5 is not None:
         baseband += sign * tone(time, 4 * megahertz, dbv(5 * level - 4 * iip5 + min(gains)), fifth_phase)
+
+    # Ramp the 12 MHz tone's amplitude by drift_volts across the record, centred on its mean
+    ramp = (time - time[0]) / twotone.SPAN - 0.5
+    drift_sign = sign if drift_inverts else 1.0
+    baseband += drift_sign * drift_volts * ramp * tone(time, 12 * megahertz, 1.0, 0.5)
 
     # Add the floor as noise or as exact tones on the odd bins
     if floor_tones:

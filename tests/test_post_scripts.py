@@ -86,13 +86,18 @@ def test_twotone_prints_both_parts_at_each_level(tmp_path):
     result = run("post_twotone.py", folder=tmp_path)
     assert result.returncode == 0
     assert figures(result.stdout)["iip2_dbm"] == pytest.approx(40.0, abs=0.1)
-    upper = re.search(r"^upper level -25.00 dBm: 4 MHz even-order part (\S+) dBV .* odd-order part (\S+) dBV, "
-                      r"floor (\S+) dBV$", result.stdout, re.M)
+    upper = re.search(r"^upper level -25.00 dBm: 4 MHz even-order part (\S+) dBV .* over a floor of (\S+) dBV, "
+                      r"odd-order part (\S+) dBV over a floor of (\S+) dBV$", result.stdout, re.M)
     assert upper, result.stdout
-    even, odd, floor = (float(value) for value in upper.groups())
+    even, even_floor, odd, odd_floor = (float(value) for value in upper.groups())
     assert even == pytest.approx(-50.0 - 40.0 + 9.7, abs=0.05)
     assert odd == pytest.approx(even - 6.0, abs=0.05)
-    assert floor == pytest.approx(-180.0, abs=3.0)
+
+    # Print each part's own floor
+    level = twotone.read_level(tmp_path, "upper", twotone.tones(tmp_path / "run.sp"), report=lambda line: None)
+    assert even_floor == pytest.approx(level.even_floor_db, abs=0.01)
+    assert odd_floor == pytest.approx(level.odd_floor_db, abs=0.01)
+    assert -190.0 < min(even_floor, odd_floor) and max(even_floor, odd_floor) < -175.0
     assert re.search(r"^lower level -35.00 dBm: 4 MHz even-order part ", result.stdout, re.M)
 
 

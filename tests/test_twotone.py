@@ -128,8 +128,8 @@ def test_failing_seed_over_a_generous_floor_reads_its_own_figure(tmp_path):
     floor_dbv = im2_dbv(-35.0, 50.0) - 20.0
     upper, lower = levels(tmp_path, upper_dbm=-35.0, iip2=33.0, floor_volts=volts(floor_dbv),
                           floor_tones=True)
-    assert upper.even_db - upper.part_floor_db == pytest.approx(37.0, abs=0.05)
-    assert lower.even_db - lower.part_floor_db == pytest.approx(17.0, abs=0.05)
+    assert upper.even_db - upper.even_floor_db == pytest.approx(37.0, abs=0.05)
+    assert lower.even_db - lower.even_floor_db == pytest.approx(17.0, abs=0.05)
     figure = twotone.iip2_dbm(upper, lower)
     assert figure.value == pytest.approx(33.0, abs=0.05)
     assert figure.value < IIP2_LIMIT
@@ -198,7 +198,7 @@ def test_pure_fifth_order_goes_to_the_odd_part(tmp_path):
     # A fifth-order product alone on 4 MHz rises 5:1 and leaves the even part at the floor
     upper, lower = levels(tmp_path, iip2=None, iip5=-20.0, floor_volts=50e-9, floor_tones=True)
     assert upper.odd_db == pytest.approx(5 * UPPER_DBM + 80.0 + GAIN_DB, abs=0.05)
-    assert upper.even_db < upper.part_floor_db
+    assert upper.even_db < upper.even_floor_db
     assert twotone.iip2_dbm(upper, lower).kind == "floor bound"
 
 
@@ -213,6 +213,63 @@ def test_missed_slope_prints_the_worse_level(tmp_path, order, worse):
     assert figure.value == pytest.approx(figures[worse], abs=1e-9)
     assert figure.value == min(figures)
     assert f"figure at {pair[worse].input_dbm:.1f} dBm" in figure.detail
+
+
+# Skirt of an IF tone still settling
+
+DRIFT_START = 100e-9
+IF_BIN = 6
+
+
+def skirt_floor(drift_volts, k):
+    # A ramp from -1/2 to +1/2 over the record holds j/(2 pi m) on bin m, and
+    # it moves onto both sides of the 12 MHz tone that it modulates
+    phase = 2 * math.pi * IF_BIN / twotone.SPAN * DRIFT_START + 0.5
+
+    def ramp(m):
+        return 1j / (2 * math.pi * m)
+
+    bins = [drift_volts * (ramp(b - IF_BIN) * cmath.exp(1j * phase) + ramp(b + IF_BIN) * cmath.exp(-1j * phase))
+            for b in (k - 1, k + 1)]
+    return math.sqrt(sum(abs(value) ** 2 for value in bins) / 2)
+
+
+def clean_and_drifting(tmp_path, floor_volts=50e-9, **drift):
+    pairs = []
+    for name, options in (("clean", {}), ("drifting", drift)):
+        (tmp_path / name).mkdir()
+        pairs.append(levels(tmp_path / name, iip2=55.0, floor_volts=floor_volts, **options))
+    return pairs
+
+
+def test_skirt_that_inverts_leaves_the_even_part_and_its_floor(tmp_path):
+    # A 1 mV drift puts its skirt far over the IM2 of a +55 dBm IIP2 in each record
+    clean, drifting = clean_and_drifting(tmp_path, drift_volts=1e-3)
+    k = clean[0].tones.im2
+    skirt = skirt_floor(1e-3, k)
+    for before, after in zip(clean, drifting):
+        assert after.plain.floor(k) == pytest.approx(skirt, rel=0.05)
+        assert after.odd_floor == pytest.approx(skirt, rel=0.05)
+        assert skirt > 100 * before.even_floor
+        assert abs(after.even - before.even) < 1e-4 * abs(before.even)
+        assert after.even_floor == pytest.approx(before.even_floor, rel=1e-4)
+
+    figures = [twotone.iip2_dbm(*pair) for pair in (clean, drifting)]
+    assert [figure.kind for figure in figures] == ["measured", "measured"]
+    assert figures[1].value == pytest.approx(figures[0].value, abs=0.01)
+    assert figures[1].value == pytest.approx(55.0, abs=0.3)
+
+
+def test_skirt_that_does_not_invert_raises_the_even_floor(tmp_path):
+    # Keep the noise about 55 dB under the skirt, so it moves the floor by less than 0.1 dB
+    clean, drifting = clean_and_drifting(tmp_path, floor_volts=1e-9, drift_volts=1e-5, drift_inverts=False)
+    k = clean[0].tones.im2
+    skirt = skirt_floor(1e-5, k)
+    for before, after in zip(clean, drifting):
+        assert after.even_floor_db - before.even_floor_db > 20.0
+        assert after.even_floor_db == pytest.approx(20 * math.log10(math.hypot(skirt, before.even_floor)),
+                                                    abs=0.5)
+        assert after.odd_floor == pytest.approx(before.odd_floor, rel=1e-3)
 
 
 # Garbled pairs of records
@@ -244,6 +301,13 @@ def test_inverted_record_on_another_time_base_fails(tmp_path):
                             for line in lines[1:]]
     path.write_text("\n".join(shifted) + "\n")
     with pytest.raises(RecordError, match="the inverted record starts at"):
+        read_levels(tmp_path)
+
+
+def test_inverted_record_with_another_sample_count_fails(tmp_path):
+    levels(tmp_path)
+    twotone_record(tmp_path / "twotone_upper_inverted.txt", UPPER_DBM, inverted=True, samples=5000)
+    with pytest.raises(RecordError, match="the inverted record holds 5000 samples, the plain one 10000"):
         read_levels(tmp_path)
 
 
