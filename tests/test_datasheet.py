@@ -205,6 +205,100 @@ def test_driver_rows_of_a_schematic_run_read_schematic():
     assert datasheet.row_view(row, run) == "schematic"
 
 
+# Summary of the specification's rows
+
+def two_corner_max_row():
+    return datasheet.Row(config="nuklo", name="current", figure="conversion.idd_ma", unit="mA",
+                         corners=["tt", "ff_hot"], maximum=7.0)
+
+
+def seed_values(name, unit, seeds):
+    return {(name, f"{corner} sample {index}"): (value, unit)
+            for corner, figures in seeds.items() for index, value in enumerate(figures, start=1)}
+
+
+@pytest.mark.parametrize("seeds, expected", [
+    ({"tt": (8.0, 7.2, 9.1), "ff_hot": (6.9, 7.5, 6.4)}, "6.40 (ff_hot, seed 3), met"),
+    ({"tt": (6.9, 6.4, 7.5), "ff_hot": (8.0, 7.2, 9.1)}, "6.40 (tt, seed 2), met"),
+    ({"tt": (5.9, 7.2, 9.1), "ff_hot": (6.9, 7.5, 6.4)}, "5.90 (tt, seed 1), missed"),
+    ({"tt": (8.0, 7.2, 9.1), "ff_hot": (6.9, 7.5, 5.9)}, "5.90 (ff_hot, seed 3), missed"),
+])
+def test_summary_of_a_min_row_takes_the_lowest_seed_of_any_corner(seeds, expected):
+    run = run_of(seed_values("gain", "dB", seeds))
+    assert datasheet.variant_cell(min_row(3), run) == expected
+
+
+@pytest.mark.parametrize("values, expected", [((4.17, 4.24), "4.24 (ff_hot), met"),
+                                              ((4.24, 4.17), "4.24 (tt), met"),
+                                              ((7.31, 4.17), "7.31 (tt), missed"),
+                                              ((4.17, 7.31), "7.31 (ff_hot), missed")])
+def test_summary_of_a_max_row_takes_the_highest_corner(values, expected):
+    run = run_of({("current", corner): (value, "mA") for corner, value in zip(("tt", "ff_hot"), values)})
+    assert datasheet.variant_cell(two_corner_max_row(), run) == expected
+
+
+def test_summary_of_a_row_with_no_value_reads_not_measured():
+    states = {"gain": {"status": "fail", "text": "no value", "pending": "out of reach"}}
+    assert datasheet.variant_cell(min_row(3), run_of({}, states)) == "not measured, pending"
+
+
+def test_summary_of_a_row_measured_in_part_is_never_met():
+    values = seed_values("gain", "dB", {"tt": (8.0, 7.2, 9.1)})
+    states = {"gain": {"status": "fail", "text": "3 of 6 runs gave no value", "pending": None}}
+    assert datasheet.variant_cell(min_row(3), run_of(values, states)) == "7.20 (tt, seed 2), 3 of 6 not measured"
+
+
+def test_summary_of_an_absent_row_reads_no_row():
+    assert datasheet.variant_cell(None, run_of({})) == "no row in the limits"
+
+
+def limits_rows():
+    return datasheet.read_rows("nuklo", ROOT / "signoff" / "nuklo.toml")
+
+
+def met_values(rows):
+    values = {}
+    for row in rows:
+        value = row.minimum + 1.0 if row.minimum is not None else row.maximum - 1.0
+        values.update({(row.name, where): (value, row.unit) for corner in row.corners
+                       for where in row.places(corner)})
+    return values
+
+
+def summary_line(text, name):
+    (line,) = [line for line in text.splitlines() if f"({name}) |" in line]
+    return line
+
+
+def test_summary_gives_every_row_of_the_specification_once():
+    rows = limits_rows()
+    values = met_values(rows)
+    values[("divlo_iip2", "tt sample 4")] = (33.5, "dBm")
+    values[("supply_current", "tt")] = (4.2, "mA")
+    text = datasheet.summary(rows, run_of(values))
+    lines = text.splitlines()
+    assert lines[0] == "| specification row | limit | unit | polyphase, worst | divide-by-two, worst | view |"
+    assert len(lines) == 2 + len(datasheet.SPEC_ROWS)
+    assert summary_line(text, "iip2") == ("| IIP2, untrimmed (iip2) | at least 35 | dBm | 36.00 (tt, seed 1), met | "
+                                          "33.50 (tt, seed 4), missed | extracted core |")
+    assert summary_line(text, "supply_current") == ("| Supply current (supply_current) | at most 7 | mA | "
+                                                    "4.20 (tt), met | 6.00 (tt), met | extracted core |")
+    assert summary_line(text, "noise_figure").endswith("| 17.00 (tt), met | 17.00 (tt), met | model |")
+    assert summary_line(text, "function_tt").endswith("| 7.00 (tt), met | no row in the limits | extracted core |")
+
+
+def test_summary_of_a_row_missing_from_the_limits_reads_no_row():
+    rows = [row for row in limits_rows() if row.name != "divlo_iip3"]
+    text = datasheet.summary(rows, run_of(met_values(rows)))
+    assert summary_line(text, "iip3") == ("| IIP3 (iip3) | at least -10 | dBm | -9.00 (tt), met | "
+                                          "no row in the limits | extracted core |")
+
+    rows = [row for row in rows if row.name != "iip3"]
+    text = datasheet.summary(rows, run_of(met_values(rows)))
+    assert summary_line(text, "iip3") == "| IIP3 (iip3) | no row in the limits |  | no row in the limits | " \
+                                         "no row in the limits |  |"
+
+
 # Divider sensitivity log
 
 def test_divider_levels_known_answer():
@@ -496,15 +590,57 @@ def test_run_outside_a_clone_fails(tmp_path):
         datasheet.read_run(folder, "nuklo")
 
 
-def test_whole_run_writes_the_same_table_into_the_readme(runs):
+def set_value(folder, name, where, value):
+    path = folder / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    prefix = f"{name},{where},"
+    (index,) = [number for number, line in enumerate(lines) if line.startswith(prefix)]
+    fields = lines[index].split(",")
+    fields[2] = f"{value}"
+    lines[index] = ",".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_whole_run_gives_the_readme_one_line_per_specification_row(runs):
     tmp_path, main, rows = runs
     write_run(main, "nuklo", rows)
+    set_value(main, "lo2_rf_isolation", "ss_hot sample 7", 50.4)
+    set_value(main, "divlo_lo2_rf_isolation", "ff_hot sample 2", 49.2)
     datasheet.main([str(main)])
     readme = (tmp_path / "README.md").read_text()
-    line = "| lo2_rf_isolation | ss_hot, worst of 10 seeds (seed 1) | 51.00 | at least 50 | +1.00 | dB |"
-    assert line in readme
-    assert line in (tmp_path / "datasheet.md").read_text()
+    assert summary_line(readme, "lo2_rf_isolation") == (
+        "| 2LO to RF isolation (lo2_rf_isolation) | at least 50 | dB | 50.40 (ss_hot, seed 7), met | "
+        "49.20 (ff_hot, seed 2), missed | extracted core |")
+    assert "| row | corner |" not in readme
     assert readme.endswith("Text after the block.\n")
+
+    # Keep every row at every corner in the datasheet
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| lo2_rf_isolation | ss_hot, worst of 10 seeds (seed 7) | 50.40 | at least 50 | +0.40 | dB |" in text
+    assert "| divlo_lo2_rf_isolation | ff_hot, worst of 10 seeds (seed 2) | 49.20 | at least 50 | -0.80 | dB |" \
+        in text
+    assert "| divider_startup | ss_hot, kick_node=1 |" in text
+    assert "| block_gain | " in text
+
+
+def test_whole_run_prints_a_row_left_open_as_not_measured_in_the_readme(runs):
+    tmp_path, main, rows = runs
+    drop = {("divlo_iip2", f"tt sample {index}") for index in range(1, 11)}
+    states = [{"name": "divlo_iip2", "status": "fail", "text": "10 of 10 runs gave no value", "pending": None}]
+    write_run(main, "nuklo", rows, drop=drop, states=states)
+    datasheet.main([str(main)])
+    line = summary_line((tmp_path / "README.md").read_text(), "iip2")
+    assert line.endswith("| 36.00 (tt, seed 1), met | not measured | extracted core |")
+
+
+def test_whole_run_with_a_garbled_value_writes_nothing(runs):
+    tmp_path, main, rows = runs
+    write_run(main, "nuklo", rows)
+    set_value(main, "iip3", "ss_cold", "-9.0x")
+    with pytest.raises(datasheet.DatasheetError, match="holds no number: '-9.0x'"):
+        datasheet.main([str(main)])
+    assert (tmp_path / "README.md").read_text() == MARKERS
+    assert (tmp_path / "datasheet.md").read_text() == MARKERS
 
 
 @pytest.mark.parametrize("verdict", ["FAIL", "ERROR", "PARTIAL", None])
@@ -523,12 +659,16 @@ def test_open_run_is_named_once_above_the_table(runs):
     datasheet.main([str(main)])
     commit = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
                             check=True, capture_output=True, text=True).stdout.strip()
-    for path in (tmp_path / "README.md", tmp_path / "datasheet.md"):
-        text = path.read_text()
+    headers = {"README.md": "| specification row | limit | unit | polyphase, worst | divide-by-two, worst | view |",
+               "datasheet.md": "| row | corner | figure | limit | margin | unit | status | view |"}
+    for name, header in headers.items():
+        text = (tmp_path / name).read_text()
         assert text.count(f"at commit {commit}, run in signoff/nuklo and signoff/nuklo_mixer.") == 1
+        assert text.count(f"from signoff/nuklo of `make check` at commit {commit}, do not edit by hand") == 1
         assert "The nuklo configuration ended SIGNOFF OPEN" in text
         assert "The nuklo_mixer configuration ended SIGNOFF PASS" in text
-        header = next(line for line in text.splitlines() if line.startswith("| row |"))
-        assert header == "| row | corner | figure | limit | margin | unit | status | view |"
-        table = [line for line in text.splitlines() if line.startswith("| ") and " | tt" in line]
+        lines = text.splitlines()
+        assert header in lines
+        table = [line for line in lines if line.startswith("| ") and "tt" in line]
         assert table and not any("make check" in line for line in table)
+        assert lines.index(header) > next(number for number, line in enumerate(lines) if "make check" in line)
