@@ -46,10 +46,13 @@ xmp3 DRV Y2 VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd
 
 * series capacitor and LO net bias
 * 87 fF over the block's LO input divides the rail swing to about 0.55 V
-* peak-to-peak. The block has no DC path on its LO inputs, so about 30 kohm
-* to VSS sets the level, 11 ns against the divider.
+* peak-to-peak. The block has no DC path on its LO inputs, so about 15 kohm
+* to VSS sets the level. Against the block's couplings that settles with
+* about 28 ns. 30 kohm drifted with 55 ns and held the IF tones 230 ns off
+* their final amplitude, while 10 kohm droops enough between edges to cost
+* 1.7 ps of rise at ss_cold.
 xcs OUT DRV sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xrb OUT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23
+xrb OUT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=11
 
 * wire loads
 * The bottom plates of the MIMs face INP, INN, D1 and DRV and are counted here.

@@ -29,7 +29,7 @@ Both inputs are AC-coupled and biased at VCM, so the divider's unknown DC level 
 | predriver | n 3.5 um, p 7.5 um | strong NMOS for the slower rising LO edge |
 | output inverter | n 6 um, p 18 um | edges under 80 ps at ss_cold |
 | series capacitor | MIM 6.5 x 6.5 um, 87 fF | gate swing about 0.24 V peak |
-| LO net bias | res_high_po 0.35 x 23 um, about 30 kohm | 11 ns against the divider |
+| LO net bias | res_high_po 0.35 x 11 um, about 15 kohm | settles with about 28 ns against the block's couplings |
 
 The input capacitance of each input is about 12 fF (the coupling capacitor in series with the gate, its bottom plate and 3 fF of wiring), against about 0.25 pF for the block's own LO input.
 
@@ -132,3 +132,13 @@ No lower-impedance output fits the current budget with the present block, so the
 **Edges slowed by a shrunk chain.** Narrowing the self-biased inverter (n 0.5, p 1.5 um) and the predriver (n 2, p 6 um) saved only 25 uA a driver and slowed the rise at ss_cold to 87.3 ps, because the chain's current is mostly charge into the next stage's gates, not class-A current at the trip point. Shrinking every stage by a fifth gave 88.3 ps. The fix kept the chain and took the current from the first stage and the output inverter, with the predriver's NMOS made stronger for the rising edge.
 
 **Quadrature error from the LO net coupling.** The first drawing of the block coupled LOIN to LOQN by 4.6 fF and to LOQP by 1.07 fF. The redraw of the block fixed it (0.061 to 0.067 degrees). See also the section on a lower LO net impedance. A hard output tried outside the project (an NMOS pull-down and an NMOS pull-up to an ideal 0.45 V rail, extracted block) cut the added error to 0.09 degrees at tt and 0.12 degrees at ss_cold, at 65 and 75 ps of rise. The ideal rail was not replaced by a transistor rail that works. A follower from VBT left the rail too low and the driver too slow at ss_cold, so that variant is not in the cell.
+
+**The LO nets settled too slowly.** With about 30 kohm from each LO net to VSS, the net settled with about 55 ns against the block's 0.8 pF couplings, and VBB, VBT and the switch gates followed. The IF tones of nuklo_divlo stayed more than 3.5 uV off their final amplitude for 230 ns, so the two-tone deck needed 400 ns of lead-in. Runs of the upper two-tone level at tt from the operating point (plain ngspice on the sign-off's run deck of conversion_divlo, 800 ns, reltol 1e-4) compared three values:
+
+| LO net bias | IF tones within 3.5 uV from | rise at ss_cold (ps) |
+|---|---|---|
+| 30 kohm (0.35 x 23 um) | 230 ns | 76.92 |
+| 15 kohm (0.35 x 11 um) | 80 ns | 77.81 |
+| 10 kohm (0.35 x 7.4 um) | 80 ns | 78.57 |
+
+The rise comes from `signoff sim signoff/nuklo.toml lodrv --corner ss_cold --samples 0`. The net now has 15 kohm, because 10 kohm settles no faster at the IF and its droop between edges costs more of the rise margin.
