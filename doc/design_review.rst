@@ -488,3 +488,99 @@ plan then carried.
        a neighbour 1.5 um away on both sides.
      - The symmetry table's neighbour distances, and the drawn block's DRC,
        LVS and ``block_gain``.
+
+Review of the model terms and the redraw, and of the plan for the drivers behind the polyphase
+------------------------------------------------------------------------------------------------
+
+The redrawn block and the model's terms were read at their netlists, notes
+and CI records (clean clone of 140f316). J0a to J0c are faults of the design
+as it stood, and J1 to J5 faults of the plan for the drivers behind the
+polyphase and the cost of the two-tone runs, found before that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J0a
+     - ``conversion_gain`` of the polyphase variant reads 6.29 dB at ff_hot
+       against 6, because the soft sine's commutation follows the LO
+       amplitude and the drawn gate nets carry more capacitance. Any further
+       load on the LO path takes the row under its limit.
+     - medium
+     - The four LO drivers go behind the polyphase (IIP2 attempt 5).
+     - ``conversion_gain`` at every corner with the attempt (IIP2 attempt 5
+       notes).
+   * - J0b
+     - Of about 370 CPU minutes of CI, the divide-by-two variant's fourteen
+       two-tone runs take about 170, and 44% of each run is lead-in.
+     - medium
+     - The LO nets settle faster, the four records of a two-tone run share
+       one lead-in that the settling benches set, and the count of every
+       changed bench is recorded.
+     - The run-time notes (count and CI time).
+   * - J0c
+     - The README's results table has 92 rows, so the worst figure of each
+       specification row for each top cell must be searched out.
+     - low
+     - The README opens its results with one line per specification row,
+       giving each top cell's worst figure with its corner or seed and the
+       view. The per-corner table moves to the datasheet.
+     - ``test_summary_of_a_min_row_takes_the_lowest_seed_of_any_corner``,
+       ``test_summary_of_a_max_row_takes_the_highest_corner`` and the other
+       summary tests of the datasheet generator.
+   * - J1
+     - A shorter record or a window cannot make a two-tone run cheap: a
+       250 ns record leaves no empty bin for the floor, and a Hann window on
+       500 ns spreads the tones far above -125 dBV.
+     - high
+     - The lead-in is the lever. The four records follow one lead-in in one
+       transient, the tones change sign and level over ramps inside short
+       guards, and the even-order part's floor is read from the half-sum of
+       the two records, so a skirt that inverts with the tones cancels there.
+     - The two-tone tests of a drifting IF tone that inverts and one that
+       does not, of records that start at different times, and the run
+       times in the run-time notes.
+   * - J2
+     - The drivers take 1.6 to 1.8 mA, so a rule that no row's margin may
+       fall reverts attempt 5 by construction.
+     - high
+     - Attempt 5 is kept only with supply current at most 6.0 mA at tt, gain
+       agreement within 0.5 dB at every corner with 32 frozen phases,
+       isolation at least 15 dB over its limit, the iip2 row met at every
+       seed, and every other row at least at its present margin.
+     - The rows of nuklo with the attempt (IIP2 attempt 5 notes).
+   * - J3
+     - The CI budget left out what attempt 5 and the model's running terms
+       add: 32 frozen phases in nuklo's model bench with its fault's rerun,
+       and the running pairs.
+     - medium
+     - Every changed bench is counted at its measured time before the
+       attempt is judged, and CI is held under 60 minutes. The running pairs
+       are counted at their estimated cost and built later.
+     - The count and the CI time in the run-time notes.
+   * - J4
+     - The divider's start-up bench holds no driver, LO net, block or IF, so
+       it reads 32 to 43 ns whatever the LO nets do, while the two-tone deck
+       needed 400 ns.
+     - medium
+     - A settling bench of each top cell ramps VDD with the LO and both RF
+       tones running and prints when the LO nets, VBB, VBT and the IF tone
+       amplitudes stay within the bound of a -125 dBV floor. The two-tone
+       lead-ins are set from its slowest corner.
+     - ``settling`` and ``divlo_settling`` at every corner, and the settle
+       tests.
+   * - J5
+     - With the divide-by-two variant's levels, the compensation core's top
+       switches kept 0.438 V at ss_hot and its bottom switches 0.108 V at
+       ss_cold.
+     - medium
+     - Each top cell's levels are set from a core_op run of that cell on its
+       own LO source at ss_cold and ss_hot, reading both cores after
+       settling.
+     - ``core_op_nuklo`` and ``core_op_divlo`` at ss_cold and ss_hot (IIP2
+       attempt 5 notes).
