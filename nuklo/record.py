@@ -33,7 +33,7 @@ def parse_table(path, rows):
     raise RecordError(f"{path}: table is not numeric")
 
 
-def read_record(path, span, columns):
+def read_columns(path, columns):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: file not found")
@@ -68,13 +68,20 @@ def read_record(path, span, columns):
     tolerance = 1e-3 * step + 2e-8 * np.max(np.abs(time))
     if step <= 0 or np.max(np.abs(np.diff(time) - step)) > tolerance:
         raise RecordError(f"{path}: time step is not uniform (run linearize before wrdata)")
+    return {name: table[:, header.index(name)] for name in ("time", *columns)}, step
+
+
+def read_record(path, span, columns):
+    path = Path(path)
+    record, step = read_columns(path, columns)
+    rows = len(record["time"])
 
     # Cut exactly one span
     samples = round(span / step)
     if abs(samples * step - span) > 1e-2 * step:
         raise RecordError(f"{path}: step {step:.6g} s does not divide the span {span:.6g} s")
-    if len(table) < samples:
-        raise RecordError(f"{path}: too few rows ({len(table)}) for {samples} samples of {span:.6g} s")
-    if len(table) > samples + 1:
-        raise RecordError(f"{path}: {len(table)} rows is longer than the span of {samples} samples")
-    return {name: table[:samples, header.index(name)] for name in ("time", *columns)}
+    if rows < samples:
+        raise RecordError(f"{path}: too few rows ({rows}) for {samples} samples of {span:.6g} s")
+    if rows > samples + 1:
+        raise RecordError(f"{path}: {rows} rows is longer than the span of {samples} samples")
+    return {name: values[:samples] for name, values in record.items()}

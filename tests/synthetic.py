@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nuklo import conversion, leakage, twotone
+from nuklo import conversion, leakage, settle, twotone
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -156,3 +156,31 @@ def copy_deck(folder, bench):
     path = folder / "run.sp"
     path.write_text((ROOT / "benches" / f"{bench}.sp").read_text())
     return path
+
+
+def settle_record(path, decays=None, span=800e-9, samples=1600, tone_volts=(56e-3, 50e-3), drifts=None):
+    """A record from the ramp's start, each quantity an exponential decay onto its final value.
+
+    decays maps "if" or a node column to (amount, time constant): a tone's amplitude or a
+    node's level is its final value plus amount times exp(-t / time constant). drifts maps
+    the same keys to a linear drift in volts per second that never stops.
+    """
+    decays = decays or {}
+    drifts = drifts or {}
+    time = time_axis(span, samples, start=0.0)
+
+    def approach(key, final):
+        amount, constant = decays.get(key, (0.0, 1.0))
+        return final + amount * np.exp(-time / constant) + drifts.get(key, 0.0) * time
+
+    # Both IF tones with the same decay, and a tone at 40 MHz on the nodes
+    baseband = sum(tone(time, frequency, approach("if", volts), phase)
+                   for frequency, volts, phase in ((12e6, tone_volts[0], 0.3), (16e6, tone_volts[1], 1.9)))
+    ripple = tone(time, 40e6, 5e-3)
+    columns = {"v(ifp)": 0.55 + baseband / 2, "v(ifn)": 0.55 - baseband / 2}
+    for name, level in zip(settle.LO_NETS, (0.2, 0.21, 0.22, 0.23)):
+        columns[name] = approach(name, level) + ripple
+    for name, level in zip(settle.BIAS_NETS.values(), (1.04, 1.18)):
+        columns[name] = approach(name, level)
+    columns[settle.VCM_NET] = approach(settle.VCM_NET, 0.5)
+    return write_record(path, time, columns)
