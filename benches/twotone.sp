@@ -38,9 +38,11 @@ cifn ifn 0 1p
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
-* Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The RF input
-* coupling settles with 7 ns and the switch gate levels within 60 ns.
+* Record 500 ns at each level after 490 ns of settling. The 2 MHz bins leave
+* every odd bin empty, and the products' floors are read there. The lead-in
+* is the settling bench's figure at its slowest corner (ss_hot): from a
+* supply ramp, the IF tones, VBB and VBT stay within the bound of a -125 dBV
+* floor beside the tones after 490 ns, and their slow tail follows VCM.
 * Tight tolerances keep the floor of the 4 MHz bin under the IM2 of a +45 dBm
 * IIP2. Each level runs a second time with both tones inverted, in the same
 * ngspice run so that the mismatch draw is kept: the half-sum of the two
@@ -57,14 +59,14 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level, 10 dB above the lower one
-tran 10p 650n 150n 10p
+tran 10p 990n 490n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 990n 490n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
@@ -73,14 +75,14 @@ alterparam prf_dbm = -45
 alterparam rf_sign = 1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 990n 490n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 990n 490n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc

@@ -43,18 +43,20 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
-* Record 500 ns at each level after 400 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The LO nets
-* behind the drivers are biased through about 30 kohm and settle with about
-* 60 ns at tt and longer at ss_hot, and VBB, VBT and the gates follow. After
-* 150 ns that drift left a skirt of -106 dBV beside the IF tones at tt, and
-* after 300 ns still -121 dBV at ss_hot, where IM3 then missed its 3:1 slope.
+* Record 500 ns at each level after 540 ns of settling. The 2 MHz bins leave
+* every odd bin empty, and the products' floors are read there. The lead-in
+* is the settling bench's figure at its slowest corners (ss_cold, ss_hot):
+* from a supply ramp, the IF tones, the LO nets, VBB and VBT stay within the
+* bound of a -125 dBV floor beside the tones after 540 ns. Their slow tail
+* follows VCM, which settles with about 55 ns at tt. A drift left in the
+* record puts a skirt beside the IF tones, where IM3 and its floor are read.
 * The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
 * third of the time of 1e-5. Each level runs a second time with both tones
 * inverted in the same ngspice run, and the half-sum of the two 4 MHz
 * products is their even-order part. The skirt rides on the IF tones and
 * inverts with them, so it drops out of the half-sum that the even-order
-* part's floor is read from, and stays in the IM3 floor.
+* part's floor is read from, as long as both records start at the same time
+* after the operating point.
 .options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
@@ -64,14 +66,14 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level, 10 dB above the lower one
-tran 10p 900n 400n 10p
+tran 10p 1040n 540n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
+tran 10p 1040n 540n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
@@ -80,14 +82,14 @@ alterparam prf_dbm = -45
 alterparam rf_sign = 1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
+tran 10p 1040n 540n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
+tran 10p 1040n 540n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc

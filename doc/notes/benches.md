@@ -17,7 +17,7 @@ The post scripts read these values from the run deck `run.sp` in the run folder 
 
 ## Two-tone deck
 
-The two-tone deck runs four transients in one ngspice run: -35 dBm per tone, the same with both RF tones inverted (`rf_sign = -1`), then -45 dBm plain and inverted. Each transient settles for 150 ns and records 500 ns. The maximum step is 10 ps. Side by side on the same machine, the upper level alone took 103 s with 5 ps and 54 s with 10 ps, with the same floor of the 4 MHz bin (-148.3 and -148.5 dBV at tt without mismatch) and IIP3 within 0.01 dB. This pays for the inverted runs.
+The two-tone deck runs four transients in one ngspice run: -35 dBm per tone, the same with both RF tones inverted (`rf_sign = -1`), then -45 dBm plain and inverted. Each transient settled for 150 ns when the times below were taken, and records 500 ns. The lead-in is now 490 ns, the settling bench's figure at ss_hot (settling notes). The maximum step is 10 ps. Side by side on the same machine, the upper level alone took 103 s with 5 ps and 54 s with 10 ps, with the same floor of the 4 MHz bin (-148.3 and -148.5 dBV at tt without mismatch) and IIP3 within 0.01 dB. This pays for the inverted runs.
 
 | run | command | wall time |
 |---|---|---|

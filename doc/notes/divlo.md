@@ -112,7 +112,8 @@ With 300 ns the nominal run at ss_hot still showed a floor of -121.5 dBV at
 4 MHz, and IM3 rose 29.0 dB for 10 dB, so IIP3 was not established there
 (`signoff sim signoff/nuklo.toml twotone_divlo --corner ss_hot --samples 0`).
 The resistors are high at that corner, so the LO nets settle more slowly. The
-deck now settles 400 ns at reltol 1e-4, about 11 minutes of CPU a run.
+deck then settled 400 ns at reltol 1e-4, about 11 minutes of CPU a run. Its
+lead-in now comes from the settling bench (540 ns, see the settling notes).
 
 ## Model
 
