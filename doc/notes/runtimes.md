@@ -105,3 +105,27 @@ own, started at 2396 s and ended the rows at 3250 s, with four of its nine
 decks at a time and the machine otherwise idle for its last ten minutes.
 Its rows now stand first among the project's own, and each model IIP2 bench
 runs every deck at once (`--jobs 6` and `--jobs 9`).
+
+## Settling benches and the longer lead-ins
+
+Each run below is one corner, nominal, on one ngspice thread, on a machine
+shared with other jobs (`signoff sim signoff/nuklo.toml BENCH --corner CORNER
+--samples 0 -j 1`). CPU time is the command's user time.
+
+| bench | simulated span | CPU per run |
+|---|---|---|
+| settle | 850 ns | 80 s at tt and ss_cold, 74 s at ss_hot, 77 s at ff_hot |
+| settle_divlo | 900 ns | 164 s at tt, 144 s at ss_cold, 146 s at ss_hot, 192 s at ff_hot |
+| twotone, 490 ns lead-in | four transients of 990 ns | 347 s at tt |
+| twotone_divlo, 540 ns lead-in | four transients of 1040 ns | 717 s at tt, 620 s at ss_hot |
+
+The two settling benches add about 16 CPU minutes to CI over their eight
+runs. The longer lead-ins raise the cost of every two-tone run and of the
+model IIP2 benches' two-tone pairs, which copy the two-tone decks' upper
+level. From the per-run times above, and not from a CI run, the fourteen
+runs of each two-tone bench would add about 28 CPU minutes for nuklo (52%
+more simulated time) and about 21 for nuklo_divlo (16% more), and the twelve
+model IIP2 pairs about 11. With the 16 minutes of the settling benches that
+is about 75 CPU minutes, or about 10 minutes of wall time on 8 cores, over
+the 61.4 minutes of the last CI run.
+`.ci/run` was not run with these changes.
