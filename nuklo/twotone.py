@@ -1,5 +1,7 @@
 """Two-tone bench figures."""
 
+import cmath
+import math
 from dataclasses import dataclass
 
 from nuklo.deck import DeckError, check_commutation, read_params
@@ -56,22 +58,30 @@ def floor(baseband, k):
     return rms_amplitude(baseband, (k - 1, k + 1))
 
 
+def rms_of(phasors):
+    return math.sqrt(sum(abs(value) ** 2 for value in phasors) / len(phasors))
+
+
 def megahertz(k):
     return k / SPAN / 1e6
 
 
-def im2_against_beat(record, tones):
-    # IM2 at f2-f1 as a phasor referred to the f2-f1 beat of the RF source, so
-    # its sign does not depend on where the record starts. The beat does not
-    # change sign when both tones are inverted, so the even-order part keeps
-    # its sign against it and the odd-order part flips.
+def beat_of(record, tones):
     source = record["v(rfsp)"] - record["v(rfsn)"]
     tone1, tone2 = (phasor(source, k) for k in tones.tone_bins)
     beat = tone2 * tone1.conjugate()
     if abs(beat) == 0.0:
         raise NotEstablished("the RF source holds no two-tone beat")
+    return abs(beat) / beat
+
+
+def im2_against_beat(record, tones):
+    # IM2 at f2-f1 as a phasor referred to the f2-f1 beat of the RF source, so
+    # neither its sign nor its phase depends on where the record starts. The
+    # beat does not change sign when both tones are inverted, so the
+    # even-order part keeps its sign against it and the odd-order part flips.
     baseband = record["v(ifp)"] - record["v(ifn)"]
-    return phasor(baseband, tones.im2) * abs(beat) / beat
+    return phasor(baseband, tones.im2) * beat_of(record, tones)
 
 
 class Record:
@@ -87,6 +97,7 @@ class Record:
             raise RecordError("the RF source holds no two-tone signal")
         self.input_dbm = dbm(sum(powers) / 2)
         self.baseband = record["v(ifp)"] - record["v(ifn)"]
+        self.beat = beat_of(record, tones)
         self.im2 = im2_against_beat(record, tones)
 
     def db(self, k):
@@ -107,17 +118,25 @@ class Level:
         self.plain = plain
         self.tones = plain.tones
         self.input_dbm = plain.input_dbm
+
+        # Both 4 MHz products are referred to their own record's beat, so the
+        # parts hold wherever each record starts
         self.even = (plain.im2 + inverted.im2) / 2
         self.odd = (plain.im2 - inverted.im2) / 2
 
         # Read each part's floor beside 4 MHz in the half-sum or half-difference
-        # of the two basebands, the same combination that made the part. An IF
-        # tone still drifting in amplitude leaves a skirt that is first order in
-        # the RF, so it inverts with the tones and cancels from the even-order
-        # part's floor as it does from its bin, and stays in the odd-order one.
+        # of the two records' bins, each referred to its own beat, the same
+        # combination that made the part. An IF tone still drifting in
+        # amplitude leaves a skirt that is first order in the RF. Where both
+        # records drift alike and start together, that skirt inverts with the
+        # tones and cancels from the even-order part's floor as it does from its
+        # bin, and stays in the odd-order one.
         k = self.tones.im2
-        self.even_floor = floor((plain.baseband + inverted.baseband) / 2, k)
-        self.odd_floor = floor((plain.baseband - inverted.baseband) / 2, k)
+        bins = (k - 1, k + 1)
+        pairs = [(phasor(plain.baseband, b) * plain.beat, phasor(inverted.baseband, b) * inverted.beat)
+                 for b in bins]
+        self.even_floor = rms_of([(first + second) / 2 for first, second in pairs])
+        self.odd_floor = rms_of([(first - second) / 2 for first, second in pairs])
 
     def db(self, k):
         return self.plain.db(k)
@@ -158,16 +177,20 @@ def check_inverted(plain, inverted):
     if len(plain.baseband) != len(inverted.baseband):
         raise RecordError(f"the inverted record holds {len(inverted.baseband)} samples, "
                           f"the plain one {len(plain.baseband)}")
-    if abs(plain.start - inverted.start) > 1e-15:
-        raise RecordError(f"the inverted record starts at {inverted.start:.6g} s, "
-                          f"not at {plain.start:.6g} s as the plain one")
     if abs(plain.input_dbm - inverted.input_dbm) > LEVEL_TOLERANCE_DB:
         raise RecordError(f"the inverted record runs at {inverted.input_dbm:.3f} dBm, "
                           f"the plain one at {plain.input_dbm:.3f} dBm")
-    for number, (tone, flipped) in enumerate(zip(plain.tone_phasors, inverted.tone_phasors), start=1):
-        if abs(tone + flipped) > INVERSION_TOLERANCE * abs(tone):
+
+    # Turn each plain tone on to the inverted record's start, as a phasor
+    # read over a window that starts later turns by 2 pi f times the delay
+    delay = inverted.start - plain.start
+    for number, (k, tone, flipped) in enumerate(zip(plain.tones.tone_bins, plain.tone_phasors,
+                                                    inverted.tone_phasors), start=1):
+        turned = tone * cmath.exp(2j * cmath.pi * k / SPAN * delay)
+        if abs(turned + flipped) > INVERSION_TOLERANCE * abs(tone):
             raise RecordError(f"RF tone {number} of the inverted record at {plain.input_dbm:.2f} dBm "
-                              f"is not the plain record's tone inverted")
+                              f"is not the plain record's tone inverted, turned on by the "
+                              f"{delay * 1e9:.6g} ns between their starts")
 
 
 def read_level(folder, level, tones, report=print):

@@ -96,8 +96,9 @@ def dbv(level):
 
 def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7), im3_order=3,
                    iip5=None, floor_volts=50e-9, floor_tones=False, seed=1, samples=10000, im2_phase=0.8,
-                   im2_order=2, fifth_phase=0.8 + np.pi, drift_volts=0.0, drift_inverts=True, inverted=False):
-    time = time_axis(twotone.SPAN, samples)
+                   im2_order=2, fifth_phase=0.8 + np.pi, drift_volts=0.0, drift_inverts=True, inverted=False,
+                   start=100e-9):
+    time = time_axis(twotone.SPAN, samples, start)
     megahertz = 1e6
     source = np.sqrt(8 * 100 * 1e-3 * 10 ** (input_dbm / 10))
 
@@ -143,11 +144,11 @@ def twotone_record(path, input_dbm, iip3=(5.0, 5.0), iip2=55.0, gains=(10.0, 9.7
     return write_record(path, time, columns)
 
 
-def twotone_level(folder, level, input_dbm, seed=1, **options):
-    """Both records of one level, as run and inverted."""
+def twotone_level(folder, level, input_dbm, seed=1, delay=0.0, **options):
+    """Both records of one level, as run and inverted, the inverted one starting delay later."""
     for inverted in (False, True):
         twotone_record(folder / twotone.record_name(level, inverted), input_dbm, seed=seed,
-                       inverted=inverted, **options)
+                       inverted=inverted, start=100e-9 + delay * inverted, **options)
 
 
 def copy_deck(folder, bench):

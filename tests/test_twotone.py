@@ -272,6 +272,47 @@ def test_skirt_that_does_not_invert_raises_the_even_floor(tmp_path):
         assert after.odd_floor == pytest.approx(before.odd_floor, rel=1e-3)
 
 
+# Plain and inverted records at different starts
+
+# The inverted record of a shared transient starts one record and one guard later
+SHARED_DELAY = 540e-9
+BEAT_FREQUENCY = 4e6
+
+
+@pytest.mark.parametrize("delay", [SHARED_DELAY, -SHARED_DELAY, 1.23e-9])
+def test_staggered_records_read_as_records_that_start_together(tmp_path, delay):
+    # A +40 dBm IIP2 with a fifth-order part 6 dB under it, far over the floor
+    floor_volts = 1e-9
+    options = {"iip2": 40.0, "iip5": fifth_order_at(im2_dbv(UPPER_DBM, 40.0) - 6.0), "floor_volts": floor_volts}
+    (tmp_path / "together").mkdir()
+    (tmp_path / "staggered").mkdir()
+    together = levels(tmp_path / "together", **options)
+    staggered = levels(tmp_path / "staggered", delay=delay, **options)
+
+    # Only the noise in the 4 MHz bin turns against the later beat
+    for before, after in zip(together, staggered):
+        assert abs(before.odd) > 100 * floor_volts
+        assert abs(after.even - before.even) < 2 * floor_volts
+        assert abs(after.odd - before.odd) < 2 * floor_volts
+    figures = [twotone.iip2_dbm(*pair) for pair in (together, staggered)]
+    assert [figure.kind for figure in figures] == ["measured", "measured"]
+    assert figures[1].value == pytest.approx(figures[0].value, abs=0.01)
+    assert figures[1].value == pytest.approx(40.0, abs=0.3)
+
+
+def test_floor_that_does_not_follow_the_beat_splits_by_the_delay(tmp_path):
+    # Floor tones on bins 1 and 3 stay put when the tones invert, so they turn
+    # by 2 pi 2 MHz times the delay against the 4 MHz beat
+    (tmp_path / "together").mkdir()
+    (tmp_path / "staggered").mkdir()
+    together, _ = levels(tmp_path / "together", floor_tones=True)
+    staggered, _ = levels(tmp_path / "staggered", floor_tones=True, delay=SHARED_DELAY)
+    turn = math.pi * (BEAT_FREQUENCY - 1 / twotone.SPAN) * SHARED_DELAY
+    assert staggered.even_floor == pytest.approx(together.even_floor * abs(math.cos(turn)), rel=1e-3)
+    assert staggered.odd_floor == pytest.approx(together.even_floor * abs(math.sin(turn)), rel=1e-3)
+    assert together.odd_floor < 1e-3 * together.even_floor
+
+
 # Garbled pairs of records
 
 def twotone_pair(folder, level, tones):
@@ -293,14 +334,17 @@ def test_inverted_record_at_another_level_fails(tmp_path):
         read_levels(tmp_path)
 
 
-def test_inverted_record_on_another_time_base_fails(tmp_path):
+@pytest.mark.parametrize("shift", [1e-9, 10e-12, SHARED_DELAY])
+def test_inverted_record_that_is_not_the_inverse_after_turning_fails(tmp_path, shift):
+    # Moving only the time column leaves tones that a later start does not explain
     levels(tmp_path)
     path = twotone_record(tmp_path / "twotone_lower_inverted.txt", LOWER_DBM, inverted=True)
     lines = path.read_text().splitlines()
-    shifted = [lines[0]] + [" ".join([f"{float(line.split()[0]) + 1e-9:.12e}"] + line.split()[1:])
+    shifted = [lines[0]] + [" ".join([f"{float(line.split()[0]) + shift:.12e}"] + line.split()[1:])
                             for line in lines[1:]]
     path.write_text("\n".join(shifted) + "\n")
-    with pytest.raises(RecordError, match="the inverted record starts at"):
+    with pytest.raises(RecordError, match=f"RF tone 1 of the inverted record at {LOWER_DBM:.2f} dBm is not the "
+                                          f"plain record's tone inverted, turned on by the {shift * 1e9:g} ns"):
         read_levels(tmp_path)
 
 
