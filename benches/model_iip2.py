@@ -271,11 +271,15 @@ def twotone_deck(header, netlist, top, extra, save=()):
     title, body = path.read_text().split("\n", 1)
     include = f".include ip/{top}.spice\n"
     vectors = "v(rfsp) v(rfsn) v(ifp) v(ifn)"
-    marker = "* lower level"
-    if include not in body or marker not in body or ".control" not in body or vectors not in body:
+    records = ".param records = 4\n"
+    if include not in body or body.count(records) != 1 or ".control" not in body or vectors not in body:
         raise BenchError(f"{TWOTONE[top]} no longer has the lines that the model edits")
     body = body.replace(include, f".include {header}\n.include {netlist}\n.include {ROOT / f'ip/{top}.spice'}\n")
-    body = body[:body.index(marker)] + ".endc\n.end\n"
+
+    # Stop the one transient after the upper pair, behind the same lead-in
+    body = body.replace(records, ".param records = 2\n")
+
+    # Save, slice and write the extra vectors with the deck's own
     body = body.replace(".control", extra + ".control", 1)
     body = body.replace(vectors, " ".join((vectors,) + tuple(save)))
     return f"{title} (model IIP2 term)\n{body}"

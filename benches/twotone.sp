@@ -11,17 +11,34 @@ NUKLO two-tone bench
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
-* RF tones, 100 ohm differential, prf_dbm available per tone
-* rf_sign = -1 inverts both tones
+* RF tones, 100 ohm differential, prf_dbm available per tone at the upper level
+* v(amp) scales all four sources
 .param prf_dbm = -35
-.param rf_sign = 1
-.param vrf = {rf_sign * sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
-vrf1p rfsp rf2p dc 0 sin(0 {vrf / 2} {f_rf1})
-vrf2p rf2p 0 dc 0 sin(0 {vrf / 2} {f_rf2})
-vrf1n rfsn rf2n dc 0 sin(0 {-vrf / 2} {f_rf1})
-vrf2n rf2n 0 dc 0 sin(0 {-vrf / 2} {f_rf2})
+.param vrf = {sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
+brf1p rfsp rf2p v = v(amp) * {vrf / 2} * sin({2 * pi * f_rf1} * time)
+brf2p rf2p 0 v = v(amp) * {vrf / 2} * sin({2 * pi * f_rf2} * time)
+brf1n rfsn rf2n v = v(amp) * {-vrf / 2} * sin({2 * pi * f_rf1} * time)
+brf2n rf2n 0 v = v(amp) * {-vrf / 2} * sin({2 * pi * f_rf2} * time)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
+
+* records and their tone amplitude, times in ns
+* One transient runs the lead-in and then the records in the order upper,
+* upper inverted, lower and lower inverted, with a guard between each two.
+* Each change of amplitude is a 20 ns ramp at the start of its guard, so no
+* step reaches the circuit. Fewer records stop the transient early.
+.param t_lead = 600
+.param t_record = 500
+.param t_guard = 40
+.param t_ramp = 20
+.param records = 4
+.param lower = {pwr(10, -10 / 20)}
+.param end1 = {(t_lead + t_record) * 1e-9}
+.param end2 = {end1 + (t_guard + t_record) * 1e-9}
+.param end3 = {end2 + (t_guard + t_record) * 1e-9}
+.param ramp = {t_ramp * 1e-9}
+vamp amp 0 pwl(0 1 {end1} 1 {end1 + ramp} -1 {end2} -1 {end2 + ramp} {lower}
++ {end3} {lower} {end3 + ramp} {-lower})
 
 * LO source, 50 ohm differential, +3 dBm available
 .param plo_dbm = 3
@@ -38,17 +55,23 @@ cifn ifn 0 1p
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
-* Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The RF input
-* coupling settles with 7 ns and the switch gate levels within 60 ns.
-* Tight tolerances keep the floor of the 4 MHz bin under the IM2 of a +45 dBm
-* IIP2. Each level runs a second time with both tones inverted, in the same
-* ngspice run so that the mismatch draw is kept: the half-sum of the two
-* 4 MHz products is their even-order part and the half-difference the
-* odd-order part, such as 3f1-2f2 after conversion.
+* Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
+* the products' floors are read there. The RF input coupling settles with
+* 7 ns and the switch gate levels within 60 ns, well inside the 600 ns
+* lead-in that both two-tone decks share, and each guard leaves the circuit
+* 20 ns after its ramp. Tight tolerances keep the floor of the 4 MHz bin
+* under the IM2 of a +45 dBm IIP2. The inverted records run in the same
+* transient so that the mismatch draw is kept. The half-sum of a level's two
+* 4 MHz products, each referred to its own record's RF beat, is their
+* even-order part and the half-difference the odd-order part, such as
+* 3f1-2f2 after conversion.
 * A maximum step of 10 ps runs in half the time of 5 ps with the same floor,
 * while 20 ps raises the floor of the 4 MHz bin by 22 dB.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.csparam t_lead = {t_lead}
+.csparam t_record = {t_record}
+.csparam t_guard = {t_guard}
+.csparam records = {records}
 .control
 set num_threads=1
 set wr_singlescale
@@ -56,32 +79,33 @@ set wr_vecnames
 option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
-* upper level, 10 dB above the lower one
-tran 10p 650n 150n 10p
+* run the lead-in and every record in one transient
+let t_stop = (t_lead + records * t_record + (records - 1) * t_guard) * 1e-9
+let t_start = t_lead * 1e-9
+tran 10p $&t_stop $&t_start 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+set whole = $curplot
 
-alterparam rf_sign = -1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
-
-* lower level
-alterparam prf_dbm = -45
-alterparam rf_sign = 1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
-
-alterparam rf_sign = -1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+* write each record from its own slice of the 10 ps grid
+* ngspice has no cutout command, so each slice (100 samples a ns) is copied
+* into a new plot whose scale is its own time vector, and wrdata writes that
+* plot.
+let record = 0
+foreach name upper upper_inverted lower lower_inverted
+  setplot $whole
+  if record < records
+    let first = floor(record * (t_record + t_guard) * 100 + 0.5)
+    let last = first + t_record * 100
+    setplot new
+    let time = {$whole}.time[{$whole}.first,{$whole}.last]
+    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn)
+      let {$vector} = {$whole}.{$vector}[{$whole}.first,{$whole}.last]
+    end
+    setscale time
+    wrdata twotone_{$name}.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+    setplot $whole
+  end
+  let record = record + 1
+end
 .endc
 .end

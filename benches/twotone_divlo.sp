@@ -11,17 +11,34 @@ NUKLO two-tone bench, divide-by-two LO
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 
-* RF tones, 100 ohm differential, prf_dbm available per tone
-* rf_sign = -1 inverts both tones
+* RF tones, 100 ohm differential, prf_dbm available per tone at the upper level
+* v(amp) scales all four sources
 .param prf_dbm = -35
-.param rf_sign = 1
-.param vrf = {rf_sign * sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
-vrf1p rfsp rf2p dc 0 sin(0 {vrf / 2} {f_rf1})
-vrf2p rf2p 0 dc 0 sin(0 {vrf / 2} {f_rf2})
-vrf1n rfsn rf2n dc 0 sin(0 {-vrf / 2} {f_rf1})
-vrf2n rf2n 0 dc 0 sin(0 {-vrf / 2} {f_rf2})
+.param vrf = {sqrt(8 * 100 * 1e-3 * pwr(10, prf_dbm / 10))}
+brf1p rfsp rf2p v = v(amp) * {vrf / 2} * sin({2 * pi * f_rf1} * time)
+brf2p rf2p 0 v = v(amp) * {vrf / 2} * sin({2 * pi * f_rf2} * time)
+brf1n rfsn rf2n v = v(amp) * {-vrf / 2} * sin({2 * pi * f_rf1} * time)
+brf2n rf2n 0 v = v(amp) * {-vrf / 2} * sin({2 * pi * f_rf2} * time)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
+
+* records and their tone amplitude, times in ns
+* One transient runs the lead-in and then the records in the order upper,
+* upper inverted, lower and lower inverted, with a guard between each two.
+* Each change of amplitude is a 20 ns ramp at the start of its guard, so no
+* step reaches the circuit. Fewer records stop the transient early.
+.param t_lead = 600
+.param t_record = 500
+.param t_guard = 40
+.param t_ramp = 20
+.param records = 4
+.param lower = {pwr(10, -10 / 20)}
+.param end1 = {(t_lead + t_record) * 1e-9}
+.param end2 = {end1 + (t_guard + t_record) * 1e-9}
+.param end3 = {end2 + (t_guard + t_record) * 1e-9}
+.param ramp = {t_ramp * 1e-9}
+vamp amp 0 pwl(0 1 {end1} 1 {end1 + ramp} -1 {end2} -1 {end2 + ramp} {lower}
++ {end3} {lower} {end3 + ramp} {-lower})
 
 * LO source at 2LO, 50 ohm differential, +3 dBm available
 .param plo_dbm = 3
@@ -43,19 +60,23 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
-* Record 500 ns at each level after 400 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The LO nets
-* behind the drivers are biased through about 30 kohm and settle with about
-* 60 ns at tt and longer at ss_hot, and VBB, VBT and the gates follow. After
-* 150 ns that drift left a skirt of -106 dBV beside the IF tones at tt, and
-* after 300 ns still -121 dBV at ss_hot, where IM3 then missed its 3:1 slope.
+* Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
+* the products' floors are read there. From the supply ramp the LO nets
+* behind the drivers, VBB, VBT and the gates settle, and the IF tones drift
+* for about 550 ns, so the four records share one lead-in of 600 ns instead
+* of taking one each. Each guard leaves the circuit 20 ns after its ramp.
 * The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
-* third of the time of 1e-5. Each level runs a second time with both tones
-* inverted in the same ngspice run, and the half-sum of the two 4 MHz
-* products is their even-order part. The skirt rides on the IF tones and
-* inverts with them, so it drops out of the half-sum that the even-order
-* part's floor is read from, and stays in the IM3 floor.
+* third of the time of 1e-5. The inverted records run in the same transient
+* so that the mismatch draw is kept, and the half-sum of a level's two 4 MHz
+* products, each referred to its own record's RF beat, is their even-order
+* part. Note that an inverted record comes 540 ns after its plain one, when
+* a skirt of the drift has decayed, so the skirt no longer cancels from the
+* even-order part and the lead-in must cover the settling.
 .options reltol=1e-4 vntol=1e-8 abstol=1e-13
+.csparam t_lead = {t_lead}
+.csparam t_record = {t_record}
+.csparam t_guard = {t_guard}
+.csparam records = {records}
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,32 +84,33 @@ set wr_vecnames
 option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
-* upper level, 10 dB above the lower one
-tran 10p 900n 400n 10p
+* run the lead-in and every record in one transient
+let t_stop = (t_lead + records * t_record + (records - 1) * t_guard) * 1e-9
+let t_start = t_lead * 1e-9
+tran 10p $&t_stop $&t_start 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+set whole = $curplot
 
-alterparam rf_sign = -1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
-
-* lower level
-alterparam prf_dbm = -45
-alterparam rf_sign = 1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
-
-alterparam rf_sign = -1
-reset
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 900n 400n 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
-wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+* write each record from its own slice of the 10 ps grid
+* ngspice has no cutout command, so each slice (100 samples a ns) is copied
+* into a new plot whose scale is its own time vector, and wrdata writes that
+* plot.
+let record = 0
+foreach name upper upper_inverted lower lower_inverted
+  setplot $whole
+  if record < records
+    let first = floor(record * (t_record + t_guard) * 100 + 0.5)
+    let last = first + t_record * 100
+    setplot new
+    let time = {$whole}.time[{$whole}.first,{$whole}.last]
+    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn)
+      let {$vector} = {$whole}.{$vector}[{$whole}.first,{$whole}.last]
+    end
+    setscale time
+    wrdata twotone_{$name}.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
+    setplot $whole
+  end
+  let record = record + 1
+end
 .endc
 .end

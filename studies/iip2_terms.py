@@ -138,12 +138,8 @@ for block in BLOCKS:
 
 
 def build_deck(header, body):
-    # Keep the upper level only
-    control = body.split(".control", 1)
-    upper = control[1].split("alterparam", 1)[0]
-    if "alterparam" in control[1]:
-        upper += ".endc\n.end\n"
-    return header + control[0] + ".control" + upper
+    # Stop the two-tone deck after its first record, the upper level
+    return header + body.replace(".param records = 4\n", ".param records = 1\n")
 
 
 def run_deck(folder, cells, deck, name):
