@@ -61,10 +61,10 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
 * Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
-* the products' floors are read there. From the supply ramp the LO nets
-* behind the drivers, VBB, VBT and the gates settle, and the IF tones drift
-* for about 550 ns, so the four records share one lead-in of 600 ns instead
-* of taking one each. Each guard leaves the circuit 20 ns after its ramp.
+* the products' floors are read there. The four records share one lead-in of
+* 600 ns instead of taking one each. It covers the settling of the LO nets
+* behind the drivers and of VBB, VBT and the gates, which the IF tones
+* follow, and each guard leaves the circuit 20 ns after its ramp.
 * The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
 * third of the time of 1e-5. The inverted records run in the same transient
 * so that the mismatch draw is kept, and the half-sum of a level's two 4 MHz

@@ -17,7 +17,39 @@ The post scripts read these values from the run deck `run.sp` in the run folder 
 
 ## Two-tone deck
 
-The two-tone deck runs four transients in one ngspice run: -35 dBm per tone, the same with both RF tones inverted (`rf_sign = -1`), then -45 dBm plain and inverted. Each transient settles for 150 ns and records 500 ns. The maximum step is 10 ps. Side by side on the same machine, the upper level alone took 103 s with 5 ps and 54 s with 10 ps, with the same floor of the 4 MHz bin (-148.3 and -148.5 dBV at tt without mismatch) and IIP3 within 0.01 dB. This pays for the inverted runs.
+Each two-tone deck runs one transient. After its lead-in it writes four 500 ns records in turn: -35 dBm per tone, the same with both RF tones inverted, then -45 dBm plain and inverted. The four tone sources are B-sources behind the 50 ohm source halves, and a PWL control voltage v(amp) scales all of them to +1, -1, +0.3162 and -0.3162 for the four records, so the available power per tone at the upper level is the one that `prf_dbm` sets. The post script reads -35.02 and -45.02 dBm per tone from the records, as it did with the earlier sine sources (IIP2 notes). Each change is a 20 ns ramp at the start of the guard after a record, so no step reaches the circuit. The record timing is set by these parameters, in ns:
+
+| parameter | value | meaning |
+|---|---|---|
+| t_lead | 600 | lead-in before the first record |
+| t_record | 500 | one record, the span that the post script reads |
+| t_guard | 40 | gap between two records |
+| t_ramp | 20 | change of v(amp) at the start of each guard |
+| records | 4 | records run and written, in the order above |
+
+ngspice has no cutout command, so the control section linearizes the transient onto the 10 ps grid, copies the 50001 samples of each record into a plot of its own whose scale is its own time vector, and writes that plot with wrdata into the file that the post script reads (`twotone_upper.txt`, `twotone_upper_inverted.txt`, `twotone_lower.txt`, `twotone_lower_inverted.txt`). The maximum step is 10 ps. A deck with fewer records stops the transient early and writes only the first ones. The model's running pairs use 2 (model IIP2 notes), and the IIP2 term and trim studies use 1.
+
+Note that an inverted record starts 540 ns after its plain one. The post script therefore turns each plain tone phasor by 2 pi f times that delay before it checks that the inverted record's tones are the plain ones inverted, within 1e-3 of the tone. Each record's 4 MHz product and the floor bins beside it are referred to that record's own f2-f1 beat before the half-sum and half-difference are taken. A product at 4 MHz keeps its phase against the beat wherever the record starts, so the even-order and odd-order parts read as they would from records that start together. A skirt of an IF tone that still drifts no longer cancels from the even-order part, because it has decayed by the time the inverted record starts, so the lead-in must cover the settling.
+
+The nominal runs at tt on the extracted core (the drawn block extracted, every other cell a schematic) read:
+
+| bench | command | CPU time | IIP3 (dBm) | IIP2 (dBm) |
+|---|---|---|---|---|
+| twotone_divlo | `signoff sim signoff/nuklo.toml twotone_divlo --corner tt --samples 0 -j 1 --out build/signoff/shared_tt` | 562.5 s | -7.59, measured | +64.4, measured, 2:1 slope |
+| twotone | `signoff sim signoff/nuklo.toml twotone --corner tt --samples 0 -j 1 --out build/signoff/shared_tt_nuklo` | 273.9 s | -8.27, measured | +70.9, measured, 2:1 slope |
+
+The CPU time is the user and system time of the whole command under `/usr/bin/time`, so it includes the netlisting and the post script. The parts and floors that the post script printed, in dBV at the differential IF:
+
+| bench | level (dBm) | even-order part | its floor | odd-order part | its floor |
+|---|---|---|---|---|---|
+| twotone_divlo | -35.02 | -124.35 | -189.81 | -136.69 | -187.56 |
+| twotone_divlo | -45.02 | -144.15 | -181.71 | -181.52 | -180.88 |
+| twotone | -35.02 | -133.99 | -187.57 | -140.84 | -191.62 |
+| twotone | -45.02 | -153.99 | -190.62 | -169.52 | -185.02 |
+
+The records of both runs had settled. In each record the 12 MHz IF tone read the same amplitude in its first and second 250 ns to within 0.00001 dB, and the IF offset the same to 0.1 uV, and every odd bin from 1 to 11 of each record's baseband stood at -171 dBV or lower. The odd-order part of nuklo_divlo at -35 dBm therefore comes from the circuit, not from settling. It lies at its floor at -45 dBm, at least 44 dB lower for the 10 dB step, as a high-order product does.
+
+Before the lead-in was shared, the polyphase variant's deck ran four transients, each with 150 ns of settling and a 500 ns record. Side by side on the same machine, the upper level alone took 103 s with 5 ps and 54 s with 10 ps, with the same floor of the 4 MHz bin (-148.3 and -148.5 dBV at tt without mismatch) and IIP3 within 0.01 dB. The runs of that deck below are kept for the seeds in the IIP2 notes.
 
 | run | command | wall time |
 |---|---|---|

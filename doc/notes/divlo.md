@@ -45,7 +45,7 @@ The start-up bench (divider notes) ramps the supply with the LO running and
 shows division within 32 to 43 ns of the ramp at every corner, in both
 states, and at three seeds without a kick. That time is under the lead-in of
 every whole-circuit bench of the variant (conversion 50 ns, leakage 100 ns,
-two-tone 300 ns), whose supply is up from the start.
+two-tone 600 ns), whose supply is up from the start.
 
 The two start states give the same IF. `signoff sim signoff/nuklo.toml
 conversion_divlo --corner tt --samples 0 --at kick_node=0,1` (kick into IP or
@@ -112,7 +112,10 @@ With 300 ns the nominal run at ss_hot still showed a floor of -121.5 dBV at
 4 MHz, and IM3 rose 29.0 dB for 10 dB, so IIP3 was not established there
 (`signoff sim signoff/nuklo.toml twotone_divlo --corner ss_hot --samples 0`).
 The resistors are high at that corner, so the LO nets settle more slowly. The
-deck now settles 400 ns at reltol 1e-4, about 11 minutes of CPU a run.
+deck then settled 400 ns at reltol 1e-4 before each of its four records,
+about 11 minutes of CPU a run. It now runs the four records in one transient
+behind one lead-in of 600 ns (testbench notes, Two-tone deck), which took
+562.5 s of CPU at tt.
 
 ## Model
 

@@ -86,7 +86,7 @@ The row stays pending with +33.0 dBm at seed 4 (extracted) as its best figure. T
 
 ## Even-order measurement
 
-The 4 MHz bin of a two-tone record holds IM2, the fifth-order product 3f1-2f2 after conversion, and the floor. The two-tone testbench therefore runs each level twice in one ngspice run, as it is and with both RF tones inverted, so that the mismatch draw is the same in both. Each 4 MHz phasor is referred to the f2-f1 beat of its own record. That beat does not change sign when both tones are inverted, so the even-order part keeps its sign against it and the odd-order part flips. The half-sum of the two phasors is the even-order part and the half-difference the odd-order part. Each part's floor is read on the odd bins beside 4 MHz of the same combination of the two basebands, the half-sum for the even-order part and the half-difference for the odd-order part. An IF tone that has not quite settled drifts in amplitude and leaves a skirt beside it. That skirt is first order in the RF and inverts with the tones, so it cancels from the even-order part's floor as it does from the part itself, and it stays in the odd-order part's floor. Earlier runs gave both parts the rms of the two records' own floors, which keeps the skirt. The seed figures below come from those runs and have not been read again with the new floor.
+The 4 MHz bin of a two-tone record holds IM2, the fifth-order product 3f1-2f2 after conversion, and the floor. The two-tone testbench therefore records each level twice in one transient, as it is and with both RF tones inverted, so that the mismatch draw is the same in both. Each 4 MHz phasor is referred to the f2-f1 beat of its own record. That beat does not change sign when both tones are inverted, so the even-order part keeps its sign against it and the odd-order part flips. The half-sum of the two phasors is the even-order part and the half-difference the odd-order part. Each part's floor is read on the odd bins beside 4 MHz, each record's bins referred to its own beat, in the same combination as the part, the half-sum for the even-order part and the half-difference for the odd-order part. The inverted record starts 540 ns after the plain one, and the referred products do not depend on where a record starts. An IF tone that has not quite settled drifts in amplitude and leaves a skirt beside it. That skirt is first order in the RF and inverts with the tones. Where both records start together and drift alike, as with the earlier deck that gave each record its own lead-in, it cancels from the even-order part's floor as it does from the part itself and stays in the odd-order part's floor. With one shared lead-in it has decayed by the inverted record, so it does not cancel, and the lead-in must cover the settling (testbench notes, Two-tone deck). Earlier runs gave both parts the rms of the two records' own floors, which keeps the skirt. The seed figures below come from those runs and have not been read again with the new floor.
 
 IIP2 comes from the even-order part at the upper level (-35 dBm per tone). The rules are applied in this order:
 

@@ -38,10 +38,13 @@ coefficient and IF offset. Each offset is altered in turn at every phase in
 one ngspice run, at reltol 1e-6.
 
 Running LO: the upper level of the variant's two-tone deck (-35 dBm per tone,
-plain and with both tones inverted in one ngspice run), with its lead-in,
-tolerances and span. The even-order part of the offset run minus that of the
-nominal run, per unit offset, is the group's IM2 as a phasor against the
-f2-f1 beat, and the change of the record's mean IF is its offset.
+plain and then with both tones inverted in the same transient), with its
+lead-in, tolerances and span. The model runs the deck with `records = 2`, so
+the transient stops after the inverted upper record and writes only those two
+records (testbench notes, Two-tone deck). The even-order part of the offset
+run minus that of the nominal run, per unit offset, is the group's IM2 as a
+phasor against the f2-f1 beat, and the change of the record's mean IF is its
+offset.
 
 Symmetries used. A half LO period maps the LO nets onto their complements,
 which maps the switch on GBP from SP to MIDP onto the switch on GBN from SP to

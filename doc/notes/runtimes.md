@@ -105,3 +105,24 @@ own, started at 2396 s and ended the rows at 3250 s, with four of its nine
 decks at a time and the machine otherwise idle for its last ten minutes.
 Its rows now stand first among the project's own, and each model IIP2 bench
 runs every deck at once (`--jobs 6` and `--jobs 9`).
+
+## One lead-in for the four two-tone records
+
+With the four records in one transient behind one 600 ns lead-in and 40 ns
+guards (testbench notes, Two-tone deck), each two-tone run simulates 2720 ns.
+The runs below were timed at tt, nominal, with `/usr/bin/time` around the
+whole command on one ngspice thread, on an 8-core machine whose load average
+stood at 4 to 5 from other jobs:
+
+| bench | command | wall time | CPU time | CPU per simulated ns |
+|---|---|---|---|---|
+| twotone_divlo | `signoff sim signoff/nuklo.toml twotone_divlo --corner tt --samples 0 -j 1 --out build/signoff/shared_tt` | 9 min 22 s | 562.5 s | 0.21 s |
+| twotone | `signoff sim signoff/nuklo.toml twotone --corner tt --samples 0 -j 1 --out build/signoff/shared_tt_nuklo` | 4 min 33 s | 273.9 s | 0.10 s |
+
+The divide-by-two variant's run took about 11 minutes of CPU with four lead-ins
+of 400 ns (3600 ns simulated) and now takes 9.4 minutes. That is still
+82.5 s over the budget of 8 CPU minutes a two-tone run. At 0.21 s per ns the
+budget allows about 2300 ns, which four 500 ns records, three guards and a
+600 ns lead-in exceed. The polyphase variant's deck gave each record 150 ns of
+settling before, 2600 ns in all, so the shared 600 ns lead-in makes it 120 ns
+longer. The other corners and the seeds were not run with the new deck.
