@@ -38,17 +38,19 @@ cifn ifn 0 1p
 * trim code zero
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
-* Record 500 ns at each level after 150 ns of settling. The 2 MHz bins leave
-* every odd bin empty, and the products' floors are read there. The RF input
-* coupling settles with 7 ns and the switch gate levels within 60 ns.
-* Tight tolerances keep the floor of the 4 MHz bin under the IM2 of a +45 dBm
-* IIP2. Each level runs a second time with both tones inverted, in the same
-* ngspice run so that the mismatch draw is kept: the half-sum of the two
-* 4 MHz products is their even-order part and the half-difference the
-* odd-order part, such as 3f1-2f2 after conversion.
+* Record 500 ns at each level after 400 ns of settling. The 2 MHz bins leave
+* every odd bin empty, and the products' floors are read there. The LO nets
+* behind the drivers settle slowly, and VBB, VBT and the gates follow, so the
+* lead-in, the tolerances and the record are those of the divide-by-two deck,
+* whose drivers are the same. The floor is set by that drift, not by reltol,
+* so reltol=1e-4 runs in a third of the time of 1e-5. Each level runs a
+* second time with both tones inverted in the same ngspice run, so that the
+* mismatch draw is kept: the half-sum of the two 4 MHz products is their
+* even-order part and the half-difference the odd-order part, such as
+* 3f1-2f2 after conversion.
 * A maximum step of 10 ps runs in half the time of 5 ps with the same floor,
 * while 20 ps raises the floor of the 4 MHz bin by 22 dB.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,14 +59,14 @@ option numdgt=12
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 * upper level, 10 dB above the lower one
-tran 10p 650n 150n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_upper_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
@@ -73,14 +75,14 @@ alterparam prf_dbm = -45
 alterparam rf_sign = 1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 
 alterparam rf_sign = -1
 reset
 save v(rfsp) v(rfsn) v(ifp) v(ifn)
-tran 10p 650n 150n 10p
+tran 10p 900n 400n 10p
 linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
 wrdata twotone_lower_inverted.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
 .endc
