@@ -38,7 +38,7 @@ xdin vddlo 0 in ip loin ntail vcm nuklo_lodrv
 xdqn vddlo 0 qn qp loqn ntail vcm nuklo_lodrv
 
 * mixer blocks as in nuklo_divlo, trim code zero
-xbias vdd 0 iref ntail nsink pbleed vcm vbb vbt nuklo_bias lbb=23 lbt=35
+xbias vdd 0 iref ntail nsink pbleed vcm vbb vbt nuklo_bias lbb=21.5 lbt=37.5
 xmix vdd 0 rfp rfn sp sn outp outn loip loqp loin loqn vbb vbt ntail vcm pbleed nuklo_mixer
 xbuf vdd 0 outp outn ifp ifn nsink nuklo_buf
 xtrim vdd 0 ntail vcm sp sn 0 0 0 0 0 nuklo_trim

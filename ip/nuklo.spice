@@ -2,8 +2,8 @@
 
 .subckt nuklo VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-* bias
-xbias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT nuklo_bias
+* bias, switch levels set for the drivers' square LO
+xbias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT nuklo_bias lbb=22 lbt=37.5
 
 * LO quadrature
 xppf LOP LON PPIP PPQP PPIN PPQN VSS nuklo_ppf

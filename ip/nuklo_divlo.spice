@@ -5,7 +5,7 @@
 + c_ckp_rfp=0.1f c_ckp_rfn=0.1f c_ckn_rfp=0.1f c_ckn_rfn=0.1f
 
 * bias, switch levels lowered for the square LO
-xbias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT nuklo_bias lbb=23 lbt=35
+xbias VDD VSS IREF NTAIL NSINK PBLEED VCM VBB VBT nuklo_bias lbb=21.5 lbt=37.5
 
 * LO divide-by-two and drivers
 xdiv VDD VSS LOP LON CKP CKN IP QP IN QN NTAIL VCM nuklo_divider
