@@ -42,7 +42,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 * Record from t = 0 at the two-tone bench's tolerances. The post script
 * slides 250 ns windows over it and needs 100 ns of windows after the
 * settling time, so the record ends 350 ns after the slowest corner settles
-* (set again with the LO drivers).
+* (530 ns at ss_hot).
 .options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1

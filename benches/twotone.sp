@@ -27,7 +27,7 @@ rrfn rfsn rfn 50
 * upper inverted, lower and lower inverted, with a guard between each two.
 * Each change of amplitude is a 20 ns ramp at the start of its guard, so no
 * step reaches the circuit. Fewer records stop the transient early.
-.param t_lead = 600
+.param t_lead = 560
 .param t_record = 500
 .param t_guard = 40
 .param t_ramp = 20

@@ -27,7 +27,7 @@ rrfn rfsn rfn 50
 * upper inverted, lower and lower inverted, with a guard between each two.
 * Each change of amplitude is a 20 ns ramp at the start of its guard, so no
 * step reaches the circuit. Fewer records stop the transient early.
-.param t_lead = 600
+.param t_lead = 560
 .param t_record = 500
 .param t_guard = 40
 .param t_ramp = 20
@@ -61,10 +61,11 @@ ikick 0 xdut.ip pulse(0 5u 1n 20p 20p 1n 1)
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 
 * Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
-* the products' floors are read there. The four records share one lead-in of
-* 600 ns instead of taking one each. It covers the settling of the LO nets
-* behind the drivers and of VBB, VBT and the gates, which the IF tones
-* follow, and each guard leaves the circuit 20 ns after its ramp.
+* the products' floors are read there. The four records share one lead-in
+* instead of taking one each. It is the settling bench's figure at its
+* slowest corner (540 ns at ss_cold and ss_hot) with a little margin, and
+* covers the LO nets behind the drivers and VBB, VBT and the gates, which the
+* IF tones follow. Each guard leaves the circuit 20 ns after its ramp.
 * The floor is set by the drift, not by reltol, so reltol=1e-4 runs in a
 * third of the time of 1e-5. The inverted records run in the same transient
 * so that the mismatch draw is kept, and the half-sum of a level's two 4 MHz
