@@ -209,6 +209,8 @@ def lo_path_groups(design):
     groups.append(group)
 
     # Master data device, mapped onto its twin by a half LO period
+    if "nuklo_divider" not in design.paths:
+        return groups
     divider = design.cells["nuklo_divider"]
     path = design.path_of("nuklo_divider")[0]
     data = find(divider, lambda d: nfet(d) and d.gate == "qn" and d.touches("in"), "master data device on QN")[0]
