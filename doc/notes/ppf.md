@@ -103,3 +103,30 @@ The worst of ten seeds of the leakage bench at tt went from 71.3 dB with the fir
 
 With the drawn block's extracted LO wiring as the load (about 93 fF per phase with the 0.8 pF coupling), the output falls to 0.36 to 0.38 V peak and the phase error reads 0.70, 0.95, 1.63 and 1.09 degrees at tt, ss_cold, ss_hot and ff_hot, and at most 1.88 degrees at the crossings (schematic-against-extracted notes, crossings).
 
+
+## Third cut: drivers behind the filter
+
+In IIP2 attempt 5 the four outputs drive the inputs of the four LO drivers instead of the block's couplings. Each output sees two driver inputs (a 52 fF coupling capacitor into about 8 fF of gate, plus 3 fF of wiring each) and 10 fF of route, about 30 fF in all, against the two 0.8 pF couplings and 93 fF of extracted LO wiring before. Equal shunt loads on the four outputs change the swing but hardly the quadrature: an AC run with 10 fF or 15 fF of route gave the same phase error to 0.0001 degrees.
+
+The capacitors were re-chosen for the least worst-case quadrature error with that load. The search used AC runs at 1.22 GHz of the filter with the four drivers and the bias cell (plain ngspice on the sign-off's corner headers, outside the project), over a grid of both capacitor sizes in steps of 0.05 and 0.025 um, at tt, ss_cold, ss_hot, ff_hot and the crossing of ss at -20 C with res and cap low. These are the five distinct passive conditions, because the other crossings share their passives with ss_hot or ff_hot. With R2 at 750, 912 and 1055 ohm and C2 scaled to each, the least worst-case error was 1.27, 1.28 and 1.29 degrees, so R2 stays at 750 ohm. The drivers' first stage already swings 79 to 91% of its full-steering 1.94 V at every corner (below), so the larger swing of a higher R2 buys little.
+
+| corner | RC against tt | error, old sizes (deg) | error, new sizes (deg) |
+|---|---|---|---|
+| tt | 1.00 | +1.34 | +1.20 |
+| ss_cold | 1.26 | -0.32 | -0.55 |
+| ss_hot | 1.32 | -0.99 | -1.24 |
+| ff_hot | 0.77 | -0.47 | -0.49 |
+| ss, 1.71 V, -20 C, res and cap low | 0.74 | -1.27 | -1.27 |
+
+The new sizes are C1 of 11.9 um square (290 fF) and C2 of 8.32 um square (143 fF), with the poles at 0.98 and 1.48 GHz at tt. The worst case falls from 1.34 to 1.27 degrees. The driver compares the two nets of one phase, so only the phase error moves its crossings, and the amplitude error (under 0.0001 dB) does not matter.
+
+Figures from `signoff sim signoff/nuklo.toml ppf --corner CORNER --samples 0 -j 1` on the top cell with the drivers (schematic, drawn block extracted). ppf_phase_err_deg is read at the drivers' inputs, lo_phase_err_deg at the block's LO inputs, and ppf_stage_pp_v is the first stage's differential swing, peak-to-peak, lower of the I and Q drivers (1.94 V at full steering of 75 uA into 12.9 kohm).
+
+| corner | ppf_phase_err_deg | lo_phase_err_deg | ppf_i_pk_v | ppf_stage_pp_v | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 1.20 | 1.22 | 0.642 | 1.66 | 41 |
+| ss_cold | 0.55 | 0.55 | 0.639 | 1.74 | 38 |
+| ss_hot | 1.24 | 1.23 | 0.640 | 1.77 | 39 |
+| ff_hot | 0.49 | 0.48 | 0.649 | 1.53 | 39 |
+
+The transient reads the same phase error as the AC search to 0.01 degrees, and the drivers add at most 0.02 degrees. The crossings were not run as transients.
