@@ -118,7 +118,7 @@ No lower-impedance output fits the current budget with the present block, so the
 - The added quadrature error was 1.8 to 1.9 degrees on the first drawing of the block and is 0.061 to 0.067 degrees on the redrawn block. With the block on the schematic (`--schematic`, first sizes of the driver) the same bench read 0.004 degrees at tt.
 - The gate swing is 0.215 to 0.231 V, against 0.24 to 0.25 V in the first cut, because the skewed predriver moves the duty cycle of the LO a little. A larger series capacitor would restore it at about 12 uA per driver.
 - The rise at ss_cold is 76.9 ps against 80 ps, and the current at tt 1.587 mA against 1.6 mA (redrawn block), so both margins are small.
-- The top switches' Vds falls below 0.44 V at ss_hot and ss_cold (stack levels above), so VBB and VBT still need a setting for this LO path.
+- The top switches' Vds fell below 0.44 V at ss_hot and ss_cold with the polyphase variant's levels (stack levels above). Each top cell now sets VBB and VBT for the drivers' LO from a core_op run of its own on its real LO source, reading both cores after 300 ns (divide-by-two notes, and IIP2 attempt 5 for nuklo).
 - No mismatch run has been made. An offset of the pair moves the crossings on the input slope.
 
 ## Design failures
