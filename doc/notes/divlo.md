@@ -17,10 +17,10 @@ SN and the mid nodes rise by nearly its peak. With the polyphase variant's
 VBB and VBT (replica resistors lbb=31, lbt=44.2 in nuklo_bias) the drivers'
 LO left the top switches 0.33 V of Vds at ss_hot and 0.37 V at ss_cold, under
 the 0.44 V that the stack needs there. nuklo_bias takes the lengths of the two
-replica source resistors as parameters, and nuklo_divlo sets lbb=23 and
+replica source resistors as parameters. nuklo_divlo first set lbb=23 and
 lbt=35, which lowers VBB by about 95 mV and VBT by about 105 mV and brings SP
 and the mid nodes back near the polyphase variant's levels under its sine LO.
-The polyphase variant keeps the defaults, so its netlist is unchanged.
+It now sets lbb=21.5 and lbt=37.5 (below).
 
 Levels under the running LO, from `signoff sim signoff/nuklo.toml
 core_op_divlo --corner CORNER --samples 0` (extracted core, 30 to 38.2 ns):
@@ -34,6 +34,48 @@ core_op_divlo --corner CORNER --samples 0` (extracted core, 30 to 38.2 ns):
 
 For comparison, the polyphase variant reads SP 0.434 V, mid node 0.612 V and
 OUTP 1.275 V at tt in `core_op` with its sine LO.
+
+That table read the main core only, 30 ns after the start, while the LO nets
+behind the drivers still moved. The bench now reads both cores over ten LO
+periods from 300 ns, and again from 200 ns to show the drift (under 1 mV on
+every figure below). The switch Vds is the lowest instantaneous drain-source
+voltage of the four switches of each quad. With lbb=23 and lbt=35 the bottom
+switches kept 0.123 V at ss_cold and 0.142 V at ss_hot, under the 0.15 V of the
+stack budget. Each step of 1 um in lbb moves VBB by about 12 mV, and in lbt
+VBT by about 11 mV, so a lower VBB and a higher VBT give the bottom switches
+room from the top switches' excess. The levels are now lbb=21.5 and lbt=37.5.
+The LO net bias was already 15 kohm in both runs.
+
+| figure | ss_cold, 23/35 | ss_cold, 21.5/37.5 | ss_hot, 23/35 | ss_hot, 21.5/37.5 |
+|---|---|---|---|---|
+| VBB (V) | 1.071 | 1.052 | 1.045 | 1.024 |
+| VBT (V) | 1.212 | 1.240 | 1.201 | 1.232 |
+| SP (V) | 0.379 | 0.367 | 0.405 | 0.392 |
+| OUTP (V) | 1.083 | 1.086 | 1.079 | 1.082 |
+| lowest top-switch Vds, main, compensation (V) | 0.508, 0.506 | 0.486, 0.484 | 0.474, 0.471 | 0.449, 0.447 |
+| lowest bottom-switch Vds, main, compensation (V) | 0.123, 0.124 | 0.159, 0.159 | 0.142, 0.142 | 0.181, 0.180 |
+| lowest input-pair Vds (V) | 0.213 | 0.202 | 0.216 | 0.204 |
+| supply current (mA) | 6.24 | 6.24 | 6.35 | 6.34 |
+
+The figures come from `signoff sim signoff/nuklo.toml core_op_divlo --corner
+CORNER --samples 0 -j 1` (extracted core), 42 to 45 CPU seconds a run, once
+before and once after the change. The input pair keeps about 0.20 V, under the 0.25 V of the first cut's
+budget, and lost 11 to 12 mV to the new levels. The lodrv and lodrv_stage
+benches take this variant's bias and follow it.
+
+With the new levels, `signoff sim signoff/nuklo.toml conversion_divlo --corner
+CORNER --samples 0 -j 1` reads 11.49, 12.82, 10.88 and 9.32 dB at tt, ss_cold,
+ss_hot and ff_hot, and 6.41 mA at tt (83 to 101 CPU seconds a run), against
+11.53, 12.80, 10.87 and 9.42 dB and 6.41 mA in the README's table. The same
+command for lodrv reads a rise of 60.6, 77.9, 73.2 and 52.5 ps, a fall of 58.2,
+69.2, 75.7 and 51.9 ps, an added quadrature error of 0.066 to 0.070 degrees,
+and 1.591 mA at tt. The nominal two-tone runs at the
+corners that the levels move most (`signoff sim signoff/nuklo.toml
+twotone_divlo --corner CORNER --samples 0 -j 1`, about 600 CPU seconds each)
+read IIP3 of -7.73 dBm at ss_cold and -6.91 dBm at ss_hot, against -7.62 and
+-6.73 dBm in the README's table, whose run also predates the drivers' 15 kohm
+LO net bias. The leakage, model and seeded two-tone rows of this variant, and
+its two-tone runs at tt and ff_hot, were not rerun with the new levels.
 
 ## Start-up and the two states
 
