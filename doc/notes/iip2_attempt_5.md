@@ -138,7 +138,9 @@ of seeds exceed is +45.64 dBm against +34.08, and the IF offset that 90% stay
 under 8.30 mV against 9.84. The loads now carry 54% of the IM2 variance and
 the input pair 35%. The four switch groups together carry 2.0% and the
 drivers 0.3%, where the bottom switches of both cores carried 76% before
-(model IIP2 notes). The model has no term for
+(model IIP2 notes). The loads' term is read from frozen phases, which for
+the loads of nuklo_divlo gave about 2.5 times the IM2 that their seeds move
+(model IIP2 notes, Seeds with one group drawn). The model has no term for
 the polyphase's own mismatch.
 
 ## Result

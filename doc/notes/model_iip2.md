@@ -325,3 +325,7 @@ under it. A bottom switch of nuklo reads 1.16 to 1.19 uV of IM2 per mV,
 - A top switch offset of 2 mV left its term only 11.5 dB over the floor of
   the difference of two runs. The top switches now take 5 mV, which reads the
   same term per mV at 19 to 23 dB.
+- With the LO drivers behind the polyphase in nuklo (IIP2 attempt 5), the
+  bench stopped on a KeyError for nuklo_divider, because it took the
+  divider's group wherever it found drivers. It now takes that group only in
+  a top cell that holds a divider.

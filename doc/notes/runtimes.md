@@ -105,3 +105,25 @@ own, started at 2396 s and ended the rows at 3250 s, with four of its nine
 decks at a time and the machine otherwise idle for its last ten minutes.
 Its rows now stand first among the project's own, and each model IIP2 bench
 runs every deck at once (`--jobs 6` and `--jobs 9`).
+
+## Drivers behind the polyphase
+
+IIP2 attempt 5 put the LO drivers behind the polyphase and gave the polyphase
+two-tone deck the divide-by-two deck's 400 ns of lead-in at reltol 1e-4. Each
+bench of nuklo that a row uses was run once at every corner with `signoff sim
+signoff/nuklo.toml BENCH --corner CORNER` (commands in the attempt's notes),
+on a machine shared with other work. CPU time is the command's user time.
+
+| bench | runs in CI | CPU per run | CPU in CI | before |
+|---|---|---|---|---|
+| twotone | 14 | 604 s at tt, 564 to 801 s elsewhere | 143 min | about 3.5 min a run, 49 min |
+| leakage | 40 | 35 to 38 s | 24 min | |
+| conversion | 4 | 72 to 78 s | 5 min | 28 s a run |
+| model, 32 phases | 4, and 4 more in the model fault's rerun | 357 to 474 s | 58 min | 144 to 218 s a corner at 16 phases |
+| model_iip2 | 1 | 2544 s | 42 min | 14.1 min |
+
+A two-tone run with the drivers takes about 10 CPU minutes at tt, over the
+8 minutes budgeted for it. The five benches above add about 170 CPU minutes
+to CI. The whole `.ci/run` was not repeated. The run of 4a76ed4 already took
+61.4 minutes on 8 cores, so with these benches CI will exceed the project's
+60 minutes unless the two-tone lead-in is shortened.
