@@ -117,8 +117,8 @@ on a machine shared with other work. CPU time is the command's user time.
 | bench | runs in CI | CPU per run | CPU in CI | before |
 |---|---|---|---|---|
 | twotone | 14 | 604 s at tt, 564 to 801 s elsewhere | 143 min | about 3.5 min a run, 49 min |
-| leakage | 40 | 35 to 38 s | 24 min | |
-| conversion | 4 | 72 to 78 s | 5 min | 28 s a run |
+| leakage | 40 | 35 to 38 s | 24 min | 12 s a run on the first extraction |
+| conversion | 4 | 72 to 78 s | 5 min | 28 s a run on the first extraction |
 | model, 32 phases | 4, and 4 more in the model fault's rerun | 357 to 474 s | 58 min | 144 to 218 s a corner at 16 phases |
 | model_iip2 | 1 | 2544 s | 42 min | 14.1 min |
 
