@@ -106,6 +106,51 @@ decks at a time and the machine otherwise idle for its last ten minutes.
 Its rows now stand first among the project's own, and each model IIP2 bench
 runs every deck at once (`--jobs 6` and `--jobs 9`).
 
+## Settling benches and the longer lead-ins
+
+Each run below is one corner, nominal, on one ngspice thread, on a machine
+shared with other jobs (`signoff sim signoff/nuklo.toml BENCH --corner CORNER
+--samples 0 -j 1`). CPU time is the command's user time.
+
+| bench | simulated span | CPU per run |
+|---|---|---|
+| settle | 850 ns | 80 s at tt and ss_cold, 74 s at ss_hot, 77 s at ff_hot |
+| settle_divlo | 900 ns | 164 s at tt, 144 s at ss_cold, 146 s at ss_hot, 192 s at ff_hot |
+| twotone, 490 ns lead-in | four transients of 990 ns | 347 s at tt |
+| twotone_divlo, 540 ns lead-in | four transients of 1040 ns | 717 s at tt, 620 s at ss_hot |
+
+The two settling benches add about 16 CPU minutes to CI over their eight
+runs. The longer lead-ins raise the cost of every two-tone run and of the
+model IIP2 benches' two-tone pairs, which copy the two-tone decks' upper
+level. From the per-run times above, and not from a CI run, the fourteen
+runs of each two-tone bench would add about 28 CPU minutes for nuklo (52%
+more simulated time) and about 21 for nuklo_divlo (16% more), and the twelve
+model IIP2 pairs about 11. With the 16 minutes of the settling benches that
+is about 75 CPU minutes, or about 10 minutes of wall time on 8 cores, over
+the 61.4 minutes of the last CI run.
+`.ci/run` was not run with these changes.
+
+## One lead-in for the four two-tone records
+
+With the four records in one transient behind one 600 ns lead-in and 40 ns
+guards (testbench notes, Two-tone deck), each two-tone run simulates 2720 ns.
+The runs below were timed at tt, nominal, with `/usr/bin/time` around the
+whole command on one ngspice thread, on an 8-core machine whose load average
+stood at 4 to 5 from other jobs:
+
+| bench | command | wall time | CPU time | CPU per simulated ns |
+|---|---|---|---|---|
+| twotone_divlo | `signoff sim signoff/nuklo.toml twotone_divlo --corner tt --samples 0 -j 1 --out build/signoff/shared_tt` | 9 min 22 s | 562.5 s | 0.21 s |
+| twotone | `signoff sim signoff/nuklo.toml twotone --corner tt --samples 0 -j 1 --out build/signoff/shared_tt_nuklo` | 4 min 33 s | 273.9 s | 0.10 s |
+
+The divide-by-two variant's run took about 11 minutes of CPU with four lead-ins
+of 400 ns (3600 ns simulated) and now takes 9.4 minutes. That is still
+82.5 s over the budget of 8 CPU minutes a two-tone run. At 0.21 s per ns the
+budget allows about 2300 ns, which four 500 ns records, three guards and a
+600 ns lead-in exceed. The polyphase variant's deck gave each record 150 ns of
+settling before, 2600 ns in all, so the shared 600 ns lead-in makes it 120 ns
+longer. The other corners and the seeds were not run with the new deck.
+
 ## Drivers behind the polyphase
 
 IIP2 attempt 5 put the LO drivers behind the polyphase and gave the polyphase
