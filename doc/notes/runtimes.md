@@ -172,3 +172,38 @@ A two-tone run with the drivers takes about 10 CPU minutes at tt, over the
 to CI. The whole `.ci/run` was not repeated. The run of 4a76ed4 already took
 61.4 minutes on 8 cores, so with these benches CI will exceed the project's
 60 minutes unless the two-tone lead-in is shortened.
+
+## Count for the drivers behind the polyphase
+
+Every bench that the drivers behind the polyphase, the settling benches and
+the shared lead-in change is counted below at its measured CPU time per run,
+times its runs in CI (rows, seeds and the planted faults' reruns). The times
+come from single-thread runs of `signoff sim` on a machine shared with other
+jobs (IIP2 attempt 5 notes, settling notes and the sections above). Where the
+final deck was not timed, the time is scaled from a measured run by the
+simulated span, and the table says so.
+
+| bench | runs in CI | CPU per run before | CPU per run now | CPU minutes before | CPU minutes now |
+|---|---|---|---|---|---|
+| twotone | 14 | 210 s | about 450 s (604 s for 3600 ns, scaled to 2680 ns) | 49 | 105 |
+| twotone_divlo | 14 | about 690 s | about 560 s (562.5 s for 2720 ns) | 161 | 131 |
+| model (32 phases, fault rerun at every corner) | 8 | 144 to 218 s | 357 to 474 s | 24 | 57 |
+| model_iip2 | 1 | 14.1 min | 42.4 min (2544 s) | 14 | 42 |
+| leakage (10 ps maximum step) | 44 | 12 s | about 27 s (36 s at 5 ps) | 9 | 20 |
+| leakage_divlo (10 ps maximum step) | 44 | about 40 s | about 30 s | 29 | 22 |
+| conversion (fault rerun at every corner) | 8 | 28 s | 72 to 78 s | 4 | 10 |
+| settle | 4 | none | 175 to 236 s | 0 | 14 |
+| settle_divlo | 4 | none | 144 to 203 s | 0 | 12 |
+
+These benches move from about 290 to about 413 CPU minutes, so CI grows from
+about 370 to about 490 CPU minutes. On 8 cores that is at least 61 minutes
+even if every core were busy throughout, and the last CI runs kept about 6.4
+cores busy on average, which gives about 75 minutes. The count therefore
+says that CI cannot stay under 60 minutes with the drivers behind the
+polyphase and the benches as they are. The largest terms are the two
+two-tone benches (236 CPU minutes), the model benches with their IIP2 terms
+(about 170) and the settling benches (26). The model's running pairs of the
+next step are not in the count. A maximum step of 20 ps instead of 10 ps in
+the divide-by-two two-tone deck ran slower, not faster (one record took
+287 s against about 180 s, plain ngspice at tt on the sign-off's run deck),
+so the step is no lever.
