@@ -27,7 +27,7 @@ rrfn rfsn rfn 50
 * upper inverted, lower and lower inverted, with a guard between each two.
 * Each change of amplitude is a 20 ns ramp at the start of its guard, so no
 * step reaches the circuit. Fewer records stop the transient early.
-.param t_lead = 600
+.param t_lead = 560
 .param t_record = 500
 .param t_guard = 40
 .param t_ramp = 20
@@ -56,18 +56,18 @@ cifn ifn 0 1p
 xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
-* the products' floors are read there. The RF input coupling settles with
-* 7 ns and the switch gate levels within 60 ns, well inside the 600 ns
-* lead-in that both two-tone decks share, and each guard leaves the circuit
-* 20 ns after its ramp. Tight tolerances keep the floor of the 4 MHz bin
-* under the IM2 of a +45 dBm IIP2. The inverted records run in the same
+* the products' floors are read there. The lead-in is the settling bench's
+* figure at its slowest corner, and each guard leaves the circuit 20 ns after
+* its ramp. Behind the LO drivers the floor of the 4 MHz bin is set by
+* settling, not by reltol, so reltol=1e-4 keeps it under the IM2 of a
+* +45 dBm IIP2 as in the divide-by-two deck. The inverted records run in the same
 * transient so that the mismatch draw is kept. The half-sum of a level's two
 * 4 MHz products, each referred to its own record's RF beat, is their
 * even-order part and the half-difference the odd-order part, such as
 * 3f1-2f2 after conversion.
 * A maximum step of 10 ps runs in half the time of 5 ps with the same floor,
 * while 20 ps raises the floor of the 4 MHz bin by 22 dB.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options reltol=1e-4 vntol=1e-8 abstol=1e-13
 .csparam t_lead = {t_lead}
 .csparam t_record = {t_record}
 .csparam t_guard = {t_guard}
