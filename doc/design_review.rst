@@ -538,13 +538,15 @@ polyphase and the cost of the two-tone runs, found before that work.
        250 ns record leaves no empty bin for the floor, and a Hann window on
        500 ns spreads the tones far above -125 dBV.
      - high
-     - The lead-in is the lever. The four records follow one lead-in in one
-       transient, the tones change sign and level over ramps inside short
-       guards, and the even-order part's floor is read from the half-sum of
-       the two records, so a skirt that inverts with the tones cancels there.
+     - The lead-in is the lever. The LO nets settle faster, and the four
+       records follow one lead-in in one transient, with the tones changing
+       sign and level over ramps inside short guards. The lead-in is the
+       settling benches' slowest figure, because a skirt that inverts with
+       the tones cancels from the even-order part only where the plain and
+       inverted records start together.
      - The two-tone tests of a drifting IF tone that inverts and one that
-       does not, of records that start at different times, and the run
-       times in the run-time notes.
+       does not, and of records that start at different times, the settling
+       rows, and the run times in the run-time notes.
    * - J2
      - The drivers take 1.6 to 1.8 mA, so a rule that no row's margin may
        fall reverts attempt 5 by construction.

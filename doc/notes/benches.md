@@ -21,7 +21,7 @@ Each two-tone deck runs one transient. After its lead-in it writes four 500 ns r
 
 | parameter | value | meaning |
 |---|---|---|
-| t_lead | 600 | lead-in before the first record |
+| t_lead | 560 | lead-in before the first record, the slowest settling figure of either top cell with 20 ns of margin |
 | t_record | 500 | one record, the span that the post script reads |
 | t_guard | 40 | gap between two records |
 | t_ramp | 20 | change of v(amp) at the start of each guard |

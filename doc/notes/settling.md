@@ -9,10 +9,10 @@ each and the trim code is zero. The divide-by-two bench has the variant's
 usual 5 uA, 1 ns kick into IP at 1 ns. It falls inside the ramp, so the
 divider is started by numerical asymmetry once the bias is up, as in the
 start-up bench, and the state it picks does not change the IF. Each bench
-keeps the tolerances of its top cell's two-tone bench (reltol 1e-5 for nuklo,
-1e-4 for nuklo_divlo, 10 ps maximum step) and records the differential IF, the
+keeps the tolerances of its top cell's two-tone bench (reltol 1e-4, 10 ps
+maximum step) and records the differential IF, the
 block's four LO input nets (LOIP, LOQP, LOIN, LOQN), VBB, VBT and VCM from
-t = 0, for 850 ns in nuklo and 900 ns in nuklo_divlo.
+t = 0, for 900 ns.
 
 ## Measurement
 
@@ -66,7 +66,7 @@ nuklo_divlo:
 | ss_hot | 540 | 490 | 470 | 510 | 540 | 146 |
 | ff_hot | 320 | 310 | 290 | 320 | 320 | 192 |
 
-nuklo:
+nuklo, before the drivers went behind the polyphase (reltol 1e-5, 850 ns):
 
 | corner | IF (ns) | LO nets (ns) | VBB (ns) | VBT (ns) | settle_ns | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -81,11 +81,30 @@ the first window at tt and comes within 62 uV only after about 450 ns.
 
 ## Lead-ins
 
-The two-tone benches take the worst corner's figure as their lead-in: 540 ns
-for twotone_divlo (ss_cold and ss_hot) and 490 ns for twotone (ss_hot). Both
-keep four separate transients (two levels, plain and inverted) with the same
-lead-in, because the even-order part's floor cancels a skirt that inverts
-with the tones only when both records start at the same time.
+The two-tone benches first took the worst corner's figure as their lead-in
+(540 ns for twotone_divlo at ss_cold and ss_hot, 490 ns for twotone at
+ss_hot), with four separate transients that each had the lead-in. The two-tone benches now run their four records
+in one transient behind one lead-in (testbench notes, Two-tone deck), which
+is 560 ns in both, and the settling rows hold every corner's figure to it.
+
+With the drivers behind the polyphase, the settling bench of nuklo reads
+(`signoff sim signoff/nuklo.toml settle --corner CORNER --samples 0 -j 1`,
+reltol 1e-4 as in its two-tone bench, 900 ns, machine shared with other
+jobs):
+
+| corner | IF (ns) | LO nets (ns) | VBB (ns) | VBT (ns) | settle_ns | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 360 | 380 | 360 | 400 | 400 | 210 |
+| ss_cold | 520 | 460 | 440 | 480 | 520 | 181 |
+| ss_hot | 530 | 470 | 450 | 490 | 530 | 175 |
+| ff_hot | 290 | 300 | 280 | 310 | 310 | 236 |
+
+With the divide-by-two variant's switch levels set from its own stack levels
+(lbb=21.5, lbt=37.5), settle_divlo read 540 ns at ss_cold and at ss_hot
+again (196 and 203 s of CPU).
+
+With four separate transients of 540 and 490 ns of lead-in, before the drivers
+went behind the polyphase, the two-tone benches read:
 
 | run | lead-in | CPU | IIP3 | IIP2 | even-order floor, upper level |
 |---|---|---|---|---|---|
