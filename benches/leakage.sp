@@ -32,14 +32,12 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 
 * Record 50 LO periods in 4096 steps after 100 ns of settling, so 2LO is bin
 * 100. The step is written out in full because the span must hold exactly
-* 4096 of them. A maximum step of 10 ps instead of 5 ps moved the isolation
-* by at most 0.05 dB and the offset by under 3% (seeds 1 and 2 of nuklo at tt) at three quarters
-* of the CPU time.
+* 4096 of them.
 .options reltol=1e-4
 .control
 set num_threads=1
 save v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
-tran 10.00576332p 140.98360656n 100n 10p
+tran 10.00576332p 140.98360656n 100n 5p
 linearize v(rfp) v(rfn) v(rfsp) v(rfsn) v(losp) v(losn) v(ifp) v(ifn)
 set wr_singlescale
 set wr_vecnames

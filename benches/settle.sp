@@ -42,8 +42,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 * Record from t = 0 at the two-tone bench's tolerances. The post script
 * slides 250 ns windows over it and needs 100 ns of windows after the
 * settling time, so the record ends 350 ns after the slowest corner settles
-* (530 ns at ss_hot).
-.options reltol=1e-4 vntol=1e-8 abstol=1e-13
+* (490 ns at ss_hot).
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,7 +52,7 @@ option numdgt=12
 save v(ifp) v(ifn) v(xdut.loip) v(xdut.loqp) v(xdut.loin) v(xdut.loqn) v(xdut.vbb) v(xdut.vbt) v(xdut.vcm)
 
 * run from the ramp
-tran 10p 900n 0 10p
+tran 10p 850n 0 10p
 linearize v(ifp) v(ifn) v(xdut.loip) v(xdut.loqp) v(xdut.loin) v(xdut.loqn) v(xdut.vbb) v(xdut.vbt) v(xdut.vcm)
 wrdata settle.txt v(ifp) v(ifn) v(xdut.loip) v(xdut.loqp) v(xdut.loin) v(xdut.loqn) v(xdut.vbb) v(xdut.vbt) v(xdut.vcm)
 .endc

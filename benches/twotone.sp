@@ -58,32 +58,34 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo
 * Every record spans 500 ns, whose 2 MHz bins leave every odd bin empty, and
 * the products' floors are read there. The lead-in is the settling bench's
 * figure at its slowest corner, and each guard leaves the circuit 20 ns after
-* its ramp. Behind the LO drivers the floor of the 4 MHz bin is set by
-* settling, not by reltol, so reltol=1e-4 keeps it under the IM2 of a
-* +45 dBm IIP2 as in the divide-by-two deck. The inverted records run in the same
+* its ramp. Tight tolerances keep the floor of the 4 MHz bin under the IM2 of
+* a +45 dBm IIP2. The inverted records run in the same
 * transient so that the mismatch draw is kept. The half-sum of a level's two
 * 4 MHz products, each referred to its own record's RF beat, is their
 * even-order part and the half-difference the odd-order part, such as
 * 3f1-2f2 after conversion.
 * A maximum step of 10 ps runs in half the time of 5 ps with the same floor,
 * while 20 ps raises the floor of the 4 MHz bin by 22 dB.
-.options reltol=1e-4 vntol=1e-8 abstol=1e-13
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
 .csparam t_lead = {t_lead}
 .csparam t_record = {t_record}
 .csparam t_guard = {t_guard}
 .csparam records = {records}
+.csparam tone_peak = {vrf / 2}
+.csparam tone1_hz = {f_rf1}
+.csparam tone2_hz = {f_rf2}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
+save v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
 
 * run the lead-in and every record in one transient
 let t_stop = (t_lead + records * t_record + (records - 1) * t_guard) * 1e-9
 let t_start = t_lead * 1e-9
 tran 10p $&t_stop $&t_start 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
+linearize v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
 set whole = $curplot
 
 * write each record from its own slice of the 10 ps grid
@@ -96,11 +98,23 @@ foreach name upper upper_inverted lower lower_inverted
   if record < records
     let first = floor(record * (t_record + t_guard) * 100 + 0.5)
     let last = first + t_record * 100
+    let peak = tone_peak
+    let omega1 = 2 * pi * tone1_hz
+    let omega2 = 2 * pi * tone2_hz
     setplot new
     let time = {$whole}.time[{$whole}.first,{$whole}.last]
-    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn)
+    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
       let {$vector} = {$whole}.{$vector}[{$whole}.first,{$whole}.last]
     end
+
+    * rewrite the source from its own expression on the grid
+    * Linear interpolation of a 2.45 GHz tone between time points up to 10 ps
+    * apart loses up to 0.02 dB, and unequally in each record, so the source
+    * nodes are written from the B-sources' expression with the record's
+    * mean control voltage, which is flat within a record.
+    let amplitude = mean(v(amp)) * {$whole}.peak
+    let v(rfsp) = amplitude * (sin({$whole}.omega1 * time) + sin({$whole}.omega2 * time))
+    let v(rfsn) = -v(rfsp)
     setscale time
     wrdata twotone_{$name}.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
     setplot $whole

@@ -78,18 +78,21 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 .csparam t_record = {t_record}
 .csparam t_guard = {t_guard}
 .csparam records = {records}
+.csparam tone_peak = {vrf / 2}
+.csparam tone1_hz = {f_rf1}
+.csparam tone2_hz = {f_rf2}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rfsp) v(rfsn) v(ifp) v(ifn)
+save v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
 
 * run the lead-in and every record in one transient
 let t_stop = (t_lead + records * t_record + (records - 1) * t_guard) * 1e-9
 let t_start = t_lead * 1e-9
 tran 10p $&t_stop $&t_start 10p
-linearize v(rfsp) v(rfsn) v(ifp) v(ifn)
+linearize v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
 set whole = $curplot
 
 * write each record from its own slice of the 10 ps grid
@@ -102,11 +105,23 @@ foreach name upper upper_inverted lower lower_inverted
   if record < records
     let first = floor(record * (t_record + t_guard) * 100 + 0.5)
     let last = first + t_record * 100
+    let peak = tone_peak
+    let omega1 = 2 * pi * tone1_hz
+    let omega2 = 2 * pi * tone2_hz
     setplot new
     let time = {$whole}.time[{$whole}.first,{$whole}.last]
-    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn)
+    foreach vector v(rfsp) v(rfsn) v(ifp) v(ifn) v(amp)
       let {$vector} = {$whole}.{$vector}[{$whole}.first,{$whole}.last]
     end
+
+    * rewrite the source from its own expression on the grid
+    * Linear interpolation of a 2.45 GHz tone between time points up to 10 ps
+    * apart loses up to 0.02 dB, and unequally in each record, so the source
+    * nodes are written from the B-sources' expression with the record's
+    * mean control voltage, which is flat within a record.
+    let amplitude = mean(v(amp)) * {$whole}.peak
+    let v(rfsp) = amplitude * (sin({$whole}.omega1 * time) + sin({$whole}.omega2 * time))
+    let v(rfsn) = -v(rfsp)
     setscale time
     wrdata twotone_{$name}.txt v(rfsp) v(rfsn) v(ifp) v(ifn)
     setplot $whole
