@@ -48,8 +48,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn iref 0 0 0 0 0 nuklo_divlo
 * Record 50 LO periods in 4096 steps after 100 ns of settling, so 2LO is bin
 * 100. The step is written out in full because the span must hold exactly
 * 4096 of them. A maximum step of 10 ps instead of 5 ps moved the isolation
-* by at most 0.05 dB and the offset by under 3% (seed 5 of the drivers' square LO at ss_cold) at three quarters
-* of the CPU time.
+* by 0.05 dB and the offset by under 3% (seed 5 at ss_cold) at three
+* quarters of the CPU time.
 .options reltol=1e-4
 .control
 set num_threads=1
