@@ -512,7 +512,9 @@ polyphase and the cost of the two-tone runs, found before that work.
        amplitude and the drawn gate nets carry more capacitance. Any further
        load on the LO path takes the row under its limit.
      - medium
-     - The four LO drivers go behind the polyphase (IIP2 attempt 5).
+     - The four LO drivers go behind the polyphase (IIP2 attempt 5). They
+       lifted the gain at ff_hot to 9.33 dB, but the attempt was reverted
+       for its CI time, so the finding stays open.
      - ``conversion_gain`` at every corner with the attempt (IIP2 attempt 5
        notes).
    * - J0b
@@ -555,7 +557,8 @@ polyphase and the cost of the two-tone runs, found before that work.
        agreement within 0.5 dB at every corner with 32 frozen phases,
        isolation at least 15 dB over its limit, the iip2 row met at every
        seed, and every other row at least at its present margin.
-     - The rows of nuklo with the attempt (IIP2 attempt 5 notes).
+     - The rows of nuklo with the attempt (IIP2 attempt 5 notes), which met
+       the rule before the attempt was reverted for its CI time.
    * - J3
      - The CI budget left out what attempt 5 and the model's running terms
        add: 32 frozen phases in nuklo's model bench with its fault's rerun,

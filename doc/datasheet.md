@@ -16,10 +16,10 @@ your baseband.
 ```
             LOP LON (1.22 GHz, +3 dBm available from 50 ohm differential)
                  |
-         +----------------+    +-------------------+  LOIP LOQP LOIN LOQN
-         | nuklo_ppf      |----| 4 x nuklo_lodrv   |--+
-         | 2-section RC   |    | compare, square   |  |
-         +----------------+    +-------------------+  |
+         +----------------+   LOIP LOQP LOIN LOQN
+         | nuklo_ppf      |--------------------------+
+         | 2-section RC   |                          |
+         +----------------+                          |
                                   +------------------+------------------+
                                   | top LOI / bottom LOQ   top LOQ / bottom LOI
  VDD --[nuklo_load]--+-- OUTP,OUTN --+----------------------+
@@ -44,26 +44,24 @@ technique follows "15 GHz High-Isolation Sub-Harmonic Mixer With Delay
 Compensation" (Syu and Meng, Section II.A), moved from SiGe HBTs to NMOS.
 
 A two-section RC polyphase filter (nuklo_ppf) makes the four LO phases from
-the differential drive at LOP and LON. Its poles lie near 0.98 and 1.48 GHz
-at tt. Four LO drivers (nuklo_lodrv), one for each LO input of the block,
-follow it. Each driver compares one polyphase output with the opposite one in
-a differential stage, squares it in an inverter held at its own trip point,
-and drives the LO net through a series MIM capacitor ahead of the block's own
-0.8 pF coupling, so the switch gates see steep edges of reduced swing. The
-gates are biased from VBB and VBT through resistors. The 2LO residue at SP
-and SN, and so the isolation, follows the quadrature error that the polyphase
-passes to the drivers.
+the differential drive at LOP and LON. Its poles lie near 0.97 and 1.49 GHz
+at tt. Each phase reaches its switch gates through a 0.8 pF MIM capacitor, and
+the gates are biased from VBB and VBT through resistors. The 2LO residue at SP
+and SN, and so the isolation, follows the quadrature error of the filter.
 
 The bias block (nuklo_bias) takes the reference current at IREF and sets the
 tail, bleed and follower sink currents and the levels VCM, VBB and VBT.
 
 A second top cell, nuklo_divlo in ip/nuklo_divlo.spice, has the same ports and
-the same cells apart from what drives the LO drivers. The polyphase is
-replaced by a divide-by-two (nuklo_divider), a master-slave pair of
-current-mode latches whose master and slave outputs are in quadrature. In
-both top cells the bias cell is instantiated with lower switch gate levels
-(VBB and VBT) than its defaults, set for each top cell from its own stack
-levels, because a square LO lifts SP, SN and the mid nodes of the stack.
+the same cells apart from the LO path. The polyphase is replaced by a
+divide-by-two (nuklo_divider), a master-slave pair of current-mode latches
+whose master and slave outputs are in quadrature, and four LO drivers
+(nuklo_lodrv), one for each LO input of the block. Each driver compares its
+phase pair in a differential stage, squares it in an inverter held at its own
+trip point, and drives the LO net through a series MIM capacitor ahead of the
+block's own coupling, so the switch gates see steep edges of reduced swing.
+The bias cell is instantiated with lower switch gate levels (VBB and VBT)
+because a square LO lifts SP, SN and the mid nodes of the stack.
 
 ## Modes of use
 
@@ -72,7 +70,7 @@ Neither top cell carries a mode switch or the load of the other LO path.
 
 | top cell | LO at LOP and LON | LO path | supply current at tt |
 |---|---|---|---|
-| nuklo | 1.22 GHz, +3 dBm available from 50 ohm differential | two-section RC polyphase and four LO drivers | about 5.8 mA |
+| nuklo | 1.22 GHz, +3 dBm available from 50 ohm differential | two-section RC polyphase | about 4.2 mA |
 | nuklo_divlo | 2.44 GHz, +3 dBm available from 50 ohm differential | divide-by-two and four LO drivers | about 6.6 mA |
 
 ### Polyphase LO (nuklo)

@@ -29,6 +29,8 @@ Each two-tone deck runs one transient. After its lead-in it writes four 500 ns r
 
 ngspice has no cutout command, so the control section linearizes the transient onto the 10 ps grid, copies the 50001 samples of each record into a plot of its own whose scale is its own time vector, and writes that plot with wrdata into the file that the post script reads (`twotone_upper.txt`, `twotone_upper_inverted.txt`, `twotone_lower.txt`, `twotone_lower_inverted.txt`). The maximum step is 10 ps. A deck with fewer records stops the transient early and writes only the first ones. The model's running pairs use 2 (model IIP2 notes), and the IIP2 term and trim studies use 1.
 
+The source nodes v(rfsp) and v(rfsn) of each record are written from the B-sources' own expression on the record's 10 ps grid, with the record's mean control voltage v(amp), which is flat within a record. The simulated nodes, linearly interpolated between time points up to 10 ps apart, lose up to 0.02 dB of a 2.45 GHz tone, and unequally in each record, so a run of the deck with the drivers behind the polyphase failed the post script's level check (0.01 dB) at ss_cold and ss_hot. The IF nodes are written as simulated.
+
 Note that an inverted record starts 540 ns after its plain one. The post script therefore turns each plain tone phasor by 2 pi f times that delay before it checks that the inverted record's tones are the plain ones inverted, within 1e-3 of the tone. Each record's 4 MHz product and the floor bins beside it are referred to that record's own f2-f1 beat before the half-sum and half-difference are taken. A product at 4 MHz keeps its phase against the beat wherever the record starts, so the even-order and odd-order parts read as they would from records that start together. A skirt of an IF tone that still drifts no longer cancels from the even-order part, because it has decayed by the time the inverted record starts, so the lead-in must cover the settling.
 
 The nominal runs at tt on the extracted core (the drawn block extracted, every other cell a schematic) read:

@@ -145,7 +145,8 @@ the polyphase's own mismatch.
 
 ## Result
 
-Kept, under this reading of the keep rule.
+The attempt met its keep rule, read as below, and was then reverted because
+CI could not hold its run time.
 
 | condition | figure | verdict |
 |---|---|---|
@@ -169,3 +170,24 @@ it would revert the attempt.
 The two-tone run now takes about 10 CPU minutes at tt (13 at ff_hot) against
 the plan's budget of 8 with drivers, so CI's count grows. The settling bench
 that would set a shorter lead-in was not part of this attempt.
+
+The count in the run-time notes (Count for the drivers behind the
+polyphase) put CI at about 490 CPU minutes with the drivers, at least 61
+minutes on 8 cores with every core busy and about 75 minutes at the load that
+the last CI runs kept. A clean-clone run of `.ci/run` on commit a62401f, on a
+machine that also ran three other ngspice jobs, confirmed it: each two-tone
+run of nuklo took 1143 to 1425 s of wall time, and the fourteen of them alone
+would have held the machine for over half an hour. That run also showed the
+level check of the two-tone post script failing at ss_cold and ss_hot (the
+inverted record at -35.026 dBm against -35.004 dBm), from the linear
+interpolation of the 2.45 GHz source between time points. The source is now
+written from its own expression on the grid (testbench notes, Two-tone deck).
+The run was stopped there.
+
+nuklo therefore keeps the polyphase driving the block directly, with its
+polyphase, bias levels, model configuration, two-tone tolerances and fault
+patch as before the attempt, and the iip2 row stays pending and out of reach.
+The divide-by-two variant keeps the switch levels that this attempt set from
+its own stack (lbb=21.5, lbt=37.5), and its drivers keep the 15 kohm LO
+net bias. The attempt can be taken up again once the two-tone runs with
+drivers cost less, which is the lever the count names.
