@@ -587,5 +587,5 @@ polyphase and the cost of the two-tone runs, found before that work.
      - Each top cell's levels are set from a core_op run of that cell on its
        own LO source at ss_cold and ss_hot, reading both cores after
        settling.
-     - ``core_op_nuklo`` and ``core_op_divlo`` at ss_cold and ss_hot (IIP2
-       attempt 5 notes).
+     - ``core_op_divlo`` at ss_cold and ss_hot, and the runs of nuklo with
+       its drivers (IIP2 attempt 5 notes).

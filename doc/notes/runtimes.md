@@ -207,3 +207,10 @@ next step are not in the count. A maximum step of 20 ps instead of 10 ps in
 the divide-by-two two-tone deck ran slower, not faster (one record took
 287 s against about 180 s, plain ngspice at tt on the sign-off's run deck),
 so the step is no lever.
+
+A clean-clone run of `.ci/run` on commit a62401f, with the drivers behind the
+polyphase, confirmed the count: with three other ngspice jobs on the machine,
+each two-tone run of nuklo took 1143 to 1425 s of wall time. The run was
+stopped after 36 minutes, and the drivers were taken out of nuklo again (IIP2
+attempt 5 notes). Without them nuklo's benches keep their earlier cost, and
+the count falls to about 360 CPU minutes.

@@ -87,7 +87,8 @@ ss_hot), with four separate transients that each had the lead-in. The two-tone b
 in one transient behind one lead-in (testbench notes, Two-tone deck), which
 is 560 ns in both, and the settling rows hold every corner's figure to it.
 
-With the drivers behind the polyphase, the settling bench of nuklo reads
+With the drivers behind the polyphase (IIP2 attempt 5, since reverted), the
+settling bench of nuklo read
 (`signoff sim signoff/nuklo.toml settle --corner CORNER --samples 0 -j 1`,
 reltol 1e-4 as in its two-tone bench, 900 ns, machine shared with other
 jobs):
@@ -99,7 +100,9 @@ jobs):
 | ss_hot | 530 | 470 | 450 | 490 | 530 | 175 |
 | ff_hot | 290 | 300 | 280 | 310 | 310 | 236 |
 
-With the divide-by-two variant's switch levels set from its own stack levels
+The polyphase variant as it stands, without drivers, reads 490 ns at its
+slowest corner (table above), inside the 560 ns lead-in. With the
+divide-by-two variant's switch levels set from its own stack levels
 (lbb=21.5, lbt=37.5), settle_divlo read 540 ns at ss_cold and at ss_hot
 again (196 and 203 s of CPU).
 
