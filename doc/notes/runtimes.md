@@ -214,3 +214,19 @@ each two-tone run of nuklo took 1143 to 1425 s of wall time. The run was
 stopped after 36 minutes, and the drivers were taken out of nuklo again (IIP2
 attempt 5 notes). Without them nuklo's benches keep their earlier cost, and
 the count falls to about 360 CPU minutes.
+
+## CI with the settling benches and the shared lead-in
+
+`.ci/run` on a clean clone of commit 868671a, with the specification's folder
+beside it, an empty HOME and 8 cores, passed in 73 min 21 s of wall time and
+463 CPU minutes (user time of the whole run). nuklo ended SIGNOFF OPEN with
+only the iip2 row failing, in 3908 s for its rows and 413 s for its four
+faults, and the drawn block SIGNOFF PASS. For its first 35 minutes or so the
+machine also ran one to three other ngspice jobs. The run is over the
+project's 60 minutes. Each two-tone run of nuklo took 338 to 450 s of wall
+time, and the model IIP2 benches, whose rows stand first among the project's
+own but start only after every locked row has started, began at about 47
+minutes and ran to about 62. The divide-by-two variant's two-tone runs with
+the shared 560 ns lead-in cost about 9.4 CPU minutes each at tt (shared lead-in
+section above), against the budget of 8 minutes.
+
