@@ -225,8 +225,8 @@ faults, and the drawn block SIGNOFF PASS. For its first 35 minutes or so the
 machine also ran one to three other ngspice jobs. The run is over the
 project's 60 minutes. Each two-tone run of nuklo took 338 to 450 s of wall
 time, and the model IIP2 benches, whose rows stand first among the project's
-own but start only after every locked row has started, began at about 47
-minutes and ran to about 62. The divide-by-two variant's two-tone runs with
+own but start only after every locked row has started, began at about 48
+minutes and ended at about 59 and 65. The divide-by-two variant's two-tone runs with
 the shared 560 ns lead-in cost about 9.4 CPU minutes each at tt (shared lead-in
 section above), against the budget of 8 minutes.
 
