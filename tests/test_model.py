@@ -88,28 +88,36 @@ def test_iip3_known_answer():
 
 # Noise groups
 
-def noise_plot(thermal=1e-9):
+def noise_plot(thermal=2e-9, spectrum=math.sqrt(14) * 1e-9):
+    # Names as ngspice writes them: a resistor's total and parts joined by '_',
+    # a transistor's by '.'
     return {
         "frequency": np.array([12e6]),
-        "onoise_spectrum": np.array([5e-9]),
+        "inoise_spectrum": np.array([1e-9]),
+        "onoise_spectrum": np.array([spectrum]),
         "onoise_rrfp": np.array([1e-9]),
+        "onoise_rrfp_1overf": np.array([0.0]),
         "onoise_rrfp_thermal": np.array([1e-9]),
         "onoise_r.xdut.xmix.x79.x0.r0": np.array([2e-9]),
+        "onoise_r.xdut.xmix.x79.x0.r0_1overf": np.array([0.0]),
         "onoise_r.xdut.xmix.x79.x0.r0_thermal": np.array([thermal]),
-        "onoise_m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8": np.array([3e-9]),
-        "onoise_m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8_id": np.array([3e-9]),
+        "onoise.m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8": np.array([3e-9]),
+        "onoise.m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8.id": np.array([math.sqrt(8) * 1e-9]),
+        "onoise.m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8.1overf": np.array([1e-9]),
     }
 
 
 def test_split_noise_groups():
     every = model.split_noise(noise_plot())
-    assert every["source"] == pytest.approx(1e-18)
-    assert every["devices"] == pytest.approx(13e-18)
+    assert every["source"] == pytest.approx(1e-18, rel=1e-9, abs=0)
+    assert every["devices"] == pytest.approx(13e-18, rel=1e-9, abs=0)
     loads = model.split_noise(noise_plot(), include=["xdut.xmix.x79."])
-    assert loads["devices"] == pytest.approx(4e-18)
+    assert loads["devices"] == pytest.approx(4e-18, rel=1e-9, abs=0)
     assert loads["source"] == 0
     rest = model.split_noise(noise_plot(), exclude=["xdut.xbuf."])
-    assert rest["devices"] == pytest.approx(4e-18)
+    assert rest["devices"] == pytest.approx(4e-18, rel=1e-9, abs=0)
+    buffer = model.split_noise(noise_plot(), include=["xdut.xbuf."])
+    assert buffer["devices"] == pytest.approx(9e-18, rel=1e-9, abs=0)
 
 
 def test_resistor_without_thermal_noise_fails():
@@ -120,6 +128,35 @@ def test_resistor_without_thermal_noise_fails():
 def test_split_noise_without_devices_fails():
     with pytest.raises(model.ModelError):
         model.split_noise({"onoise_spectrum": np.array([1e-9])})
+
+
+def test_split_noise_against_another_total_fails():
+    # A device left out or counted twice no longer adds up to ngspice's total
+    with pytest.raises(model.ModelError):
+        model.split_noise(noise_plot(spectrum=math.sqrt(5) * 1e-9))
+    with pytest.raises(model.ModelError):
+        model.split_noise(noise_plot(spectrum=math.sqrt(23) * 1e-9))
+
+
+def test_split_noise_without_total_fails():
+    plot = noise_plot()
+    del plot["onoise_spectrum"]
+    with pytest.raises(model.ModelError):
+        model.split_noise(plot)
+
+
+def test_split_noise_with_parts_over_their_device_fails():
+    plot = noise_plot()
+    plot["onoise.m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8.rd"] = np.array([1e-9])
+    with pytest.raises(model.ModelError):
+        model.split_noise(plot)
+
+
+def test_split_noise_with_a_foreign_vector_fails():
+    plot = noise_plot()
+    plot["v(out)"] = np.array([1e-9])
+    with pytest.raises(model.ModelError):
+        model.split_noise(plot)
 
 
 # Composition
