@@ -90,34 +90,67 @@ def iip3_dbm(a1, a3, gate_per_emf):
 
 # Noise groups
 
+NOISE_SUM_TOLERANCE = 1e-4   # relative; ngspice writes 16 digits
+
+
 def split_noise(plot, include=None, exclude=None):
     """Sum squared output densities by device, split into the source and the rest.
 
-    Device names follow ngspice (rrfp, m.xdut.xmix.xm5.msky130_fd_pr__nfet_01v8), and a
-    prefix matches the path after the device letter.
+    ngspice names a resistor's density onoise_<device> (rrfp, r.xdut.xmix.x79.x0.r0)
+    with parts _thermal and _1overf, and a transistor's onoise.<device>
+    (m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8) with parts .id, .1overf, .rd and more.
+    Each device counts once, by its total. Every total's parts must add up to it,
+    and all totals to onoise_spectrum. A prefix matches the path after the device
+    letter.
     """
+    if "onoise_spectrum" not in plot:
+        raise ModelError("the plot has no onoise_spectrum")
+    totals = {}
+    parts = {}
+    for name, values in plot.items():
+        if name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+            continue
+        if not name.startswith(("onoise_", "onoise.")):
+            raise ModelError(f"vector {name} is not an output noise density")
+        density = float(np.real(values[0])) ** 2
+        for separator in "._":
+            base, found, part = name.rpartition(separator)
+            if found and base in plot and base not in ("onoise", "onoise_spectrum"):
+                parts.setdefault(base, []).append((part, density))
+                break
+        else:
+            totals[name] = density
+
+    # Each device's parts add up to its total, and a resistor makes thermal noise
+    for base, its_parts in parts.items():
+        if base not in totals:
+            raise ModelError(f"{base} is a part of another device's noise, not a device")
+        device = base[len("onoise_"):]
+        if device.startswith("r") and not any(part == "thermal" and density > 0
+                                              for part, density in its_parts):
+            raise ModelError(f"resistor {device} makes no thermal noise")
+        summed = sum(density for _, density in its_parts)
+        if abs(summed - totals[base]) > NOISE_SUM_TOLERANCE * totals[base]:
+            raise ModelError(f"the parts of {device} add up to {summed:.4g} V^2/Hz, "
+                             f"not its total {totals[base]:.4g}")
+
+    # All devices add up to ngspice's output noise
+    spectrum = float(np.real(plot["onoise_spectrum"][0])) ** 2
+    if abs(sum(totals.values()) - spectrum) > NOISE_SUM_TOLERANCE * spectrum:
+        raise ModelError(f"the devices add up to {sum(totals.values()):.4g} V^2/Hz, "
+                         f"not ngspice's total {spectrum:.4g}")
+
     source = 0.0
     devices = 0.0
     seen = 0
-    keys = set(plot)
-    for name, values in plot.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
+    for name, density in totals.items():
         device = name[len("onoise_"):]
-
-        # Skip the parts of a device, and check that resistors make thermal noise
-        base, _, part = name.rpartition("_")
-        if base in keys:
-            if part == "thermal" and device.startswith("r") and float(np.real(values[0])) <= 0:
-                raise ModelError(f"resistor {base[len('onoise_'):]} makes no thermal noise")
-            continue
         path = device.split(".", 1)[1] if "." in device else device
         if include is not None and not path.startswith(tuple(include)):
             continue
         if exclude is not None and path.startswith(tuple(exclude)):
             continue
         seen += 1
-        density = float(np.real(values[0])) ** 2
         if device in ("rrfp", "rrfn"):
             source += density
         else:
