@@ -589,3 +589,23 @@ polyphase and the cost of the two-tone runs, found before that work.
        settling.
      - ``core_op_divlo`` at ss_cold and ss_hot, and the runs of nuklo with
        its drivers (IIP2 attempt 5 notes).
+
+Review of the model's noise groups and the divider's documented sensitivity
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The datasheet gave the divider's sensitivity as the product's, but its
+       bench loads the outputs with 30 fF in place of the four drivers.
+     - low
+     - The datasheet and divider notes name that load wherever the
+       sensitivity appears.
+     - The datasheet's view table.

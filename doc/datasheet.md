@@ -93,10 +93,10 @@ of the cores, from a 50 ohm differential source at +3 dBm available. The
 divider makes the four phases at 1.22 GHz, and the IF is the RF frequency
 minus the LO source frequency, 12 MHz for RF at 2.452 GHz. LOP and LON reach
 the divider through on-chip MIM capacitors, so you may AC-couple the LO at the
-pins. The divider divides well below the specified drive. Its sensitivity,
-the least available power at which it still divides, lies between about
--15 dBm (ff_hot) and -23 dBm (ss_cold) on the schematic. The RF and IF
-ports are used as in nuklo.
+pins. The divider divides at the specified drive at every corner. Loaded by
+its four drivers, it fails to divide at some of the levels at which the
+divider testbench of the results (30 fF in place of the drivers) still
+divides. The RF and IF ports are used as in nuklo.
 
 The LO source of this variant runs at exactly 2LO, which neither core
 cancels, so its coupling to RFP and RFN sets a floor on the 2LO isolation.
@@ -267,7 +267,7 @@ comes from:
 | view | source of the figure |
 |---|---|
 | extracted core | whole circuit with the drawn block extracted and every other block on the schematic |
-| schematic | a testbench of the divider and the bias, all on the schematic, because the divider is not drawn |
+| schematic | a testbench of the divider and the bias, all on the schematic, with 30 fF in place of the four drivers |
 | schematic, drawn core extracted | a testbench of the four drivers on the schematic, driving the drawn block extracted |
 | model | the model (noise figure, gain agreement, nominal 2LO isolation, and the IIP2 and IF offset that 90% of mismatch seeds meet) |
 | Icarus, OpenROAD | the calibration logic in its testbench or through the flow |

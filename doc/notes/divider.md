@@ -24,7 +24,7 @@ The port order is `VDD VSS LOP LON CKP CKN IP QP IN QN NTAIL VCM`.
 
 At ss_cold (1.71 V, -20 C) an inverter held near its trip point has little gain, because the NMOS and PMOS together need more than the supply to reach a useful current density (design review D4). A static CMOS divider clocked from -3 dBm may then fail to divide. The CML latches need only the clock pair's steering voltage from the LO, and no PMOS is in the signal path. No static CMOS latch was built or simulated for comparison.
 
-The run that decides is the divider bench at ss_cold from 6 dB below the drive (`signoff sim signoff/nuklo.toml divider --corner ss_cold --samples 0 --at plo_dbm=-3`, schematic). It divides with 0.098 degrees of quadrature error, 0.525 V peak differential of swing at 1.22 GHz, and every I half-period within 0.003% of the LO period. The sensitivity bench shows division at ss_cold down to -23 dBm.
+The run that decides is the divider bench at ss_cold from 6 dB below the drive (`signoff sim signoff/nuklo.toml divider --corner ss_cold --samples 0 --at plo_dbm=-3`, schematic). It divides with 0.098 degrees of quadrature error, 0.525 V peak differential of swing at 1.22 GHz, and every I half-period within 0.003% of the LO period. The sensitivity bench, with 30 fF in place of the drivers, shows division at ss_cold down to -23 dBm.
 
 ### Sizes
 
@@ -55,7 +55,7 @@ Every figure below comes from the schematic of nuklo_divider and nuklo_bias, wit
 | swing at -3 dBm (V) | 0.479 | 0.525 | 0.531 | 0.420 |
 | output common mode (V) | 1.563 | 1.446 | 1.434 | 1.681 |
 | divider supply current (mA) | 0.632 | 0.636 | 0.634 | 0.629 |
-| sensitivity, least available LO that divides (dBm) | -20 | -23 | -22 | -15 |
+| sensitivity, least available LO that divides, with 30 fF in place of the drivers (dBm) | -20 | -23 | -22 | -15 |
 | free-running frequency, referred to the input (GHz) | 3.62 | 3.33 | 3.12 | 4.01 |
 | free-running frequency above 2.44 GHz (%) | 48 | 36 | 28 | 64 |
 | start-up, kick into IP (ns) | 37.0 | 42.3 | 42.7 | 32.1 |
@@ -73,7 +73,7 @@ With five mismatch seeds at tt (`signoff sim signoff/nuklo.toml divider --corner
 
 The divider, free-running, sensitivity and start-up decks were run once in plain ngspice at three crossings of the specification's ranges. These are not sign-off corners.
 
-| crossing | quadrature error (degrees) | swing (V) | current (mA) | free-running (GHz) | sensitivity (dBm) | start-up (ns) |
+| crossing | quadrature error (degrees) | swing (V) | current (mA) | free-running (GHz) | sensitivity, with 30 fF in place of the drivers (dBm) | start-up (ns) |
 |---|---|---|---|---|---|---|
 | ff, 1.71 V, 85 C, res and cap high | 0.106 | 0.558 | 0.629 | 3.18 | -23 | 39.5 |
 | ss, 1.71 V, -20 C, res and cap low | 0.049 | 0.439 | 0.642 | 4.13 | -17 | 35.7 |
@@ -117,6 +117,6 @@ The start-up time is set by nuklo_bias, not by the divider. VCM, which carries a
 ## Open points
 
 - The start-up row is set at 60 ns, because nuklo_bias takes 30 to 40 ns to bring VCM up after a 10 ns ramp. A faster start needs a change to the bias cell, which is shared with the polyphase variant.
-- The drivers are not built. Each output carries 30 fF as their input estimate, and their real input will move the swing, the free-running frequency and the quadrature error.
+- Every bench of this note loads each output with 30 fF in place of two driver inputs. In nuklo_divlo the four drivers load the outputs with less, so the latch ring runs faster, and the swing, the free-running frequency, the quadrature error and the sensitivity of this note hold for the testbench's load, not for the top cell.
 - The divider is not drawn. Its coupling to the RF nets (design review D1) is for the top cell's estimate and, later, the layout.
 - The supply is ideal in every bench, so coupling through the supply is not simulated.
