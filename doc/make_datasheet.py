@@ -920,9 +920,9 @@ def block(runs, rows, lines, plots):
         "",
         "![IIP2 trim IM2 against code](plots/trim_im2.png)",
         "",
-        f"Peak differential I output of the divider at 1.22 GHz against the available power of its "
-        f"2.44 GHz source, from +3 dBm down in 1 dB steps to the first level that does not divide, at "
-        f"every corner. A star marks the sensitivity, the last level that divides (schematic, from the "
+        f"Peak differential I output of the divider, with 30 fF on each output in place of the drivers, "
+        f"at 1.22 GHz against the available power of its 2.44 GHz source, from +3 dBm down in 1 dB "
+        f"steps to the first level that does not divide, at every corner. A star marks the sensitivity, the last level that divides (schematic, from the "
         f"run above):",
         "",
         "![Divider sensitivity](plots/divider_sensitivity.png)",

@@ -435,7 +435,7 @@ In-phase IM2 against trim code from the plant table of the model, at the case of
 
 ![IIP2 trim IM2 against code](plots/trim_im2.png)
 
-Peak differential I output of the divider at 1.22 GHz against the available power of its 2.44 GHz source, from +3 dBm down in 1 dB steps to the first level that does not divide, at every corner. A star marks the sensitivity, the last level that divides (schematic, from the run above):
+Peak differential I output of the divider, with 30 fF on each output in place of the drivers, at 1.22 GHz against the available power of its 2.44 GHz source, from +3 dBm down in 1 dB steps to the first level that does not divide, at every corner. A star marks the sensitivity, the last level that divides (schematic, from the run above):
 
 ![Divider sensitivity](plots/divider_sensitivity.png)
 
