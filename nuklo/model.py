@@ -205,7 +205,9 @@ def compose(phases, temp_c=27.0):
         "follower_gain": abs(follower),
         "nf_dsb_db": 10 * np.log10(total / signal),
         "rf_noise_share": rf_devices * transfer / total,
+        "source_noise_share": rf_source * transfer / total,
         "load_noise_share": load_noise / total,
+        "follower_noise_share": (if_devices - load_noise) / total,
         "source_noise_check": source_check,
         "reverse_db": 20 * np.log10(abs(np.mean([phase.reverse for phase in phases]))),
     }

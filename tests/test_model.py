@@ -161,7 +161,7 @@ def test_split_noise_with_a_foreign_vector_fails():
 
 # Composition
 
-def phases(device_density=0.0, scale=1.0):
+def phases(device_density=0.0, scale=1.0, load_density=0.0, follower_density=0.0):
     result = []
     for index in range(16):
         phi = 2 * np.pi * index / 16
@@ -172,8 +172,8 @@ def phases(device_density=0.0, scale=1.0):
             gm_siemens=0.01, gate_per_pin=1.0, efficiency=efficiency, load_ohm=1000.0,
             follower_gain=1.0, through_per_emf=through, pin_per_emf=1.0, reverse=0.1,
             rf_noise={"source": source, "devices": device_density},
-            if_noise={"source": 0.0, "devices": 0.0},
-            load_noise={"source": 0.0, "devices": 0.0}))
+            if_noise={"source": 0.0, "devices": load_density + follower_density},
+            load_noise={"source": 0.0, "devices": load_density}))
     return result
 
 
@@ -194,6 +194,19 @@ def test_compose_noise_known_answer():
     device = np.mean([phase.rf_noise["source"] for phase in phases()])
     assert model.compose(phases(device), temp_c=T0_CELSIUS)["nf_dsb_db"] == pytest.approx(
         10 * math.log10(2), abs=1e-9)
+
+
+def test_compose_noise_shares_known_answer():
+    # Output densities of 1 (source), 2 (RF-band devices), 3 (loads) and 4 (followers)
+    source = np.mean([phase.rf_noise["source"] for phase in phases()])
+    transfer = 1000.0 ** 2
+    figures = model.compose(phases(2 * source, load_density=3 * source * transfer,
+                                   follower_density=4 * source * transfer), temp_c=T0_CELSIUS)
+    assert figures["source_noise_share"] == pytest.approx(0.1, rel=1e-9)
+    assert figures["rf_noise_share"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["load_noise_share"] == pytest.approx(0.3, rel=1e-9)
+    assert figures["follower_noise_share"] == pytest.approx(0.4, rel=1e-9)
+    assert figures["nf_dsb_db"] == pytest.approx(10.0, abs=1e-9)
 
 
 def test_compose_too_few_phases_fails():
