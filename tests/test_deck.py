@@ -109,10 +109,10 @@ def test_garbled_number_fails(text):
 
 def test_expression_known_answer():
     values = {"c_near": 0.3e-15, "C_SKEW": 4e-15}
-    assert evaluate("{c_near + c_skew / 2}", values) == pytest.approx(2.3e-15)
-    assert evaluate("{c_near - c_skew / 2}", values) == pytest.approx(-1.7e-15)
-    assert evaluate("'-(c_near * 2)'", values) == pytest.approx(-0.6e-15)
-    assert evaluate("c_near", values) == pytest.approx(0.3e-15)
+    assert evaluate("{c_near + c_skew / 2}", values) == pytest.approx(2.3e-15, rel=1e-9, abs=0)
+    assert evaluate("{c_near - c_skew / 2}", values) == pytest.approx(-1.7e-15, rel=1e-9, abs=0)
+    assert evaluate("'-(c_near * 2)'", values) == pytest.approx(-0.6e-15, rel=1e-9, abs=0)
+    assert evaluate("c_near", values) == pytest.approx(0.3e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, reason", [("{c_far + 1}", "c_far has no value"),

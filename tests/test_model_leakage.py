@@ -232,14 +232,14 @@ def test_skew_is_common_mode():
 
 def test_coupling_from_cell_and_deck():
     couplings = BENCH.coupling_capacitors("coupled", CASES / "coupling_deck.sp", cell=CASES / "coupling_cell.spice")
-    assert couplings == [pytest.approx((0.5e-15, "lop", 0)), pytest.approx((0.5e-15, "lon", 0)),
-                         pytest.approx((100e-18, "xdut.ck", 1))]
+    assert [(net, pin) for _, net, pin in couplings] == [("lop", 0), ("lon", 0), ("xdut.ck", 1)]
+    assert [farads for farads, _, _ in couplings] == pytest.approx([0.5e-15, 0.5e-15, 100e-18], rel=1e-9, abs=0)
 
 
 def test_coupling_case_overrides_the_deck():
     couplings = BENCH.coupling_capacitors("coupled", CASES / "coupling_deck.sp", {"c_skew": 2e-15},
                                           cell=CASES / "coupling_cell.spice")
-    assert [farads for farads, _, _ in couplings] == pytest.approx([1.5e-15, -0.5e-15, 100e-18])
+    assert [farads for farads, _, _ in couplings] == pytest.approx([1.5e-15, -0.5e-15, 100e-18], rel=1e-9, abs=0)
 
 
 def test_coupling_case_with_a_misspelt_name_fails():
@@ -262,9 +262,9 @@ def test_divide_by_two_cell_and_sweep_cases():
     sweep_deck, cases = BENCH.COUPLING_CASES["nuklo_divlo"]
     case = {(net, pin): farads for farads, net, pin in
             BENCH.coupling_capacitors("nuklo_divlo", ROOT / sweep_deck, cases["near_far"])}
-    assert case[("lop", 0)] == pytest.approx(5e-15)
-    assert case[("lon", 1)] == pytest.approx(5e-15)
-    assert case[("lop", 1)] == pytest.approx(1e-15)
+    assert case[("lop", 0)] == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert case[("lon", 1)] == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert case[("lop", 1)] == pytest.approx(1e-15, rel=1e-9, abs=0)
     assert BENCH.coupling_capacitors("nuklo", ROOT / "benches/conversion.sp") == []
 
 
