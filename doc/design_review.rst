@@ -591,7 +591,7 @@ polyphase and the cost of the two-tone runs, found before that work.
        its drivers (IIP2 attempt 5 notes).
 
 Review of the model's noise groups and the divider's documented sensitivity
------------------------------------------------------------------------------
+---------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -609,3 +609,10 @@ Review of the model's noise groups and the divider's documented sensitivity
      - The datasheet and divider notes name that load wherever the
        sensitivity appears.
      - The datasheet's view table.
+   * - K2
+     - The model's noise groups kept only ngspice's resistor names, so every
+       transistor was left out of the noise figure.
+     - high
+     - Every device counts once by its total, and the bench fails where the
+       devices do not add up to ngspice's total.
+     - ``test_noise_names.py``, a real ``.noise`` run.

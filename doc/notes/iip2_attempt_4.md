@@ -107,7 +107,7 @@ The model at tt (`signoff sim signoff/nuklo.toml model --corner tt --samples 0
 bench's cells for the run) reads a DSB noise figure of 6.52 dB (an estimate
 from .noise) against 6.74 dB without the drivers, and agrees with the
 transistors on gain within 0.38 dB against 0.28 dB. The model was not run at
-the other corners.
+the other corners. The model's noise groups then left out every transistor (model notes, Failures met), so the noise figures here count only the resistors and the RF source; they were not rerun with every device counted.
 
 ## Result
 

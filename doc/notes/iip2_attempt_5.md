@@ -157,7 +157,7 @@ CI could not hold its run time.
 | every other row at least its present worst margin | see below | met |
 
 Conversion gain keeps +3.33 dB at its worst corner against +0.29, IIP3 +1.86
-against +1.32, and the noise figure +10.52 against +9.86. The stretch rows
+against +1.32, and the noise figure +10.52 against +9.86, read while the model's noise groups left out every transistor (model notes, Failures met); the attempt was not rerun with every device counted. The stretch rows
 improve: IIP2 -2.89 against -10.78 dB, IF offset -9.52 against -10.08 mV at
 tt, the model's IIP2 at 90% +10.64 against -0.92 dB, and its IF offset at 90%
 -5.30 against -6.84 mV. The model's nominal isolation falls from +31.43 to +25.73 dB at its

@@ -77,8 +77,12 @@ with R_s = 100 ohm. It is an estimate from `.noise`, not a periodic noise
 simulation. The gain of the switches during their crossings is kept in the
 averages, but the noise that the LO transitions themselves inject is not.
 
-The bench checks that the poly resistors make thermal noise: every resistor
-in both noise runs must show a thermal part above zero, or the bench fails.
+Every device of both noise runs counts once, by its total: ngspice names a
+resistor's density `onoise_<device>` with the parts `_thermal` and `_1overf`,
+and a transistor's `onoise.<device>` with `.id`, `.1overf`, `.rd` and more.
+The bench fails where a device's parts do not add up to its total, where all
+the devices do not add up to ngspice's `onoise_spectrum` (within 1e-4), or
+where a poly resistor shows no thermal part above zero.
 `source_noise_check` is the RF source's density over 4kTR times the squared
 source transfer from the AC run, and reads 1.
 
@@ -364,4 +368,16 @@ switches carrying no current).
   every corner (transistor gain -137 dB at tt). The planted fault
   `bleed_reference_narrow` uses that slip. A 13% longer resistor cost 1 dB of
   gain and 0.4 dB of noise figure, and 27% longer cost 3.2 dB and 1.4 dB, with
-  the model within 0.26 dB of the transistors in both.
+  the model within 0.26 dB of the transistors in both. Those noise figures
+  were read with the transistors left out of the noise groups (below).
+- The noise groups kept only vectors named `onoise_<device>`, which is how
+  ngspice names a resistor's noise (parts `_thermal`, `_1overf`). It names a
+  transistor's `onoise.<device>` (parts `.id`, `.1overf`, `.rd` and more), so
+  every transistor was dropped, and the noise figure read 5.9 to 8.1 dB over
+  both top cells and every corner in place of 12.5 to 17.4 dB (`signoff sim
+  signoff/nuklo.toml model model_divlo --corner tt,ss_cold,ss_hot,ff_hot` at
+  commit c2bef16, extracted core, model). The unit test fed invented names, and nothing
+  compared the kept sum with ngspice's `onoise_spectrum`. Each device now
+  counts once by its total in either form, the bench fails where a device's
+  parts or all the devices do not add up to ngspice's totals, and a test
+  runs a real `.noise` deck of a kit transistor and resistor.

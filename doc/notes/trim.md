@@ -77,7 +77,7 @@ Code zero must leave every row as it was. The figures before come from the same 
 | noise figure, DSB estimate (dB) | model, tt | 6.77 | 6.74 |
 | model gain error (dB) | model, tt | 0.27 | 0.28 |
 
-The gain falls by 0.08 to 0.09 dB, because the cascode drains and their wiring add capacitance at SP and SN, where the RF current is shared with the switches. The other rows come from the final sign-off run (datasheet). The supply current rises by the 25 uA reference, less the 13.7 uA that the bleed reference no longer takes.
+The model's noise groups then left out every transistor (model notes, Failures met), so the noise figures here count only the resistors and the RF source; they were not rerun with every device counted. The gain falls by 0.08 to 0.09 dB, because the cascode drains and their wiring add capacitance at SP and SN, where the RF current is shared with the switches. The other rows come from the final sign-off run (datasheet). The supply current rises by the 25 uA reference, less the 13.7 uA that the bleed reference no longer takes.
 
 ## IM2 against code
 
