@@ -88,16 +88,40 @@ source transfer from the AC run, and reads 1.
 
 ## Figures
 
-The model bench of the sign-off run of commit b4c31ec on a clean clone (`.ci/run`), with the core extracted and the trim at code zero:
+The model benches `model` and `model_divlo` of the sign-off run of commit 37bd763 on a clean clone (`.ci/run`), with the core extracted and the trim at code zero. nuklo:
 
 | corner | transistor gain (dB) | model gain (dB) | direct gain (dB) | gain error (dB) | NF DSB, estimate (dB) | model IIP3 (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 8.64 | 8.36 | 8.55 | 0.28 | 6.74 | -8.13 |
-| ss_cold | 9.78 | 9.54 | 9.70 | 0.24 | 5.94 | -8.05 |
-| ss_hot | 7.41 | 7.07 | 7.25 | 0.34 | 8.01 | -7.92 |
-| ff_hot | 6.58 | 6.31 | 6.54 | 0.27 | 7.91 | -8.19 |
+| tt | 8.37 | 8.09 | 8.28 | 0.28 | 14.91 | -8.07 |
+| ss_cold | 9.54 | 9.29 | 9.46 | 0.25 | 14.02 | -7.99 |
+| ss_hot | 7.12 | 6.77 | 6.95 | 0.35 | 17.37 | -7.86 |
+| ff_hot | 6.29 | 6.01 | 6.23 | 0.28 | 16.29 | -8.11 |
 
-At tt the model reads g_m 9.12 mS, current efficiency 0.511, commutation 0.509, Z_L 1157 ohm and A_f 0.953. The current efficiency falls to 0.43 at ss_hot and ff_hot, where the switches carry the least current and the SP/SN capacitance takes a larger share of the RF current. The model's split into g_m and eta reads 0.2 dB under the whole-path figure at every corner, because g_m is measured into held nodes. Of the output noise at tt, 46% comes through the RF band from devices, 32% from the load resistors and about 21% from the source. The two-tone bench of the same run reads IIP3 of -8.47, -8.01, -6.98 and -8.91 dBm. The transconductor alone would allow +1.3 to +2.9 dBm, so the switching path sets the intercept.
+nuklo_divlo (32 phases):
+
+| corner | transistor gain (dB) | model gain (dB) | direct gain (dB) | gain error (dB) | NF DSB, estimate (dB) | model IIP3 (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 11.49 | 11.69 | 11.89 | 0.20 | 13.29 | -8.00 |
+| ss_cold | 12.82 | 12.98 | 13.14 | 0.16 | 12.48 | -7.88 |
+| ss_hot | 10.87 | 10.90 | 11.09 | 0.03 | 15.15 | -7.78 |
+| ff_hot | 9.32 | 9.29 | 9.52 | 0.03 | 14.49 | -8.17 |
+
+Shares of the output noise of the same runs, from the bench's `rf_noise_share`, `follower_noise_share`, `load_noise_share` and `source_noise_share`:
+
+| top cell, corner | RF-band devices | followers | load resistors | RF source |
+|---|---|---|---|---|
+| nuklo, tt | 71% | 21% | 5% | 3% |
+| nuklo, ss_cold | 73% | 19% | 4% | 4% |
+| nuklo, ss_hot | 76% | 17% | 5% | 2% |
+| nuklo, ff_hot | 65% | 26% | 7% | 2% |
+| nuklo_divlo, tt | 77% | 13% | 4% | 6% |
+| nuklo_divlo, ss_cold | 78% | 12% | 3% | 7% |
+| nuklo_divlo, ss_hot | 81% | 11% | 4% | 3% |
+| nuklo_divlo, ff_hot | 71% | 18% | 6% | 4% |
+
+The RF-band devices are every device of the circuit and its testbench but the RF source, the loads and the followers, among them the input pair, the tail halves, the bleed sources, the trim DAC, the switches and the gate bias resistors. The noise figure meets 18 dB at every corner of both top cells, by 0.63 dB at nuklo ss_hot, its least margin. The bench prints no split among the RF-band devices.
+
+At tt the model of nuklo reads g_m 9.06 mS, current efficiency 0.501, commutation 0.508, Z_L 1155 ohm and A_f 0.953. The current efficiency falls to 0.41 at ss_hot and 0.43 at ff_hot, where the switches carry the least current and the SP/SN capacitance takes a larger share of the RF current. The model's split into g_m and eta reads 0.17 to 0.22 dB under the whole-path figure at every corner, because g_m is measured into held nodes. The two-tone bench of the same run reads IIP3 of -8.26, -7.84, -6.79 and -8.67 dBm. The transconductor alone would allow +1.4 to +3.0 dBm, so the switching path sets the intercept.
 
 ## Long record with blockers
 
@@ -106,7 +130,7 @@ At tt the model reads g_m 9.12 mS, current efficiency 0.511, commutation 0.509, 
 of the wanted tone (-60 dBm at 2.452 GHz) with blockers in the 2.4 GHz band
 that a body-area receiver shares. The model is a cubic at the input gates
 times the 2LO coefficient of the path, and an IM2 term scaled to a given IIP2
-(+33 dBm, the worst untrimmed seed on the extracted core). From the tt parameters (model.json) of the sign-off run above:
+(+33 dBm, the worst untrimmed seed on the extracted core). From the tt parameters (model.json) of the sign-off run of commit b4c31ec on a clean clone:
 
 | blocker | offset (MHz) | level (dBm) | gain change (dB) | product, input-referred (dBm) |
 |---|---|---|---|---|

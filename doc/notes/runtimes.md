@@ -230,3 +230,15 @@ minutes and ended at about 59 and 65. The divide-by-two variant's two-tone runs 
 the shared 560 ns lead-in cost about 9.4 CPU minutes each at tt (shared lead-in
 section above), against the budget of 8 minutes.
 
+
+## CI with every device in the model's noise
+
+`.ci/run` on a clean clone of commit 37bd763, with the specification's folder
+beside it, an empty HOME and 8 cores, passed in 64 min 9 s of wall time and
+458 CPU minutes (user time of the whole run), with no other job on the
+machine. nuklo ended SIGNOFF OPEN with only the iip2 row failing, in 3345 s
+for its rows and 422 s for its four faults, and the drawn block SIGNOFF PASS.
+The model's noise change adds no simulation. The run of 868671a shared the
+machine with other jobs for its first 35 minutes, which is the likely cause
+of most of its 9 further minutes; this was not tested. The run is still over
+the project's 60 minutes.
