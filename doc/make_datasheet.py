@@ -922,8 +922,8 @@ def block(runs, rows, lines, plots):
         "",
         f"Peak differential I output of the divider, with 30 fF on each output in place of the drivers, "
         f"at 1.22 GHz against the available power of its 2.44 GHz source, from +3 dBm down in 1 dB "
-        f"steps to the first level that does not divide, at every corner. A star marks the sensitivity, the last level that divides (schematic, from the "
-        f"run above):",
+        f"steps to the first level that does not divide, at every corner. A star marks the "
+        f"sensitivity, the last level that divides (schematic, from the run above):",
         "",
         "![Divider sensitivity](plots/divider_sensitivity.png)",
         "",

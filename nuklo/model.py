@@ -136,9 +136,9 @@ def split_noise(plot, include=None, exclude=None):
 
     # All devices add up to ngspice's output noise
     spectrum = float(np.real(plot["onoise_spectrum"][0])) ** 2
-    if abs(sum(totals.values()) - spectrum) > NOISE_SUM_TOLERANCE * spectrum:
-        raise ModelError(f"the devices add up to {sum(totals.values()):.4g} V^2/Hz, "
-                         f"not ngspice's total {spectrum:.4g}")
+    summed = sum(totals.values())
+    if abs(summed - spectrum) > NOISE_SUM_TOLERANCE * spectrum:
+        raise ModelError(f"the devices add up to {summed:.4g} V^2/Hz, not ngspice's total {spectrum:.4g}")
 
     source = 0.0
     devices = 0.0
